@@ -1,0 +1,44 @@
+# stitia: build and test.
+#   make netlists   xschem leaf cells -> build/xschem/CELL.spice (the kit's xschemrc)
+#   make rtl        stitia_cal -> build/rtl/stitia_cal.vvp for d_cosim (Icarus)
+#   make test       the project's own tests (the command that .ci/run calls)
+#   make signoff    signoff run on every configuration in signoff/
+#   make tia        the whole TIA at typical: the cal bench, printing its figures
+
+SHELL      := /bin/bash
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+CONFIGS    := $(wildcard signoff/*.toml)
+CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists rtl test signoff tia clean
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# One xschem run at a time (runs started together can cut a netlist short).
+# An empty HOME needs its .xschem folder first.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "netlist of $* is missing or has no .subckt"; rm -f $@; exit 1; }
+
+build/rtl/stitia_cal.vvp: rtl/stitia_cal.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+rtl: $(if $(wildcard rtl/stitia_cal.sv),build/rtl/stitia_cal.vvp)
+
+test: netlists rtl
+	tclsh tests/run.tcl
+
+signoff: netlists rtl
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+tia: netlists rtl
+	signoff sim signoff/stitia.toml cal --corner tt
+
+clean:
+	rm -rf build
