@@ -1,0 +1,38 @@
+# The im3 deck's numerical floor (design-review R10): the very deck benches/im3.sp, with the TIA
+# replaced by a linear stand-in (tests/cases/linear_stitia.spice), run by ngspice, measured by
+# benches/im3.tcl. A linear circuit has no IM3, so what is read is the floor of the simulator's
+# settings and of the measurement; it must lie at least 30 dB below the deepest IM3 that the
+# transistor TIA shows at any corner.
+source [file join $root benches im3.tcl]
+
+# Deepest transistor IM3 seen so far, from `signoff run signoff/stitia.toml` (im3 row, every
+# corner): see README's results table. The floor must be 30 dB below it.
+set deepest_transistor_dbc -95.0
+set floor_max [expr {$deepest_transistor_dbc - 30.0}]
+
+case "im3 floor: the deck around a linear stand-in reads at least 30 dB below the deepest figure" {
+    set dir [file join [pwd] build tests im3_floor]
+    file delete -force $dir
+    file mkdir $dir
+    set f [open [file join $root benches im3.sp]]; set deck [read $f]; close $f
+    set n 0
+    set out {}
+    foreach line [split $deck "\n"] {
+        if {[regexp {^\.include \$ROOT/spice/(ota|stitia)\.spice} $line]} {
+            incr n
+            if {$n == 1} { lappend out ".include [file join $root tests cases linear_stitia.spice]" }
+            continue
+        }
+        lappend out $line
+    }
+    expect_true {$n == 2} "the deck's two includes were found and replaced"
+    # The header that signoff would give: title, supply parameter and temperature.
+    set out [linsert $out 1 ".param vdd=1.8" ".temp 27"]
+    set f [open [file join $dir run.sp] w]; puts $f [join $out "\n"]; close $f
+    set rc [catch {exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1"} msg]
+    expect_true {$rc == 0} "ngspice ran (see $dir/run.log)"
+    set r [im3::analyse $dir]
+    set fl [dict get $r im3_dbc]
+    puts "      floor: im3_dbc = [format %.1f $fl] dBc (bound [format %.1f $floor_max] dBc)"
+    expect_true {$fl <= $floor_max} "floor [format %.1f $fl] dBc not below [format %.1f $floor_max] dBc"
+}

@@ -1,0 +1,104 @@
+# Tests of the IM3 measurement (benches/im3.tcl) on synthetic two-tone records with known answers.
+source [file join $root benches im3.tcl]
+
+# Write a folder like an im3 run's: zt.txt and tone_1x.txt / tone_3x.txt on a 0.2 ns grid, 0-6 us.
+# a1, a2: tone peaks (V) at 10 and 19 MHz; aim: the 1 MHz product's peak (V) in the 1x run; the 3x
+# run has 3x the tones and 27x the product (a pure third-order law). zs: |Zt| at 1, 10, 19 MHz.
+proc synth {dir a1 a2 aim zs {dt 0.2e-9} {tend 6e-6} {garble ""}} {
+    file mkdir $dir
+    lassign $zs z1 z10 z19
+    set f [open [file join $dir zt.txt] w]
+    puts $f "frequency ztmag"
+    for {set m 1} {$m <= 19} {incr m} {
+        set z [expr {$m == 1 ? $z1 : ($m == 10 ? $z10 : ($m == 19 ? $z19 : 1000.0))}]
+        puts $f [format "%.12e %.12e" [expr {$m * 1e6}] $z]
+    }
+    close $f
+    set pi [expr {acos(-1)}]
+    foreach {run k} {1x 1.0 3x 3.0} {
+        set f [open [file join $dir tone_$run.txt] w]
+        puts $f "time vod"
+        set n [expr {int(round($tend / $dt))}]
+        for {set i 0} {$i <= $n} {incr i} {
+            set t [expr {$i * $dt}]
+            # tones with arbitrary phases, the product, a DC offset, and a start-up transient
+            # that has died out before the window (4 us)
+            set x [expr {$k*$a1*sin(2*$pi*10e6*$t + 0.3) + $k*$a2*cos(2*$pi*19e6*$t - 1.1)
+                         + $k*$k*$k*$aim*sin(2*$pi*1e6*$t + 2.0) + 0.003
+                         + 0.05*exp(-$t/0.2e-6)}]
+            if {$garble ne "" && $i == 100} {
+                puts $f $garble
+            } else {
+                puts $f [format "%.12e %.12e" $t $x]
+            }
+        }
+        close $f
+    }
+}
+
+set tmp [file join [pwd] build tests im3]
+file delete -force $tmp
+set zs {4000.0 970.0 520.0}
+
+case "im3: known two-tone, 10 MHz tone larger" {
+    synth $tmp/a 0.040 0.020 20e-6 $::zs
+    set r [im3::analyse $tmp/a]
+    # IM3_10 = 20 log10((20u/4000)/(40m/970)) = -78.330; IM3_19 = 20 log10((20u/4000)/(20m/520)) = -77.721
+    expect_near [dict get $r im3_10_dbc] -78.330 0.2 "IM3 relative to 10 MHz"
+    expect_near [dict get $r im3_19_dbc] -77.721 0.2 "IM3 relative to 19 MHz"
+    expect_near [dict get $r im3_dbc] -77.721 0.2 "worse of the two"
+    expect_near [dict get $r im3_slope] 2.0 0.02 "slope of a pure third-order product"
+}
+
+case "im3: known two-tone, tones swapped (19 MHz tone larger)" {
+    synth $tmp/b 0.020 0.040 20e-6 $::zs
+    set r [im3::analyse $tmp/b]
+    # IM3_10 = 20 log10((20u/4000)/(20m/970)) = -72.309; IM3_19 = 20 log10((20u/4000)/(40m/520)) = -83.742
+    expect_near [dict get $r im3_10_dbc] -72.309 0.2 "IM3 relative to 10 MHz"
+    expect_near [dict get $r im3_19_dbc] -83.742 0.2 "IM3 relative to 19 MHz"
+    expect_near [dict get $r im3_dbc] -72.309 0.2 "worse of the two"
+}
+
+case "im3: a deep product (-158 dBc) is still read" {
+    synth $tmp/c 0.040 0.040 2e-9 $::zs
+    set r [im3::analyse $tmp/c]
+    # IM3_10 = 20 log10((2n/4000)/(40m/970)) = -158.33: the bin floor of the method itself
+    expect_near [dict get $r im3_10_dbc] -158.330 0.5 "deep IM3 relative to 10 MHz"
+}
+
+case "im3: a missing file fails" {
+    file mkdir $tmp/d
+    expect_error {im3::analyse $tmp/d} {cannot read} "missing zt.txt"
+}
+
+case "im3: a garbled line fails" {
+    synth $tmp/e 0.040 0.020 20e-6 $::zs 0.2e-9 6e-6 "2.0e-08 nan?x"
+    expect_error {im3::analyse $tmp/e} {not numeric} "garbled sample"
+}
+
+case "im3: a record too short for the window fails" {
+    synth $tmp/f 0.040 0.020 20e-6 $::zs 0.2e-9 5e-6
+    expect_error {im3::analyse $tmp/f} {not inside the run} "short record"
+}
+
+case "im3: a non-uniform grid fails" {
+    synth $tmp/g 0.040 0.020 20e-6 $::zs
+    set p $tmp/g/tone_1x.txt
+    set f [open $p]; set lines [split [string trim [read $f]] "\n"]; close $f
+    set lines [lreplace $lines 50 50]
+    set f [open $p w]; puts $f [join $lines "\n"]; close $f
+    expect_error {im3::analyse $tmp/g} {not uniform} "a dropped sample"
+}
+
+case "im3: the script exits non-zero and prints no figure on bad input" {
+    file mkdir $tmp/h
+    set rc [catch {exec tclsh [file join $root benches im3.tcl] $tmp/h 2>@1} out]
+    expect_true {$rc != 0} "exit status"
+    expect_true {![string match "*im3_dbc =*" $out]} "no figure printed"
+}
+
+case "im3: the script prints its figures on good input" {
+    set out [exec tclsh [file join $root benches im3.tcl] $tmp/a]
+    expect_true {[regexp {im3_dbc = (-?[0-9.]+)} $out -> v]} "im3_dbc printed"
+    expect_near $v -77.721 0.2 "printed im3_dbc"
+}

@@ -1,0 +1,54 @@
+# lib.tcl: the project's small test harness (Tcl). A test file calls `case NAME BODY`; BODY
+# returns normally to pass and raises an error (with its reason) to fail. tests/run.tcl runs
+# every tests/*_test.tcl and prints "N passed, N failed" on its last line.
+namespace eval t {
+    variable passed 0
+    variable failed 0
+    variable failures {}
+    variable missed {}
+    # Cases that fail today and stay in as listed misses (tests/misses.txt): they are run and
+    # printed, and do not fail the run.
+    variable misses {}
+}
+
+proc t::load_misses {path} {
+    variable misses
+    if {![file exists $path]} { return }
+    set f [open $path]
+    foreach line [split [read $f] "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend misses [lindex $line 0]
+    }
+    close $f
+}
+
+proc case {name body} {
+    set r [catch {uplevel 1 $body} msg]
+    if {$r == 0 || $r == 2} {
+        incr t::passed
+        puts "ok    $name"
+    } elseif {$name in $t::misses} {
+        lappend t::missed $name
+        puts "MISS  $name (listed in tests/misses.txt): $msg"
+    } else {
+        incr t::failed
+        lappend t::failures $name
+        puts "FAIL  $name: $msg"
+    }
+}
+
+# Assertions raise errors with a readable reason.
+proc expect_near {got want tol what} {
+    if {![string is double -strict $got] || abs($got - $want) > $tol} {
+        error "$what: got $got, want $want +- $tol"
+    }
+}
+proc expect_true {cond what} {
+    if {![uplevel 1 [list expr $cond]]} { error "$what: not true: $cond" }
+}
+# The script must fail: an error whose message matches the pattern.
+proc expect_error {script pattern what} {
+    if {![catch {uplevel 1 $script} msg]} { error "$what: no error raised" }
+    if {![regexp -- $pattern $msg]} { error "$what: wrong error '$msg' (want /$pattern/)" }
+}
