@@ -6,7 +6,7 @@ S {}
 E {}
 T {bias: mirrors of the 10 uA bench current (no self-biased loop, so no start-up circuit). 60 uA at tt with the reference: ibias 10 + pb 10 + nb 10 + ncmp 10 + pdac 10 + ndac 10.} -40 -360 0 0 0.2 0.2 {}
 T {nb, pb: the distribution contract (nfet_01v8 W=4 L=1 and pfet_01v8 W=8 L=1 diodes, 10 uA each). ibias has its own diode, so the pin's parasitics and whatever reaches it stay off nb.} -40 -330 0 0 0.2 0.2 {}
-T {pdac, ndac: references of offset_dac (unit source pfet W=2 L=14 at 0.40 uA; sinks nfet W=6.3 L=8 at 12.6 uA = 31.5 units, which the ndac diode W=5 L=8 at 10 uA sets by 6.3/5).} -40 -300 0 0 0.2 0.2 {}
+T {pdac, ndac: references of offset_dac (unit source pfet W=2 L=14 at 0.40 uA; sinks nfet W=6.3 L=8 at 31.5 units, 12.8 uA, which the ndac diode W=5 L=8 at 25 units sets by 6.3/5).} -40 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MREF L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -70,7 +70,7 @@ C {lab_pin.sym} 20 830 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} -20 800 0 0 {name=l27 lab=ibias}
 C {lab_pin.sym} 20 800 0 1 {name=l28 lab=vss}
 T {feeds pdac: 10 uA, 1:1 copy of MREF (Vds = pdac, 0.51 V at tt, 0.22 V at slow: above its 0.11 V Vdsat)} 60 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MPD L=14 W=2 nf=1 mult=25 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MPD L=14 W=2 nf=1 mult=24 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 620 770 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 620 830 0 1 {name=l30 lab=pdac}
 C {lab_pin.sym} 580 800 0 0 {name=l31 lab=pdac}
 C {lab_pin.sym} 620 800 0 1 {name=l32 lab=vdd}
-T {pdac diode: 25 DAC units (W=2 L=14 each, 0.40 uA): long and narrow for a low gm/I (6.6/V at tt), so a unit's sigma is about 0.8% and its noise low} 660 780 0 0 0.2 0.2 {}
+T {pdac diode: 24 DAC units (W=2 L=14 each): 10 uA / 24 = 0.417 uA, 0.40-0.41 uA in the DAC after MPDF's lower Vds (about -2%); long and narrow for a low gm/I (6.6/V at tt), so a unit's sigma is about 0.8% and its noise low} 660 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MNDF L=14 W=2 nf=1 mult=25 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -87,7 +87,7 @@ C {lab_pin.sym} 620 970 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 620 1030 0 1 {name=l34 lab=ndac}
 C {lab_pin.sym} 580 1000 0 0 {name=l35 lab=pdac}
 C {lab_pin.sym} 620 1000 0 1 {name=l36 lab=vdd}
-T {feeds ndac: 25 DAC units, 10 uA; the sinks thus track the unit sources in ratio, and the DAC's common-mode current stays near zero over corners} 660 980 0 0 0.2 0.2 {}
+T {feeds ndac: 25 DAC units, 10.2 uA; the sinks thus track the unit sources in ratio, and the DAC's common-mode current stays near zero over corners} 660 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MND L=8 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -96,7 +96,7 @@ C {lab_pin.sym} 20 970 0 1 {name=l37 lab=ndac}
 C {lab_pin.sym} 20 1030 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} -20 1000 0 0 {name=l39 lab=ndac}
 C {lab_pin.sym} 20 1000 0 1 {name=l40 lab=vss}
-T {ndac diode: W=5 L=8 at 10 uA; each DAC sink is W=6.3 L=8 (x1.26: 12.6 uA, half the 25.2 uA full scale); Vdsat 0.31 V under the sinks' 0.5 V} 60 980 0 0 0.2 0.2 {}
+T {ndac diode: W=5 L=8 at 25 units; each DAC sink is W=6.3 L=8 (x1.26: 31.5 units, half the 63-unit full scale); Vdsat 0.31 V under the sinks' 0.5 V} 60 980 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1300 0 0 0 {name=Cw_nb m=1 value=60f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1300 -30 0 1 {name=l41 lab=nb}
 C {lab_pin.sym} 1300 30 0 1 {name=l42 lab=vss}
