@@ -142,7 +142,9 @@ while k < np
     let w = ldb[k-1] / (ldb[k-1] - ldb[k])
     let fx = exp(ln(f[k-1]) + w * (ln(f[k]) - ln(f[k-1])))
     let phx = lph[k-1] + w * (lph[k] - lph[k-1])
+*   margin folded into (-180, 180]: a loop of the wrong sign reads negative, never 180 + 90
     let pmx = 180 + phx
+    let pmx = pmx - 360 * floor((pmx + 180) / 360)
     let ncross = ncross + 1
     if pmx < pm_min
       let pm_min = pmx
@@ -176,8 +178,10 @@ while k < np
     let fx = exp(ln(f[k-1]) + w * (ln(f[k]) - ln(f[k-1])))
     let phx = cph_[k-1] + w * (cph_[k] - cph_[k-1])
     let ncc = ncc + 1
-    if 180 + phx < cpm_min
-      let cpm_min = 180 + phx
+    let pmx = 180 + phx
+    let pmx = pmx - 360 * floor((pmx + 180) / 360)
+    if pmx < cpm_min
+      let cpm_min = pmx
     end
     let cugf = fx
   end

@@ -1,0 +1,84 @@
+# The stb deck's loop-gain measurement (Tian's double injection and Middlebrook's combination,
+# the control section of benches/stb.sp) around a linear stand-in of known loop gain
+# (tests/cases/stb_standin.spice), run by ngspice. The very deck is used: its two includes are
+# replaced by the stand-in, and the header that signoff gives (supply parameter, temperature)
+# is added.
+#
+# Expected figures, from the stand-in's elements by hand (joined node 2.857 kOhm, 3 pF: pole at
+# 18.57 MHz; the bench's 10 kOhm and 1 pF count):
+#   differential  T = 5.714 / ((1 + s/w1)(1 + s/2pi 100 MHz)(1 + s/2pi 400 MHz))
+#     lg_dc_db 15.14, lg_10meg_db 13.99, ugf_mhz 79.37, pm_deg 53.50, crossings 1,
+#     phase -180 deg at 222.0 MHz where |T| = -15.34 dB (gain_reduction_margin_db)
+#   common mode   T = 14.29 / ((1 + s/w1)(1 + s/2pi 50 MHz))
+#     cm_lg_dc_db 23.10, cm_pm_deg 34.31 (crossing 109.0 MHz)
+# The two modes have unequal margins, so a swap of the modes is caught; a loop of the wrong sign
+# must not read as a margin; a deck without its probes must print no margin.
+
+# Runs the deck on the stand-in; sedit and dedit are lambdas ({t {...}}) applied to the
+# stand-in's text and to the deck's text. Returns the figures printed as "name = number".
+proc stb_run {name sedit dedit} {
+    global root
+    set dir [file join [pwd] build tests stb $name]
+    file delete -force $dir
+    file mkdir $dir
+    set f [open [file join $root benches stb.sp]]; set deck [read $f]; close $f
+    set f [open [file join $root tests cases stb_standin.spice]]; set standin [read $f]; close $f
+    set f [open [file join $dir standin.spice] w]; puts $f [apply $sedit $standin]; close $f
+    set n 0
+    set out {}
+    foreach line [split $deck "\n"] {
+        if {[regexp {^\.include \$ROOT/spice/(ota|stitia)\.spice} $line]} {
+            incr n
+            if {$n == 1} { lappend out ".include [file join $dir standin.spice]" }
+            continue
+        }
+        lappend out $line
+    }
+    if {$n != 2} { error "the deck's two includes were not found" }
+    set out [linsert $out 1 ".param vdd=1.8" ".temp 27"]
+    set f [open [file join $dir run.sp] w]; puts $f [apply $dedit [join $out "\n"]]; close $f
+    catch {exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1"}
+    set fig [dict create]
+    set f [open [file join $dir run.log]]
+    foreach line [split [read $f] "\n"] {
+        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> k v]} { dict set fig $k $v }
+    }
+    close $f
+    return $fig
+}
+set keep {t {return $t}}
+
+case "stb: known loop gain and margins of a linear stand-in" {
+    set fig [stb_run known $keep $keep]
+    foreach {k want tol} {
+        lg_dc_db 15.14 0.1  lg_10meg_db 13.99 0.15  ugf_mhz 79.37 1.5  pm_deg 53.50 1.0
+        crossings 1 0  gain_reduction_margin_db -15.34 0.3  cm_lg_dc_db 23.10 0.1  cm_pm_deg 34.31 1.0
+    } {
+        expect_true {[dict exists $fig $k]} "$k printed"
+        expect_near [dict get $fig $k] $want $tol $k
+    }
+}
+
+case "stb: a differential loop of the wrong sign reads no passing margin" {
+    set flip {t {
+        regsub {gdp oap vh dd3 0 2m} $t {gdp oap vh dd3 0 -2m} t
+        regsub {gdn oan vh dd3 0 -2m} $t {gdn oan vh dd3 0 2m} t
+        return $t }}
+    set fig [stb_run flipped $flip $keep]
+    expect_true {[dict exists $fig lf_phase_deg]} "lf_phase_deg printed"
+    expect_true {abs([dict get $fig lf_phase_deg]) > 170} "phase at 1 kHz reads the wrong sign"
+    if {[dict exists $fig pm_deg]} {
+        expect_true {[dict get $fig pm_deg] < 0} "pm_deg of a positive-feedback loop is negative"
+    }
+    # the common-mode loop is untouched and still reads its own margin
+    expect_near [dict get $fig cm_pm_deg] 34.31 1.0 cm_pm_deg
+}
+
+case "stb: a deck whose probes are missing prints no margin" {
+    set noprobe {t {
+        regsub -all -line {^vprb[pn] .*$} $t {} t
+        return $t }}
+    set fig [stb_run noprobe $keep $noprobe]
+    expect_true {![dict exists $fig pm_deg]} "no pm_deg without the voltage probes"
+    expect_true {![dict exists $fig cm_pm_deg]} "no cm_pm_deg without the voltage probes"
+}
