@@ -1,18 +1,19 @@
 # Known-answer tests of benches/dac_dnl.tcl (the offset DAC's LSB, DNL, INL and CM current).
-# Run: tclsh tests/dac_dnl.test.tcl   (exit 0 when every check passes, 1 otherwise)
+# Run by tests/run.tcl (tclsh tests/run.tcl dac_dnl); each check is one case of tests/lib.tcl.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root benches dac_dnl.tcl]
 
-set failures 0
+proc same {got want what} { if {$got ne $want} { error "$what: got $got, want $want" } }
 proc check {what got want {tol 1e-9}} {
-    if {abs($got - $want) > $tol} {
-        puts "FAIL $what: got $got, want $want"; incr ::failures
-    } else { puts "ok   $what" }
+    if {[string is double -strict $want]} {
+        uplevel 1 [list case $what [list expect_near $got $want $tol $what]]
+    } else {
+        uplevel 1 [list case $what [list same $got $want $what]]
+    }
 }
 proc check_error {what script} {
-    if {[catch {uplevel 1 $script} msg]} { puts "ok   $what ($msg)" } else {
-        puts "FAIL $what: no error"; incr ::failures }
+    uplevel 1 [list case $what [list expect_error $script . $what]]
 }
 # write a codes file from a list of output voltages (V); currents +12.6 uA / -12.3 uA
 proc write_codes {path vods {first 0}} {
@@ -99,5 +100,3 @@ check_error "zero full scale" { dacdnl::figures [dacdnl::read_codes $tmp/flat.tx
 check "script exit code on a missing file" [catch {exec tclsh [file join $root benches dac_dnl.tcl] $tmp/none.txt}] 1
 
 file delete -force $tmp
-if {$failures} { puts "$failures check(s) failed"; exit 1 }
-puts "all checks passed"

@@ -1,19 +1,19 @@
 # Known-answer tests of benches/noise_contrib.tcl (grouping of the TIA's .noise summary).
-# Run: tclsh tests/noise_contrib.test.tcl   (exit 0 when every check passes, 1 otherwise)
+# Run by tests/run.tcl (tclsh tests/run.tcl noise_contrib); each check is one case of tests/lib.tcl.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root benches noise_contrib.tcl]
 
-set failures 0
+proc same {got want what} { if {$got ne $want} { error "$what: got $got, want $want" } }
 proc check {what got want {tol 1e-9}} {
     if {[string is double -strict $want]} {
-        set bad [expr {abs($got - $want) > $tol}]
-    } else { set bad [expr {$got ne $want}] }
-    if {$bad} { puts "FAIL $what: got $got, want $want"; incr ::failures } else { puts "ok   $what" }
+        uplevel 1 [list case $what [list expect_near $got $want $tol $what]]
+    } else {
+        uplevel 1 [list case $what [list same $got $want $what]]
+    }
 }
 proc check_error {what script} {
-    if {[catch {uplevel 1 $script} msg]} { puts "ok   $what ($msg)" } else {
-        puts "FAIL $what: no error"; incr ::failures }
+    uplevel 1 [list case $what [list expect_error $script . $what]]
 }
 set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] noise_contrib_test.[pid]]
 file mkdir $tmp
@@ -102,5 +102,3 @@ check_error "no device" { noisecontrib::figures [noisecontrib::read_summary $tmp
 check "script exit code on a missing file" [catch {exec tclsh [file join $root benches noise_contrib.tcl] $tmp/none.txt}] 1
 
 file delete -force $tmp
-if {$failures} { puts "$failures check(s) failed"; exit 1 }
-puts "all checks passed"
