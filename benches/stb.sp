@@ -9,19 +9,25 @@
 * loop), runs 3-4 in phase (common-mode loop through cmfb_dda). The DC of every probe is 0, so
 * the operating point is that of the closed TIA.
 *
-* Loop shape, shape (a) of the plan: -20 dB/decade from the output node to the crossing.
-* Phase budget at tt, from this deck's own .ac and the OTA's stage runs (benches/ota_ac.sp):
-*   poles:  output node (Cf in series with Cin plus 1 pF, through Rf+Rs, the load and s3's ro)
-*           near 3 MHz; s1's pole r_out1 Cc (1+G_mL Rc) near 2 MHz; s2's pole (Rb2 || ro with
-*           s3's gate) near 100 MHz; s1's G_mL/C_L1 and the PMOS input pair's drains several
-*           hundred MHz.
-*   zeros:  s1's Rc-Cc zero near 35 MHz; Rin-Cin near 50 MHz (Rin 24 Ohm, Cin 130 pF), with
-*           its pole Rin (Cin series Cf) near 250 MHz.
-*   At the 32 MHz crossing: -90 (output node) -87 (s1's pole) +42 (s1's zero) +32 (Rin's
-*   zero) -18 (s2) -10 (Rin's pole, s1's G_mL/C_L1, the ff path's phase) + lag of the
-*   remaining parasitics, about -105 deg in all: phase margin near 75 deg.
-*   The loop falls at 40 dB/decade only between 2 and 10 MHz, where its phase stays above
-*   -125 deg; the phase passes -180 deg only near 1 GHz, far above the crossing.
+* Loop shape, shape (a) of the plan: -20 dB/decade from the output node to the crossing, with
+* the zeros of s1 (Rc-Cc) and of the feedback path (Rin-Cin) placed at the crossing.
+* Phase budget at tt, 27 C (poles and zeros estimated from the operating point of benches/op.sp
+* and the cells' values; the sum is checked by this deck's own reading):
+*   poles:  s1: r_out1 Cc (1 + G_mL Rc) = 13 kOhm x 0.4 pF x 19.5: 1.6 MHz
+*           output node: Cf in series with Cin plus 1 pF through Rf+Rs || 10 kOhm || s3's ro:
+*           about 3 MHz
+*           s2: (Rb2 || ro) x (s3's PMOS gate and drains) = 4.6 kOhm x 0.35 pF: about 100 MHz
+*           Rin's pole, Rin x (Cin in series with Cf) = 37 Ohm x 25.7 pF: 166 MHz
+*           s1: G_mL / C_L1 = 1.7 mS / about 1 pF: about 270 MHz
+*   zeros:  s1: 1/(2 pi Rc Cc) = 1/(2 pi 10.9 kOhm 0.4 pF): 36 MHz
+*           feedback path: 1/(2 pi Rin Cin) = 1/(2 pi 37 Ohm 130 pF): 33 MHz
+*   At the crossing (36 MHz): -85 (output node) -88 (s1's pole) +45 (s1's zero) +47 (Rin's
+*   zero) -20 (s2) -12 (Rin's pole) -8 (G_mL/C_L1) = -121 deg from these alone: a margin near
+*   59 deg. The deck reads 77 deg: the ff path (in phase with the main path within 20 deg at the
+*   crossing, benches/ota_ac.sp) and the output node's resistive part (Rin in the path to
+*   ground) add the rest.
+*   The loop falls at 40 dB/decade only between 2 and about 20 MHz, where its phase stays above
+*   -125 deg; the phase passes -180 deg near 290 MHz, 11 dB below 0 dB (gain margin).
 * Figures (name = number): lg_10meg_db, pm_deg (the smallest margin over every 0 dB crossing),
 * ugf_mhz (the highest crossing), crossings (number of 0 dB crossings of |L|),
 * gain_reduction_margin_db (|L| in dB where the phase first passes -180 deg; negative when that

@@ -15,7 +15,7 @@
 * Stability comes from zeros, not from a Miller capacitor (thesis "Analysis and Design of
 * Highly Linear Base-Band Filters for SAW-Less FDD Receivers", Pavia, 2019, section 2.3.1,
 * eq. 2.6-2.9): s1's loads turn into degenerated diodes above 1/(2 pi Rc Cc), so s1 has a
-* pole near 2 MHz and a zero near 35 MHz and then a flat gain gm1 Rc/(1+G_mL Rc); s2 is a
+* pole near 1.6 MHz and a zero near 36 MHz and then a flat gain gm1 Rc/(1+G_mL Rc); s2 is a
 * wide, low-gain stage; the ff transconductor adds o1's signal straight to the output; and
 * the feedback network's zero (Rin with Cin, spice/stitia.spice) lifts the phase near the
 * loop's crossing. Loop shape and phase budget: benches/stb.sp.
@@ -23,7 +23,7 @@
 * Bias (architecture R2): the pb tail sets s1 (600 uA); s1's loads are diodes for CM through
 * Rb1 and set o1's CM; s2 (no tail) and the ff devices mirror those loads; s2's PMOS loads
 * are diodes for CM through Rb2 and set o2's CM; s3's PMOS mirrors them. Currents at tt:
-* s1 2 x 300 uA, s2 2 x 100 uA, s3 2 x about 520 uA (ff 195, nb sink 240, cmc about 85).
+* s1 2 x 300 uA, s2 2 x 100 uA, s3 2 x about 525 uA (ff 190, nb sink 232, cmc about 85).
 
 .subckt ota vdd vss inp inn outp outn cmc nb pb
 xs1 vdd vss inp inn o1p o1n pb ota_s1

@@ -12,88 +12,89 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=pr}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {local leg: 10 uA from nb into a PMOS diode} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MPR L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {local leg: 10 uA from nb into a PMOS diode} 60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 0 0 0 {name=MPR L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 30 0 0 {name=l5 sig_type=std_logic lab=pr}
-C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=pr}
-C {lab_pin.sym} 280 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {local PMOS reference, as the bias cells pb diode} 300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MTA L=1 W=8 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 580 30 0 0 {name=l5 sig_type=std_logic lab=pr}
+C {lab_pin.sym} 540 0 0 0 {name=l6 sig_type=std_logic lab=pr}
+C {lab_pin.sym} 580 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
+T {local PMOS reference, as the bias cells pb diode} 620 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 0 0 0 {name=MTA L=1 W=8 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 540 30 0 0 {name=l9 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=pr}
-C {lab_pin.sym} 540 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {tail of pair A: 40 uA} 560 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=MTB L=1 W=8 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1140 30 0 0 {name=l9 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 1100 0 0 0 {name=l10 sig_type=std_logic lab=pr}
+C {lab_pin.sym} 1140 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1140 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {tail of pair A: 40 uA} 1180 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MTB L=1 W=8 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 800 30 0 0 {name=l13 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=pr}
-C {lab_pin.sym} 800 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {tail of pair B: 40 uA} 820 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MA1 L=0.5 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1700 30 0 0 {name=l13 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 1660 0 0 0 {name=l14 sig_type=std_logic lab=pr}
+C {lab_pin.sym} 1700 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
+T {tail of pair B: 40 uA} 1740 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=MA1 L=0.5 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1060 30 0 0 {name=l17 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1060 -30 0 0 {name=l19 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=ta}
-T {pair A: outp against vcm; lvt for 0.5 V inputs at 1.62 V} 1080 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MA2 L=0.5 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 20 350 0 0 {name=l17 sig_type=std_logic lab=na}
+C {lab_pin.sym} -20 320 0 0 {name=l18 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 20 290 0 0 {name=l19 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 20 320 0 0 {name=l20 sig_type=std_logic lab=ta}
+T {pair A: outp against vcm; lvt for 0.5 V inputs at 1.62 V} 60 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 320 0 0 {name=MA2 L=0.5 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 30 0 0 {name=l21 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1320 -30 0 0 {name=l23 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=ta}
-T {pair A, vcm side: drives cmc} 1340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=MB1 L=0.5 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 580 350 0 0 {name=l21 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 540 320 0 0 {name=l22 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 580 290 0 0 {name=l23 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 580 320 0 0 {name=l24 sig_type=std_logic lab=ta}
+T {pair A, vcm side: drives cmc} 620 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 320 0 0 {name=MB1 L=0.5 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 290 0 0 {name=l25 sig_type=std_logic lab=na}
-C {lab_pin.sym} -20 260 0 0 {name=l26 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 20 230 0 0 {name=l27 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 20 260 0 0 {name=l28 sig_type=std_logic lab=tb}
-T {pair B: outn against vcm} 40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 260 0 0 {name=MB2 L=0.5 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1140 350 0 0 {name=l25 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1100 320 0 0 {name=l26 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1140 290 0 0 {name=l27 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 1140 320 0 0 {name=l28 sig_type=std_logic lab=tb}
+T {pair B: outn against vcm} 1180 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 320 0 0 {name=MB2 L=0.5 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 290 0 0 {name=l29 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 240 260 0 0 {name=l30 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 280 230 0 0 {name=l31 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 280 260 0 0 {name=l32 sig_type=std_logic lab=tb}
-T {pair B, vcm side} 300 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 260 0 0 {name=RLA W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 520 230 0 0 {name=l33 sig_type=std_logic lab=na}
-C {lab_pin.sym} 520 290 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 260 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {load about 14 kOhm, as RLB, keeps the pairs symmetric} 560 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 780 260 0 0 {name=RLB W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 780 230 0 0 {name=l36 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 780 290 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 760 260 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {load about 14 kOhm: gain about 3.5, cmc near 0.6 V, cmc pole above 100 MHz} 820 300 0 0 0.2 0.2 {}
-C {capa.sym} 1040 260 0 0 {name=Cw_cmc m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 230 0 0 {name=l39 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 1040 290 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {estimated wire load} 1080 300 0 0 0.2 0.2 {}
-C {capa.sym} 1300 260 0 0 {name=Cw_na m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1300 230 0 0 {name=l41 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1300 290 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {estimated wire load} 1340 300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1700 350 0 0 {name=l29 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 1660 320 0 0 {name=l30 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1700 290 0 0 {name=l31 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 1700 320 0 0 {name=l32 sig_type=std_logic lab=tb}
+T {pair B, vcm side} 1740 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=RLA W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 610 0 0 {name=l33 sig_type=std_logic lab=na}
+C {lab_pin.sym} 0 670 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 640 0 0 {name=l35 sig_type=std_logic lab=vss}
+T {load about 14 kOhm, as RLB, keeps the pairs symmetric} 60 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 640 0 0 {name=RLB W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 560 610 0 0 {name=l36 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 560 670 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 640 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {load about 14 kOhm: gain about 3.5, cmc near 0.6 V, cmc pole
+above 100 MHz} 620 680 0 0 0.2 0.2 {}
+C {capa.sym} 1120 640 0 0 {name=Cw_cmc m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1120 610 0 0 {name=l39 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 1120 670 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {estimated wire load} 1180 680 0 0 0.2 0.2 {}
+C {capa.sym} 1680 640 0 0 {name=Cw_na m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1680 610 0 0 {name=l41 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1680 670 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {estimated wire load} 1740 680 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=outp}

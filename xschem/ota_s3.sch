@@ -12,104 +12,107 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=o2p}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {main CS: 9 fingers of M7s 10 um, about 520 uA at its larger Vds; gm about 3.3 mS} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=M10 L=0.5 W=90 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {main CS: 9 fingers of M7s 10 um, about 520 uA at its larger
+Vds; gm about 3.3 mS} 60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=M10 L=0.5 W=90 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 30 0 0 {name=l5 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=o2n}
-C {lab_pin.sym} 280 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {main CS, outn side} 300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M11 L=1 W=4 nf=1 mult=24 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 580 30 0 0 {name=l5 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 540 0 0 0 {name=l6 sig_type=std_logic lab=o2n}
+C {lab_pin.sym} 580 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
+T {main CS, outn side} 620 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 0 0 0 {name=M11 L=1 W=4 nf=1 mult=24 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 540 30 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {fixed sink: 24 x the nb reference = 240 uA} 560 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M12 L=1 W=4 nf=1 mult=24 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1140 -30 0 0 {name=l9 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1100 0 0 0 {name=l10 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1140 30 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {fixed sink: 24 x the nb reference = 240 uA} 1180 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M12 L=1 W=4 nf=1 mult=24 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 800 30 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {fixed sink, outn side} 820 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=M13 L=0.5 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1700 -30 0 0 {name=l13 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1660 0 0 0 {name=l14 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1700 30 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {fixed sink, outn side} 1740 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=M13 L=0.5 W=48 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1060 -30 0 0 {name=l17 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 1060 30 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {CM trim: about 90 uA at cmc near 0.62 V; cmc up sinks more} 1080 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=M14 L=0.5 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 20 290 0 0 {name=l17 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -20 320 0 0 {name=l18 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 20 350 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 320 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {CM trim: about 85 uA at cmc near 0.57 V, the DDA level at zero
+CM error; wide for gm (CM loop gain); cmc up sinks more} 60 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 320 0 0 {name=M14 L=0.5 W=48 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 -30 0 0 {name=l21 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 1320 30 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {CM trim, outn side} 1340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=M15 L=0.5 W=64 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 580 290 0 0 {name=l21 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 540 320 0 0 {name=l22 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 580 350 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 320 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {CM trim, outn side} 620 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 320 0 0 {name=M15 L=0.5 W=64 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 230 0 0 {name=l25 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -20 260 0 0 {name=l26 sig_type=std_logic lab=o1n}
-C {lab_pin.sym} 20 290 0 0 {name=l27 sig_type=std_logic lab=s15}
-C {lab_pin.sym} 20 260 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {feedforward on outp from the other sides o1 (o1n): 4 of M3s fingers, 1.5 Rdeg, about 195 uA} 40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 260 0 0 {name=M16 L=0.5 W=64 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1140 290 0 0 {name=l25 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1100 320 0 0 {name=l26 sig_type=std_logic lab=o1n}
+C {lab_pin.sym} 1140 350 0 0 {name=l27 sig_type=std_logic lab=s15}
+C {lab_pin.sym} 1140 320 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {feedforward on outp from the other sides o1 (o1n): 4 of M3s 6
+fingers on 1.5 Rdeg, about 190 uA} 1180 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 320 0 0 {name=M16 L=0.5 W=64 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 230 0 0 {name=l29 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 240 260 0 0 {name=l30 sig_type=std_logic lab=o1p}
-C {lab_pin.sym} 280 290 0 0 {name=l31 sig_type=std_logic lab=s16}
-C {lab_pin.sym} 280 260 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {feedforward on outn from o1p} 300 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 260 0 0 {name=Rd15a W=1.41 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 520 230 0 0 {name=l33 sig_type=std_logic lab=s15}
-C {lab_pin.sym} 520 290 0 0 {name=l34 sig_type=std_logic lab=s15b}
-C {lab_pin.sym} 500 260 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {1.5 Rdeg: one unit plus two in parallel} 560 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 780 260 0 0 {name=Rd15b W=1.41 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 780 230 0 0 {name=l36 sig_type=std_logic lab=s15b}
-C {lab_pin.sym} 780 290 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 760 260 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1040 260 0 0 {name=Rd15c W=1.41 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 230 0 0 {name=l39 sig_type=std_logic lab=s15b}
-C {lab_pin.sym} 1040 290 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 260 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 260 0 0 {name=Rd16a W=1.41 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 230 0 0 {name=l42 sig_type=std_logic lab=s16}
-C {lab_pin.sym} 1300 290 0 0 {name=l43 sig_type=std_logic lab=s16b}
-C {lab_pin.sym} 1280 260 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {1.5 Rdeg, outn side} 1340 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=Rd16b W=1.41 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 490 0 0 {name=l45 sig_type=std_logic lab=s16b}
-C {lab_pin.sym} 0 550 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 520 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 260 520 0 0 {name=Rd16c W=1.41 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 260 490 0 0 {name=l48 sig_type=std_logic lab=s16b}
-C {lab_pin.sym} 260 550 0 0 {name=l49 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 240 520 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {capa.sym} 520 520 0 0 {name=Cw_outp m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 520 490 0 0 {name=l51 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 520 550 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {estimated wire load} 560 560 0 0 0.2 0.2 {}
-C {capa.sym} 780 520 0 0 {name=Cw_outn m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 780 490 0 0 {name=l53 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 780 550 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {estimated wire load} 820 560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1700 290 0 0 {name=l29 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1660 320 0 0 {name=l30 sig_type=std_logic lab=o1p}
+C {lab_pin.sym} 1700 350 0 0 {name=l31 sig_type=std_logic lab=s16}
+C {lab_pin.sym} 1700 320 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {feedforward on outn from o1p} 1740 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=Rd15a W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 610 0 0 {name=l33 sig_type=std_logic lab=s15}
+C {lab_pin.sym} 0 670 0 0 {name=l34 sig_type=std_logic lab=s15b}
+C {lab_pin.sym} -20 640 0 0 {name=l35 sig_type=std_logic lab=vss}
+T {1.5 Rdeg: one unit plus two in parallel, the units of Rdeg3} 60 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 640 0 0 {name=Rd15b W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 560 610 0 0 {name=l36 sig_type=std_logic lab=s15b}
+C {lab_pin.sym} 560 670 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 640 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1120 640 0 0 {name=Rd15c W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1120 610 0 0 {name=l39 sig_type=std_logic lab=s15b}
+C {lab_pin.sym} 1120 670 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 640 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1680 640 0 0 {name=Rd16a W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 610 0 0 {name=l42 sig_type=std_logic lab=s16}
+C {lab_pin.sym} 1680 670 0 0 {name=l43 sig_type=std_logic lab=s16b}
+C {lab_pin.sym} 1660 640 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {1.5 Rdeg, outn side} 1740 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 960 0 0 {name=Rd16b W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 930 0 0 {name=l45 sig_type=std_logic lab=s16b}
+C {lab_pin.sym} 0 990 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 960 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 560 960 0 0 {name=Rd16c W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 560 930 0 0 {name=l48 sig_type=std_logic lab=s16b}
+C {lab_pin.sym} 560 990 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 960 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {capa.sym} 1120 960 0 0 {name=Cw_outp m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1120 930 0 0 {name=l51 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1120 990 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {estimated wire load} 1180 1000 0 0 0.2 0.2 {}
+C {capa.sym} 1680 960 0 0 {name=Cw_outn m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1680 930 0 0 {name=l53 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1680 990 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {estimated wire load} 1740 1000 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=o2p}
