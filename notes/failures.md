@@ -28,3 +28,26 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
   (kit thermal noise above 4kT (2/3) gm, plus flicker) and the unit sources 4.5 uV together.
   Not fixed yet: a push-pull DAC (each bit steers a 0.2 uA source and a 0.2 uA sink in opposite
   directions) halves the current and the noise power, at twice the devices.
+
+## offset_comp, stitia_cal and the cal bench
+
+- **Hysteresis 3.5 mV and 1 mV offset with no mismatch (comp, tt).** The first comparator drove
+  a NAND SR latch straight from the StrongARM outputs. The held state sets the gate capacitance
+  that each output sees (one NAND's series NMOS has a channel, the other's does not), so each
+  decision leans toward the previous one. In mismatch samples the decisions near the trip point
+  were not monotonic (1, 0, 0, 1 on a rising ramp), and hysteresis read -3.5 to +2.5 mV. Fix: an
+  equal inverter on each StrongARM output, then a NOR SR latch behind them, with a dummy inverter
+  so q and qb are loaded alike. Hysteresis now reads one ramp step (0.5 mV), offset 0.00 mV.
+- **Offset sigma 1.7 to 2.4 mV (comp, tt, mismatch run).** Preamp pair pfet_01v8_lvt W=24 L=2
+  (gain 4.8), then W=80 L=1 (gain 8.8): 12 samples gave offsets from -2.75 to +3.25 mV. Cause:
+  the kit's lvt pfet Vth mismatch on a 48-80 um2 pair; a diagnostic run (preamp output against
+  input) showed the pair's share larger than the latch's. Fix: W=320 L=1 (320 um2) and the
+  latch inputs W=8 L=1: 8 samples from -1.5 to +1.0 mV, sigma about 0.8 mV. Cost: about 0.8 pF
+  more a side on the TIA outputs (.ac of the comparator, tt). The preamp gain stays near 8.6: at
+  20 uA the lvt pfet reaches gm/Id of about 12 only.
+- **cal bench's measures (cal, tt, first run).** Four slips of ngspice's control language, each
+  made the run fail or read wrong: max(a, b) is not built in (ngspice warns of a two-argument
+  user function); '>' inside let is an output redirect (it wrote a file named "vh)"); a vector
+  named code is refused; {vdd} inside .control is not the parameter but the vector v(vdd), which
+  starts at 0 in a ramped run. Fixes: (a + b + |a - b|)/2, gt, ncode, and the logic threshold
+  from the settled supply read by a measure. tests/cal_meas.tcl holds these now.
