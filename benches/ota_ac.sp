@@ -43,8 +43,8 @@ xcfpa vgpa opa sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=25
 xcfna vgna ona sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=25
 xcinpa cipa vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=103
 xcinna cina vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=103
-xrinpa vgpa cipa sky130_fd_pr__res_generic_po w=2 l=1.5
-xrinna vgna cina sky130_fd_pr__res_generic_po w=2 l=1.5
+xrinpa vgpa cipa sky130_fd_pr__res_generic_po w=2 l=2
+xrinna vgna cina sky130_fd_pr__res_generic_po w=2 l=2
 rspa vgpa src 500
 rsna vgna src 500
 rlpa opa nx 10k
@@ -68,8 +68,8 @@ xcfpm vgpm opm sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=25
 xcfnm vgnm onm sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=25
 xcinpm cipm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=103
 xcinnm cinm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=103
-xrinpm vgpm cipm sky130_fd_pr__res_generic_po w=2 l=1.5
-xrinnm vgnm cinm sky130_fd_pr__res_generic_po w=2 l=1.5
+xrinpm vgpm cipm sky130_fd_pr__res_generic_po w=2 l=2
+xrinnm vgnm cinm sky130_fd_pr__res_generic_po w=2 l=2
 rspm vgpm src 500
 rsnm vgnm src 500
 rlpm opm nx 10k
@@ -93,8 +93,8 @@ xcfpf vgpf opf sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=25
 xcfnf vgnf onf sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=25
 xcinpf cipf vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=103
 xcinnf cinf vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=103
-xrinpf vgpf cipf sky130_fd_pr__res_generic_po w=2 l=1.5
-xrinnf vgnf cinf sky130_fd_pr__res_generic_po w=2 l=1.5
+xrinpf vgpf cipf sky130_fd_pr__res_generic_po w=2 l=2
+xrinnf vgnf cinf sky130_fd_pr__res_generic_po w=2 l=2
 rspf vgpf src 500
 rsnf vgnf src 500
 rlpf opf nx 10k

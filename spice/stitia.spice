@@ -38,13 +38,14 @@ xcfn inn outn sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=25
 * Shunt input: Cin about 130 pF (103 units), so that Rs Cin (500 Ohm x 130 pF = 65 ns) equals
 * Rf Cf (2 kOhm x 31.6 pF = 63 ns) and the noise gain stays flat at 5. Rin in series: its zero
 * 1/(2 pi Rin Cin) sets the loop's phase near the crossing (loop shape in benches/stb.sp).
-* Rin: res_generic_po w=2 l=1.5, about 37 Ohm at tt, zero 1/(2 pi Rin Cin) near 33 MHz, just
-* below the loop's 30-50 MHz crossing: it adds about 10 deg of margin over 24 Ohm (zero near
-* 51 MHz) at every corner, and its noise (0.8 nV/rtHz) stays small beside the OTA's.
+* Rin: res_generic_po w=2 l=2, about 50 Ohm at tt, zero 1/(2 pi Rin Cin) near 25 MHz, below the
+* loop's 30-45 MHz crossing, and its pole Rin (Cin series Cf) near 125 MHz: with 24 Ohm (zero
+* near 51 MHz) the margin at the fast corner was 54 deg, with 50 Ohm it is 61 deg or more at
+* every corner (benches/stb.sp). Its noise (1.2 nV/rtHz) stays small beside the OTA's.
 xcinp cinp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=103
 xcinn cinn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=103
-xrinp inp cinp sky130_fd_pr__res_generic_po w=2 l=1.5
-xrinn inn cinn sky130_fd_pr__res_generic_po w=2 l=1.5
+xrinp inp cinp sky130_fd_pr__res_generic_po w=2 l=2
+xrinn inn cinn sky130_fd_pr__res_generic_po w=2 l=2
 .ends stitia_open
 
 .subckt stitia vdd vss ibias vcm inp inn outp outn clk cmp_en d5 d4 d3 d2 d1 d0 cmp

@@ -40,18 +40,18 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1700 -30 0 0 {name=l13 sig_type=std_logic lab=o1p}
-C {lab_pin.sym} 1660 0 0 0 {name=l14 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 1660 0 0 0 {name=l14 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1700 30 0 0 {name=l15 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1700 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {load: 300 uA, lvt so that Vgs + I Rdeg keeps o1 near 0.72 V
-and M1 saturated at 85 C; 16 um fingers, mirrored by s2 and
-the ff device} 1740 40 0 0 0.2 0.2 {}
+T {load: 300 uA, gate on the CM node x; lvt so that Vgs + I Rdeg
+keeps o1 near 0.72 V and M1 saturated at 85 C; 16 um fingers,
+mirrored by s2 and the ff device} 1740 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=M4 L=0.5 W=96 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 290 0 0 {name=l17 sig_type=std_logic lab=o1n}
-C {lab_pin.sym} -20 320 0 0 {name=l18 sig_type=std_logic lab=g4}
+C {lab_pin.sym} -20 320 0 0 {name=l18 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 350 0 0 {name=l19 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 20 320 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {load, o1n side, as M3} 60 360 0 0 0.2 0.2 {}
@@ -59,8 +59,9 @@ C {sky130_fd_pr/res_high_po.sym} 560 320 0 0 {name=Rdeg3 W=1.41 L=0.35 model=res
 C {lab_pin.sym} 560 290 0 0 {name=l21 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 560 350 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 320 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {Rdeg about 360 Ohm (105 mV): G_mL = gm/(1+gm Rdeg) about 1.7
-mS; more would push o1 up and M1 out of saturation when hot} 620 360 0 0 0.2 0.2 {}
+T {Rdeg about 360 Ohm (105 mV): raises the loads ro and sets the
+unit that s2 and the ff device copy; more would push o1 up and
+M1 out of saturation when hot} 620 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1120 320 0 0 {name=Rdeg4 W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1120 290 0 0 {name=l24 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1120 350 0 0 {name=l25 sig_type=std_logic lab=vss}
@@ -70,32 +71,35 @@ C {sky130_fd_pr/res_high_po.sym} 1680 320 0 0 {name=Rb1p W=0.35 L=100 model=res_
 C {lab_pin.sym} 1680 290 0 0 {name=l27 sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 1680 350 0 0 {name=l28 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1660 320 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {Rb1 about 100 kOhm, well above r_out1 (about 13 kOhm): sets o1
-CM through the loads at DC} 1740 360 0 0 0.2 0.2 {}
+T {Rb1 about 100 kOhm, well above r_out1 (about 13 kOhm): the
+loads are diodes for CM through it at DC and set o1 CM; x is
+the CM node of o1 and a DM ground} 1740 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=Rb1n W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 610 0 0 {name=l30 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 0 670 0 0 {name=l31 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 640 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {Rb1, o1n side; x is the CM node of o1} 60 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 640 0 0 {name=Rcp W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 560 610 0 0 {name=l33 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 560 670 0 0 {name=l34 sig_type=std_logic lab=x}
+T {Rb1, o1n side} 60 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 640 0 0 {name=Rcp W=1.41 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 560 610 0 0 {name=l33 sig_type=std_logic lab=o1p}
+C {lab_pin.sym} 560 670 0 0 {name=l34 sig_type=std_logic lab=rcp}
 C {lab_pin.sym} 540 640 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {Rc about 11 kOhm: well above 1/G_mL, so above the zero s1
-flattens to gm1 Rc/(1+G_mL Rc), about 1.7} 620 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 640 0 0 {name=Rcn W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1120 610 0 0 {name=l36 sig_type=std_logic lab=g4}
-C {lab_pin.sym} 1120 670 0 0 {name=l37 sig_type=std_logic lab=x}
+T {Rc about 560 Ohm in series with Cc from o1 to x: above the
+zero s1 flattens to gm1 Rc, about 1.8; x, not the loads gates,
+takes the branch, so Rc noise stays out of the loads} 620 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1120 640 0 0 {name=Rcn W=1.41 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1120 610 0 0 {name=l36 sig_type=std_logic lab=o1n}
+C {lab_pin.sym} 1120 670 0 0 {name=l37 sig_type=std_logic lab=rcn}
 C {lab_pin.sym} 1100 640 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {Rc, o1n side} 1180 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 640 0 0 {name=Ccp model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 610 0 0 {name=l39 sig_type=std_logic lab=o1p}
-C {lab_pin.sym} 1680 670 0 0 {name=l40 sig_type=std_logic lab=g3}
-T {Cc 0.4 pF: zero 1/(2 pi Rc Cc) near 36 MHz, at the loop
-crossing; s1 pole near 2 MHz} 1740 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=Ccn model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 930 0 0 {name=l41 sig_type=std_logic lab=o1n}
-C {lab_pin.sym} 0 990 0 0 {name=l42 sig_type=std_logic lab=g4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 640 0 0 {name=Ccp model=cap_mim_m3_1 W=25 L=25 MF=6 spiceprefix=X}
+C {lab_pin.sym} 1680 610 0 0 {name=l39 sig_type=std_logic lab=rcp}
+C {lab_pin.sym} 1680 670 0 0 {name=l40 sig_type=std_logic lab=x}
+T {Cc 6 x 1.27 pF: pole 1/(2 pi r_out1 Cc) near 1.6 MHz, zero
+1/(2 pi Rc Cc) near 38 MHz at the loop crossing; bottom plate
+on the quiet CM node} 1740 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=Ccn model=cap_mim_m3_1 W=25 L=25 MF=6 spiceprefix=X}
+C {lab_pin.sym} 0 930 0 0 {name=l41 sig_type=std_logic lab=rcn}
+C {lab_pin.sym} 0 990 0 0 {name=l42 sig_type=std_logic lab=x}
 T {Cc, o1n side} 60 1000 0 0 0.2 0.2 {}
 C {capa.sym} 560 960 0 0 {name=Cw_o1p m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 560 930 0 0 {name=l43 sig_type=std_logic lab=o1p}
