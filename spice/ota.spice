@@ -25,7 +25,7 @@
 * Bias (architecture R2): the pb tail sets s1 (600 uA); s1's loads are diodes for CM through
 * Rb1 and set o1's CM; s2 (no tail) and the ff devices mirror those loads; s2's PMOS loads
 * are diodes for CM through Rb2 and set o2's CM; s3's PMOS mirrors them. Currents at tt:
-* s1 2 x 300 uA, s2 2 x 100 uA, s3 2 x about 525 uA (ff 190, nb sink 232, cmc about 85).
+* s1 2 x 300 uA, s2 2 x 100 uA, s3 2 x about 525 uA (ff 190, nb sink 195, cmc about 130).
 
 .subckt ota vdd vss inp inn outp outn cmc nb pb
 xs1 vdd vss inp inn o1p o1n pb ota_s1

@@ -23,7 +23,7 @@ C {lab_pin.sym} 540 0 0 0 {name=l6 sig_type=std_logic lab=o2n}
 C {lab_pin.sym} 580 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {main CS, outn side} 620 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 0 0 0 {name=M11 L=1 W=4 nf=1 mult=24 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1120 0 0 0 {name=M11 L=1 W=4 nf=1 mult=20 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -31,8 +31,9 @@ C {lab_pin.sym} 1140 -30 0 0 {name=l9 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1100 0 0 0 {name=l10 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1140 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1140 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {fixed sink: 24 x the nb reference = 240 uA} 1180 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M12 L=1 W=4 nf=1 mult=24 model=nfet_01v8 spiceprefix=X
+T {fixed sink: 20 x the nb reference = 200 uA, so that the cmc
+trim keeps 50-180 uA of range from slow to fast} 1180 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M12 L=1 W=4 nf=1 mult=20 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -41,7 +42,7 @@ C {lab_pin.sym} 1660 0 0 0 {name=l14 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1700 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {fixed sink, outn side} 1740 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=M13 L=0.5 W=48 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=M13 L=0.5 W=64 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -51,7 +52,7 @@ C {lab_pin.sym} 20 350 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 320 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {CM trim: about 85 uA at cmc near 0.57 V, the DDA level at zero
 CM error; wide for gm (CM loop gain); cmc up sinks more} 60 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 320 0 0 {name=M14 L=0.5 W=48 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 320 0 0 {name=M14 L=0.5 W=64 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
