@@ -3,9 +3,10 @@
 *
 * What it runs: one .ac of three copies of the OTA, each with its own cmfb_dda (closed CM loop)
 * and the TIA's own load on its outputs: Rf and Cf to a virtual-ground node that carries the
-* source (500 Ohm to 0.5 V) and Cin with Rin to ground, plus the next stage (10 kOhm to 0.5 V and
-* 1 pF a side); the same kit devices and values as spice/stitia.spice. The inputs are driven
-* open loop, 0.5 V common mode, 1 V differential AC; the bias cell serves all three copies.
+* source (500 Ohm to 0.5 V), Cin with Rin to ground and the offset DAC at mid code, plus the
+* comparator (held off) and the next stage (10 kOhm to 0.5 V and 1 pF a side); the same kit
+* devices and values as spice/stitia.spice. The inputs are driven open loop, 0.5 V common mode,
+* 1 V differential AC; the bias cell serves all three copies.
 *   copy a: the whole OTA (spice/ota.spice).
 *   copy m: main path alone: s3's ff gates (its o1p, o1n pins) are held at o1's operating point
 *           through 1 GOhm and grounded for AC by 1 F (bench elements), so only o1 -> s2 -> s3's
@@ -33,6 +34,17 @@ vnx nx 0 0.5
 * open-loop differential drive: 0.5 V CM, 1 V differential AC
 vip ip 0 dc 0.5 ac 0.5
 vin in 0 dc 0.5 ac 0.5 180
+* logic pins through 50 Ohm: DAC at mid code (d5 only), comparators held off, clock low
+vhi hi 0 {vdd}
+vlo lo 0 0
+rd5 d5 hi 50
+rd4 d4 lo 50
+rd3 d3 lo 50
+rd2 d2 lo 50
+rd1 d1 lo 50
+rd0 d0 lo 50
+ren cmp_en lo 50
+rck clk lo 50
 
 * ---- copy a: the whole OTA
 xotaa vdd vss ip in opa ona cmca nb pb ota
@@ -52,6 +64,9 @@ rlna ona nx 10k
 clpa opa 0 1p
 clna ona 0 1p
 xddaa vdd vss opa ona vcm cmca nb cmfb_dda
+xdaca vdd vss vgpa vgna d5 d4 d3 d2 d1 d0 ndac pdac offset_dac
+xcompa vdd vss opa ona clk cmp_en cmpa ncmp offset_comp
+ccmpa cmpa 0 5f
 
 * ---- copy m: main path alone (s3's ff gates held at o1's operating point, AC grounded)
 xs1m vdd vss ip in o1pm o1nm pb ota_s1
@@ -77,6 +92,9 @@ rlnm onm nx 10k
 clpm opm 0 1p
 clnm onm 0 1p
 xddam vdd vss opm onm vcm cmcm nb cmfb_dda
+xdacm vdd vss vgpm vgnm d5 d4 d3 d2 d1 d0 ndac pdac offset_dac
+xcompm vdd vss opm onm clk cmp_en cmpm ncmp offset_comp
+ccmpm cmpm 0 5f
 
 * ---- copy f: ff path alone (s3's PMOS gates held at o2's operating point, AC grounded)
 xs1f vdd vss ip in o1pf o1nf pb ota_s1
@@ -102,6 +120,9 @@ rlnf onf nx 10k
 clpf opf 0 1p
 clnf onf 0 1p
 xddaf vdd vss opf onf vcm cmcf nb cmfb_dda
+xdacf vdd vss vgpf vgnf d5 d4 d3 d2 d1 d0 ndac pdac offset_dac
+xcompf vdd vss opf onf clk cmp_en cmpf ncmp offset_comp
+ccmpf cmpf 0 5f
 
 .control
 set num_threads=1

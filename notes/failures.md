@@ -51,3 +51,43 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
   named code is refused; {vdd} inside .control is not the parameter but the vector v(vdd), which
   starts at 0 in a ramped run. Fixes: (a + b + |a - b|)/2, gt, ncode, and the logic threshold
   from the settled supply read by a measure. tests/cal_meas.tcl holds these now.
+
+## ota_s1, ota_s2, ota_s3, cmfb_dda and the stb, op and ota_ac benches
+
+- **s1's input pair in triode (first sizing, tt).** Loads on nfet_01v8 W=40 L=1 with 0.22 V
+  across Rdeg put o1 at 1.08 V, above the pair's common source (1.17 V less a Vdsat): the pair
+  ran at Vds 0.08 V and the loop gain read 0.2 dB at 1 MHz. Seen in a plain ngspice sizing deck.
+  Fix: nfet_01v8_lvt loads W=96 L=0.5 and a lighter Rdeg; o1 now sits near 0.72 V at tt.
+- **s3's PMOS at 840 uA instead of 500 uA (first sizing, tt).** pfet_01v8 L=0.15 in s2's loads
+  and s3: the mirror ran at Vds 0.86 V (diode) against 1.06 V (output) with gds 0.87 mS, so the
+  ratio of 5 became 6.2 and the CM loop railed (cmc at 0.97 V, outputs at 0.73 V). Fix:
+  pfet_01v8_lvt L=0.5 in both (s2's load W=20, s3 W=90), and s2's CS device with 3 x Rdeg
+  units so that it carries 100 uA; s3 now reads 525 uA.
+- **Output CM 83 mV high (first sizing, tt).** The DDA's level at zero CM error (40 uA in 14
+  kOhm, 0.56 V) sat below the Vgs that the nfet_01v8 cmc device needed (0.73 V), and the CM
+  loop's 11 dB of gain left the rest as error. Fix: cmc device on nfet_01v8_lvt, W=64, so it
+  carries its current near 0.57 V, and the fixed sink trimmed to 200 uA so that the cmc device
+  keeps 66 to 187 uA from slow to fast. Output CM now 0.516 V at tt (0.531 slow, 0.511 fast).
+- **Loop gain at 85 C 6 dB below 27 C (stb, tt 85 C, first cut).** The lvt pair's Vds fell to
+  0.27 V against a Vdsat of 0.18 V when hot (its Vsg falls faster than the loads' Vgs + I Rdeg)
+  and its ro to 9 kOhm. Fix: pair at L=2 (W=960; ro doubles) and Rdeg cut from 510 to 360 Ohm
+  (o1 50 mV lower): DC loop gain at tt 85 C 29.0 -> 37.2 dB.
+- **Phase margin 54 deg at fast (stb, fast 27 and 85 C).** With Rin = 24 Ohm its zero sat at
+  51 MHz at tt and near 60 MHz at fast (resistors and capacitors low), above the crossing, and
+  s1's Rc-Cc zero moved up alike. A larger Cc (7 units) gave only 2 deg. Fix: Rin 50 Ohm
+  (res_generic_po w=2 l=2, zero near 25 MHz at tt): 61.5 deg at fast 85 C, 74.5 at tt.
+- **Noise over its limit, mostly s1's Rc (noise, every corner).** In the first cut Rc sat between
+  each load's gate and the CM node (thesis eq. 2.6 as drawn), so below the Rc-Cc zero Rc's whole
+  noise voltage drove the load: 10.9 kOhm x G_mL = 1.7 mS gave about 7 nV/rtHz at the input a
+  side and 71 uV rms at the output at tt. Fix: the Rc-Cc branch goes from o1 to the CM node and
+  the loads' gates sit on that node, so Rc's noise reaches o1 only through Cc (s Cc Rc, below
+  0.02 in band); Rc 560 Ohm and Cc 7.6 pF keep the pole and zero (1.6 and 38 MHz) and the gain
+  above the zero. Noise now 43.5 uV at tt, 53.3 uV at slow 85 C; the input pair leads.
+- **Loop gain at 1 MHz below its 40 dB target at 85 C and at fast (stb).** Best figures now:
+  39.3 dB at tt 27 C, 35.4 dB at tt 85 C, 32.9 dB at fast 85 C (the rows at 10 MHz and the
+  margins hold at every corner). Cause: the kit's lvt PMOS has little ro (45 uS at 300 uA even at
+  L=2), so r_out1 is about 13 kOhm and s1's DC gain about 40; the output node (Rf+Rs, the load and
+  s3's ro) holds s3's gain. Attempts: (1) Cc 14x14 um (zero 36 MHz, pole above 1 MHz): +4.5 dB
+  at 1 MHz; (2) pair L=1 -> L=2: +2.8 dB at tt, margin -10 deg; (3) Rdeg 510 -> 360 Ohm: +1.9 dB
+  at tt, +4.7 dB at 85 C. Not yet tried: a cascoded pair (no headroom at 0.5 V CM and 1.62 V
+  without a bias line the cell does not have), s3 at longer L (its gate load lowers s2's pole).
