@@ -41,10 +41,12 @@
 .include $ROOT/spice/ota.spice
 .include $ROOT/spice/stitia.spice
 
-* Supply, the 10 uA bias reference, and the 0.5 V vcm reference (gates only)
+* Supply, the 10 uA bias reference, and the 0.5 V vcm reference (gates only). ibias_ua lets a
+* run lower the bias current (signoff sim ... stb --at ibias_ua=3,5: design-review R7).
+.param ibias_ua = 10
 vdd vdd 0 {vdd}
 vss vss 0 0
-iref vdd ibias 10u
+iref vdd ibias {ibias_ua * 1u}
 vcmr vcm 0 0.5
 
 * The source: 1 kOhm differential, 500 Ohm a side to a 0.5 V bench node
