@@ -55,14 +55,15 @@ C {lab_pin.sym} -20 320 0 0 {name=l18 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 350 0 0 {name=l19 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 20 320 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {load, o1n side, as M3} 60 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 320 0 0 {name=Rdeg3 W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 320 0 0 {name=Rdeg3 W=5.73 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 290 0 0 {name=l21 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 560 350 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 320 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {Rdeg about 360 Ohm (105 mV): raises the loads ro and sets the
-unit that s2 and the ff device copy; more would push o1 up and
-M1 out of saturation when hot} 620 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 320 0 0 {name=Rdeg4 W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+T {Rdeg about 360 Ohm (105 mV), the unit that s2 and the ff
+device copy; w=5.73 l=5 (29 um2): its mismatch, not the pair,
+set the offset at 0.5 um2; more drop would push M1 out of
+saturation when hot} 620 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1120 320 0 0 {name=Rdeg4 W=5.73 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1120 290 0 0 {name=l24 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1120 350 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 320 0 0 {name=l26 sig_type=std_logic lab=vss}

@@ -23,30 +23,30 @@ C {lab_pin.sym} 540 0 0 0 {name=l6 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 580 30 0 0 {name=l7 sig_type=std_logic lab=s6}
 C {lab_pin.sym} 580 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {CS on o1n, as M5} 620 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 0 0 0 {name=Rd5a W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1120 0 0 0 {name=Rd5a W=5.73 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1120 -30 0 0 {name=l9 sig_type=std_logic lab=s5}
 C {lab_pin.sym} 1120 30 0 0 {name=l10 sig_type=std_logic lab=s5b}
 C {lab_pin.sym} 1100 0 0 0 {name=l11 sig_type=std_logic lab=vss}
 T {3 Rdeg units in series (units of Rdeg3): 1/3 of the current at
 the same Vgs} 1180 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 0 0 0 {name=Rd5b W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 0 0 0 {name=Rd5b W=5.73 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 -30 0 0 {name=l12 sig_type=std_logic lab=s5b}
 C {lab_pin.sym} 1680 30 0 0 {name=l13 sig_type=std_logic lab=s5c}
 C {lab_pin.sym} 1660 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=Rd5c W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=Rd5c W=5.73 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 290 0 0 {name=l15 sig_type=std_logic lab=s5c}
 C {lab_pin.sym} 0 350 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 320 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 320 0 0 {name=Rd6a W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 320 0 0 {name=Rd6a W=5.73 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 290 0 0 {name=l18 sig_type=std_logic lab=s6}
 C {lab_pin.sym} 560 350 0 0 {name=l19 sig_type=std_logic lab=s6b}
 C {lab_pin.sym} 540 320 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {3 x Rdeg units, o2n side} 620 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 320 0 0 {name=Rd6b W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1120 320 0 0 {name=Rd6b W=5.73 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1120 290 0 0 {name=l21 sig_type=std_logic lab=s6b}
 C {lab_pin.sym} 1120 350 0 0 {name=l22 sig_type=std_logic lab=s6c}
 C {lab_pin.sym} 1100 320 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1680 320 0 0 {name=Rd6c W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 320 0 0 {name=Rd6c W=5.73 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 290 0 0 {name=l24 sig_type=std_logic lab=s6c}
 C {lab_pin.sym} 1680 350 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 320 0 0 {name=l26 sig_type=std_logic lab=vss}

@@ -80,29 +80,29 @@ C {lab_pin.sym} 1660 320 0 0 {name=l30 sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 1700 350 0 0 {name=l31 sig_type=std_logic lab=s16}
 C {lab_pin.sym} 1700 320 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {feedforward on outn from o1p} 1740 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=Rd15a W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=Rd15a W=5.73 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 610 0 0 {name=l33 sig_type=std_logic lab=s15}
 C {lab_pin.sym} 0 670 0 0 {name=l34 sig_type=std_logic lab=s15b}
 C {lab_pin.sym} -20 640 0 0 {name=l35 sig_type=std_logic lab=vss}
 T {1.5 Rdeg: one unit plus two in parallel, the units of Rdeg3} 60 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 640 0 0 {name=Rd15b W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 640 0 0 {name=Rd15b W=5.73 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 610 0 0 {name=l36 sig_type=std_logic lab=s15b}
 C {lab_pin.sym} 560 670 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 640 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1120 640 0 0 {name=Rd15c W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1120 640 0 0 {name=Rd15c W=5.73 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1120 610 0 0 {name=l39 sig_type=std_logic lab=s15b}
 C {lab_pin.sym} 1120 670 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 640 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1680 640 0 0 {name=Rd16a W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 640 0 0 {name=Rd16a W=5.73 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 610 0 0 {name=l42 sig_type=std_logic lab=s16}
 C {lab_pin.sym} 1680 670 0 0 {name=l43 sig_type=std_logic lab=s16b}
 C {lab_pin.sym} 1660 640 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {1.5 Rdeg, outn side} 1740 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 960 0 0 {name=Rd16b W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 960 0 0 {name=Rd16b W=5.73 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 930 0 0 {name=l45 sig_type=std_logic lab=s16b}
 C {lab_pin.sym} 0 990 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 960 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 960 0 0 {name=Rd16c W=1.41 L=0.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 960 0 0 {name=Rd16c W=5.73 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 930 0 0 {name=l48 sig_type=std_logic lab=s16b}
 C {lab_pin.sym} 560 990 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 960 0 0 {name=l50 sig_type=std_logic lab=vss}

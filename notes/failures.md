@@ -91,3 +91,14 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
   at 1 MHz; (2) pair L=1 -> L=2: +2.8 dB at tt, margin -10 deg; (3) Rdeg 510 -> 360 Ohm: +1.9 dB
   at tt, +4.7 dB at 85 C. Not yet tried: a cascoded pair (no headroom at 0.5 V CM and 1.62 V
   without a bias line the cell does not have), s3 at longer L (its gate load lowers s2's pole).
+- **Output offset before calibration sigma 18.9 mV (op, tt, 8 mismatch samples).** Up to 35 mV,
+  against the DAC's +-50 mV and the plan's sigma of 15 mV. Cause: the Rdeg units (res_high_po
+  w=1.41 l=0.35, 0.5 um2) of s1's loads: their mismatch moves each load's current by
+  (dR/R) I Rdeg G_mL, about 2 mV at the input a side. Loads of four times the area changed
+  nothing (17.6 mV). Fix: Rdeg units w=5.73 l=5 (29 um2, same 360 Ohm) in s1, s2 and the ff
+  device: sigma 4.5 mV, range -7.6 to +7.3 mV.
+- **The CM loop loses its gain at low bias (stb --at ibias_ua=3,5, every corner).** cm_lg_dc_db
+  -30 to -56 dB at 3 uA: the DDA's level (tail current times its 14 kOhm load) falls with the
+  bias while the cmc device's threshold does not, so the cmc device turns off. The differential
+  loop stays stable (pm_deg 43 or more, one crossing). Not fixed: a diode in the DDA's load
+  would track the threshold but cut the CM loop's gain by about 10 dB.
