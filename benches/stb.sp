@@ -16,19 +16,19 @@
 *   poles:  s1: r_out1 Cc = 13 kOhm x 7.6 pF: 1.6 MHz
 *           output node: Cf in series with Cin plus 1 pF through Rf+Rs || 10 kOhm || s3's ro:
 *           about 3 MHz
-*           s2: (Rb2 || ro) x (s3's PMOS gate and drains) = 4.6 kOhm x 0.35 pF: about 100 MHz
+*           s2: (Rb2 || ro) x (s3's PMOS gate and drains) = 6 kOhm x 0.35 pF: about 75 MHz
 *           Rin's pole, Rin x (Cin in series with Cf) = 50 Ohm x 25.7 pF: 125 MHz
 *           s1 above its zero: Rc x C_L1 = 560 Ohm x about 1 pF: about 280 MHz
 *   zeros:  s1: 1/(2 pi Rc Cc) = 1/(2 pi 560 Ohm 7.6 pF): 38 MHz
 *           feedback path: 1/(2 pi Rin Cin) = 1/(2 pi 50 Ohm 130 pF): 25 MHz
-*   At the crossing (35 MHz): -85 (output node) -87 (s1's pole) +43 (s1's zero) +55 (Rin's
-*   zero) -16 (Rin's pole) -19 (s2) -7 (s1 above its zero) = -116 deg from these alone: a
-*   margin near 64 deg. The deck reads 74 deg: the ff path (in phase with the main path within
-*   20 deg at the crossing, benches/ota_ac.sp) and the output node's resistive part add the rest.
+*   At the crossing (44 MHz): -86 (output node) -88 (s1's pole) +49 (s1's zero) +60 (Rin's
+*   zero) -19 (Rin's pole) -30 (s2) -9 (s1 above its zero) = -123 deg from these alone: a
+*   margin near 57 deg. The deck reads 73 deg: the ff path (in phase with the main path within
+*   25 deg at the crossing, benches/ota_ac.sp) and the output node's resistive part add the rest.
 *   At the fast corner both zeros move up (resistors and capacitors low) and the margin falls to
-*   61 deg (85 C); at slow they move down and it rises above 80 deg.
+*   61 deg (85 C); at slow they move down and it stays above 80 deg.
 *   The loop falls at 40 dB/decade only between 2 and about 20 MHz, where its phase stays above
-*   -125 deg at tt (-132 at fast); the phase passes -180 deg near 300 MHz, 12 dB below 0 dB
+*   -126 deg at tt (-133 at fast); the phase passes -180 deg near 290 MHz, 11 dB below 0 dB
 *   (gain margin).
 * Figures (name = number): lg_10meg_db, pm_deg (the smallest margin over every 0 dB crossing),
 * ugf_mhz (the highest crossing), crossings (number of 0 dB crossings of |L|),

@@ -68,14 +68,14 @@ C {lab_pin.sym} 1120 290 0 0 {name=l24 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1120 350 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 320 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {Rdeg, o1n side} 1180 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 320 0 0 {name=Rb1p W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 320 0 0 {name=Rb1p W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 290 0 0 {name=l27 sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 1680 350 0 0 {name=l28 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1660 320 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {Rb1 about 100 kOhm, well above r_out1 (about 13 kOhm): the
+T {Rb1 about 200 kOhm, well above r_out1 (about 13 kOhm): the
 loads are diodes for CM through it at DC and set o1 CM; x is
 the CM node of o1 and a DM ground} 1740 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=Rb1n W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=Rb1n W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 610 0 0 {name=l30 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 0 670 0 0 {name=l31 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 640 0 0 {name=l32 sig_type=std_logic lab=vss}

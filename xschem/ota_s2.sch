@@ -69,13 +69,13 @@ C {lab_pin.sym} 540 640 0 0 {name=l32 sig_type=std_logic lab=y}
 C {lab_pin.sym} 580 610 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 640 0 0 {name=l34 sig_type=std_logic lab=vdd}
 T {load, o2n side} 620 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 640 0 0 {name=Rb2p W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1120 640 0 0 {name=Rb2p W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1120 610 0 0 {name=l35 sig_type=std_logic lab=o2p}
 C {lab_pin.sym} 1120 670 0 0 {name=l36 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1100 640 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {Rb2 about 5.5 kOhm sets the DM gain (about 2) and keeps the s2
-pole near 100 MHz} 1180 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 640 0 0 {name=Rb2n W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+T {Rb2 about 8 kOhm sets the DM gain (about 2.7) and keeps the s2
+pole near 75 MHz, twice the crossing} 1180 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 640 0 0 {name=Rb2n W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 610 0 0 {name=l38 sig_type=std_logic lab=o2n}
 C {lab_pin.sym} 1680 670 0 0 {name=l39 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1660 640 0 0 {name=l40 sig_type=std_logic lab=vss}
