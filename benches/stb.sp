@@ -28,7 +28,7 @@
 *   At the fast corner both zeros move up (resistors and capacitors low) and the margin falls to
 *   61 deg (85 C); at slow they move down and it stays above 80 deg.
 *   The loop falls at 40 dB/decade only between 2 and about 20 MHz, where its phase stays above
-*   -126 deg at tt (-133 at fast); the phase passes -180 deg near 290 MHz, 11 dB below 0 dB
+*   -126 deg at tt (-131 at fast); the phase passes -180 deg near 290 MHz, 11 dB below 0 dB
 *   (gain margin).
 * Figures (name = number): lg_10meg_db, pm_deg (the smallest margin over every 0 dB crossing),
 * ugf_mhz (the highest crossing), crossings (number of 0 dB crossings of |L|),

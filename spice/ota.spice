@@ -17,10 +17,10 @@
 * eq. 2.6-2.9): s1's output impedance is r_out1 in parallel with Rc + 1/(s Cc), taken from o1
 * to the CM node of o1 (the form of eq. 2.6 with the loads' gates on that node, so Rc's noise
 * does not reach them): a pole near 1.6 MHz, a zero 1/(2 pi Rc Cc) near 38 MHz and then a
-* flat gain gm1 Rc, until C_L1 (eq. 2.9). s2 is a wide, low-gain stage (pole near 75 MHz); the ff transconductor
-* adds o1's signal straight to the output; and the feedback network's zero (Rin with Cin,
-* spice/stitia.spice) lifts the phase near the loop's crossing. Loop shape and phase budget:
-* benches/stb.sp.
+* flat gain gm1 Rc, until C_L1 (eq. 2.9). s2 is a wide, low-gain stage (pole near 75 MHz);
+* the ff transconductor adds o1's signal straight to the output; and the feedback network's
+* zero (Rin with Cin, spice/stitia.spice) lifts the phase near the loop's crossing. Loop shape
+* and phase budget: benches/stb.sp.
 *
 * Bias (architecture R2): the pb tail sets s1 (600 uA); s1's loads are diodes for CM through
 * Rb1 and set o1's CM; s2 (no tail) and the ff devices mirror those loads; s2's PMOS loads
