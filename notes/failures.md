@@ -102,3 +102,14 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
   bias while the cmc device's threshold does not, so the cmc device turns off. The differential
   loop stays stable (pm_deg 43 or more, one crossing). Not fixed: a diode in the DDA's load
   would track the threshold but cut the CM loop's gain by about 10 dB.
+- **Comparator starved at slow; preamp pair in triode at fast (comp, slow and fast).** At slow
+  (1.62 V, -40 C) the comparator drew 37 uA instead of 60 and took 63 ns to decide: the en
+  switch sat in series between ncmp and the diode's drain and gate, so its gate drive was
+  1.62 V less the diode's 0.85 V, near its threshold; the drop pushed the bias cell's PMOS
+  output (here the bench's) into triode. At fast (1.98 V, 85 C) the lvt pair's source sat at
+  0.76 V and its drains at 0.66 V: 0.1 V across the pair, preamp gain 3.4. Fixes: the diode's
+  gate now sits on ncmp and the switch in its drain (a drop of up to 0.6 V leaves it saturated),
+  with an lvt pass switch (no DC current) to the mirrors' gate line; loads 155 -> 140 squares;
+  the pair's bulk on vdd (the body effect lifts its source about 0.15 V). Now 56/59/62 uA and
+  gain 10.4/8.9/7.7 at slow/tt/fast, decisions in 4.4/3.2/2.9 ns; offset at tt over 8 samples
+  -0.5 to +1.5 mV, sigma 0.68 mV.

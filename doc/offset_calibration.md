@@ -1,0 +1,131 @@
+# stitia: offset comparator and power-up calibration (datasheet)
+
+Blocks: `offset_comp` (xschem/offset_comp.sch), `stitia_cal` (rtl/stitia_cal.sv). Benches:
+`comp` (benches/comp.sp, the comparator alone) and `cal` (benches/cal.sp, the whole TIA with
+the logic in Icarus). Every figure below is from the schematic (estimated wire loads, junction
+areas), in ngspice with the kit's models, and names the command that made it. Nothing here has
+been drawn or extracted yet.
+
+## Function
+
+At power-up, after the supply and the 10 uA bias current have settled and reset is released,
+`stitia_cal` runs a 6-bit successive approximation on the offset DAC (`offset_dac`) from code
+32. `offset_comp` senses V(outp)-V(outn) at the TIA output: it evaluates on each rising edge of
+the 1 MHz clock, and the logic takes its decision on the falling edge and sets the next trial
+bit, which leaves the DAC and the TIA 500 ns (7.8 Rf Cf) to settle before the next evaluation.
+After bit 0 the code holds, `cmp_en` falls (the comparator then draws no bias current) and
+`done` rises.
+
+## offset_comp
+
+Ports: `vdd vss inp inn clk en cmp ncmp`. cmp = 1 when V(inp) > V(inn) at the rising edge of
+clk; the decision holds until the next rising edge. inp, inn are the TIA's outp, outn (0.5 V
+common mode).
+
+| stage | devices | why |
+|---|---|---|
+| input buffers | clk and en each through an inverter; clk AND en by a NOR of the inverted pair | clk and en arrive through 50 Ohm with 1 ns edges; with en low the latch clock stays low (reset) |
+| own bias leg | ncmp into an nfet W=4 L=1 whose gate is ncmp and whose drain goes through the en switch; an lvt pass switch to the mirrors' gate line, pulled to vss when en is low | 10 uA from the bias cell (its contract); nothing on the shared nb/pb lines; the switch's drop does not move the gate, so it works at 1.62 V, -40 C |
+| preamplifier | pfet_01v8_lvt pair W=320 L=1 (32 fingers, bulk on vdd), 40 uA tail (4 x the W=8 L=1 unit), res_high_po loads 1.41 x 140 (about 32 kOhm) | offset (the pair's area), headroom at 0.5 V input CM (lvt), gain about 9, isolation of the latch's kickback |
+| StrongARM latch | nfet_01v8_lvt inputs W=8 L=1, cross-coupled W=2 L=0.3, four reset PMOS, tail switch | latch offset divided by the preamp gain; lvt for overdrive at a 0.6-0.67 V input CM |
+| buffers, SR latch, output | an equal inverter on each latch output (trip near 0.5 V), NOR SR latch, output inverter, a dummy inverter on q | the held state never loads the latch (see notes/failures.md), so no hysteresis |
+
+Figures of `comp` (a differential ramp from -10 to +10 mV and back at 0.5 mV a clock period,
+0.5 V CM, 500 Ohm a side; nominal devices). Command:
+`signoff sim signoff/stitia.toml comp --corner tt,slow,fast -j 2 --samples 0`
+
+| figure | tt (1.8 V, 27 C) | slow (1.62 V, -40 C) | fast (1.98 V, 85 C) |
+|---|---|---|---|
+| trip-point offset, mV | 0.00 | 0.00 | 0.00 |
+| hysteresis, mV (the ramp step is 0.5 mV) | 0.50 | 0.50 | 0.50 |
+| decision time, clk edge to cmp, 0.25 mV past the trip, ns | 3.2 | 4.4 | 2.9 |
+| kickback at the inputs through 500 Ohm, mV | 0.08 | 0.05 | 0.09 |
+| preamp gain | 8.9 | 10.4 | 7.7 |
+| preamp output CM, V | 0.64 | 0.67 | 0.60 |
+| supply current on (with the 10 uA ncmp leg), uA | 59.1 | 56.2 | 61.8 |
+| supply current off (en low, clock running), uA | 0.026 | 0.014 | 0.65 |
+
+The current off is the clock input inverter's switching and, at fast and 85 C, the leakage of
+the minimum-length logic; no bias current flows.
+
+Offset under mismatch (8 fixed-seed samples at tt):
+`signoff sim signoff/stitia.toml comp --corner tt --samples 8 -j 2`
+gives -0.50, -0.50, +0.50, +1.50, +0.25, 0.00, 0.00, -0.50 mV: mean +0.09 mV, sigma 0.68 mV,
+so 3 sigma about 2.0 mV against the 3 mV budget (architecture.md section 3). Eight samples
+estimate sigma to about +-25%; the slow and fast corners were not run under mismatch for the
+comparator alone (the cal bench below was).
+
+Input load on the TIA outputs: 0.34 pF differential with en high (0.67 pF a side for a
+differential signal) and 0.24 pF with en low, from a scratch .ac run of the comparator at tt
+(the comp deck's circuit with en held, 500 Ohm a side; not kept as a bench). The TIA's output
+node carries Cf in series with Cin (25.7 pF) and the 1 pF next stage.
+
+## stitia_cal
+
+Ports: `clk rst_n cmp -> d[5:0] cmp_en done`. Reset (rst_n low, asynchronous): d = 32,
+cmp_en = 0, done = 0. Sequence after rst_n rises, in either clock phase:
+
+| falling edge | action |
+|---|---|
+| 1 | cmp_en rises; cmp ignored (the comparator was off at the rising edge before) |
+| 2 to 7 | decision on bits 5 to 0: cmp = 1 clears the trial bit (the output is above zero; a higher code raises V(outp)-V(outn)), else keeps it; the next lower bit becomes the trial |
+| after 7 | code held, cmp_en low, done high |
+
+Only the cmp_en flop changes at the first falling edge after reset, so a release inside that
+edge's recovery window arms the SAR at that edge or the next, never half-way. The result is
+the largest code whose output is at or below zero, so the residual is within one LSB (1.6 mV)
+plus the comparator's offset.
+
+Test: `tclsh tests/run.tcl cal_reset_phase` (tests/cal_reset_phase_tb.sv in Icarus: releases
+in both clock phases, cmp unknown until cmp_en has been high through a rising edge, known
+offsets of -20, +13, -60 and +60 mV, codes 44, 23, 63 and 0, no unknown output after reset):
+45 passed, 0 failed. A copy that decides at the first edge, and one with the decision's sign
+swapped, were each run against it and failed (21 and 33 passed, 24 and 12 failed).
+
+## The cal bench: the whole TIA
+
+Supply, ibias and vcm ramp together over 2 us; the 1 MHz clock starts at 3.5 us; reset holds
+code 32 until 9.3 us; the SAR runs from 10 to 16 us; then a 10 uA differential current step at
+19 us. All analog blocks are transistors (ota, cmfb_dda, bias, offset_dac, offset_comp) with
+the kit's Rf, Cf, Cin, Rin; the logic is rtl/stitia_cal.sv in Icarus through d_cosim.
+Command (every row's corners and samples, as CI runs it):
+`make rtl netlists && signoff sim signoff/stitia.toml cal -j 2`
+
+Mismatch rows: 8 fixed-seed samples at each corner; transimpedance at -40, 27 and 85 C with
+nominal devices. Run on the schematics of all blocks as they stood at the time of the run
+(ota from its L=2 input-pair revision).
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| offset_before_mv, samples (code 32, largest over 2 us) | 1.45 to 7.56 | 1.09 to 6.62 | 0.97 to 7.74 | printed |
+| offset_after_mv, samples | 0.18 to 2.04 | 0.17 to 3.13 | 0.09 to 2.07 | 10 |
+| code, samples | 28 to 37 | 29 to 36 | 28 to 37 | |
+| offset_after_mv, nominal devices (code 31) | 0.81 | 0.85 | 0.73 | |
+| zt_kohm at -40 / 27 / 85 C | 3.885 / 3.975 / 4.066 | 4.383 / 4.488 / 4.604 | 3.345 / 3.419 / 3.477 | 3.8-4.2 (tt), 3.2-4.9 |
+| vocm_v, nominal | 0.516 | 0.531 | 0.511 | |
+| power_mw, nominal (comparator off) | 3.59 | 2.86 | 4.32 | 5 (tt) |
+
+The residual after calibration is the comparator's offset plus up to one LSB (1.6 mV): the
+worst sample, 3.13 mV at slow, started from 2.33 mV, so there the comparator's own offset is
+near 2-3 mV (its preamp gain is 10 at slow, and the lvt pair's mismatch is larger at -40 C).
+
+The measurements of the deck (largest |V(outp)-V(outn)| over 2 us windows, the code from the d
+pins, Zt from the settled step, power from the supply current) have known-answer tests on a
+synthetic circuit: `tclsh tests/run.tcl cal_meas` (peaks of unequal size in both orders, a run
+that never finishes and a run cut short must fail).
+
+![cal run](figures/cal_transient.png)
+
+The figure: tt, mismatch sample 1 of the run above (7.6 mV before, code 37, 0.18 mV after);
+V(outp)-V(outn) on top, the code and cmp_en below. Made by `tclsh benches/cal_plot.tcl RUN/cal_wave.txt out.svg
+"caption" && convert out.svg doc/figures/cal_transient.png`, from the cal_wave.txt that the
+deck writes in its run folder.
+
+## Not done
+
+- Not drawn, not extracted: every figure is from the schematic with estimated wire loads.
+- The comparator's noise is not simulated (ngspice's devices are silent in transient); at the
+  preamp's 0.68 mV offset sigma the decision near the trip point would dither by its
+  input-referred noise, which has not been estimated.
+- Kickback is shown through 500 Ohm; the TIA's own output impedance at the clock's harmonics is
+  lower in band and higher above its loop's crossing.
