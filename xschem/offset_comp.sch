@@ -184,7 +184,7 @@ C {lab_pin.sym} 1520 430 0 0 {name=l73 lab=xa}
 C {lab_pin.sym} 1480 400 0 0 {name=l74 lab=inp}
 C {lab_pin.sym} 1520 370 0 0 {name=l75 lab=tail}
 C {lab_pin.sym} 1520 400 0 0 {name=l76 lab=vdd}
-T {preamp pair, inp side: W L = 320 um2: the kit lvt pfet mismatch gives a comparator offset sigma near 0.8 mV (mismatch run, tt); separate instance from Mpb; weak inversion at 20 uA, gm/Id about 12; bulk on vdd: the body effect lifts the source about 0.15 V, so the pair stays saturated at fast, 85 C (0.36 V across it), and both share one nwell} 1540 340 0 0 0.2 0.2 {}
+T {preamp pair, inp side: W L = 320 um2: the kit lvt pfet mismatch gives a comparator offset sigma near 0.7 mV (8 samples, tt); separate instance from Mpb; weak inversion at 20 uA, gm/Id about 12; bulk on vdd: the body effect lifts the source about 0.15 V, so the pair stays saturated at fast, 85 C (0.36 V across it), and both share one nwell} 1540 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 400 0 0 {name=Mpb L=1 W=320 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -198,7 +198,7 @@ C {sky130_fd_pr/res_high_po.sym} 1500 600 0 0 {name=Rla W=1.41 L=140 model=res_h
 C {lab_pin.sym} 1500 570 0 0 {name=l81 lab=xa}
 C {lab_pin.sym} 1500 630 0 0 {name=l82 lab=vss}
 C {lab_pin.sym} 1480 600 0 0 {name=l83 lab=vss}
-T {load, about 32 kOhm (res_high_po 1.41 x 140): 20 uA x R = 0.64 V sets the latch input CM, below the pair source (0.76 V at fast, 85 C) by enough to keep the pair saturated; gain = (gm/Id) x I R, about 8 at tt} 1540 540 0 0 0.2 0.2 {}
+T {load, about 32 kOhm (res_high_po 1.41 x 140): 20 uA x R = 0.64 V sets the latch input CM, below the pair source (0.76 V at fast, 85 C) by enough to keep the pair saturated; gain = (gm/Id) x I R: 8.9 at tt, 10.4 slow, 7.7 fast} 1540 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 600 0 0 {name=Rlb W=1.41 L=140 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 570 0 0 {name=l84 lab=xb}
 C {lab_pin.sym} 1800 630 0 0 {name=l85 lab=vss}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 2220 770 0 0 {name=l91 lab=da}
 C {lab_pin.sym} 2180 800 0 0 {name=l92 lab=xb}
 C {lab_pin.sym} 2220 830 0 0 {name=l93 lab=ts}
 C {lab_pin.sym} 2220 800 0 0 {name=l94 lab=vss}
-T {latch input, xb side (xb rises when inp > inn: da, oa fall); W L = 8 um2 so its offset, divided by the preamp gain, stays near 0.3 mV; lvt for overdrive at a 0.71 V input CM (slow, -40 C)} 2240 740 0 0 0.2 0.2 {}
+T {latch input, xb side (xb rises when inp > inn: da, oa fall); W L = 8 um2 so its offset, divided by the preamp gain, stays near 0.3 mV; lvt for overdrive at a 0.60-0.67 V input CM (slow, -40 C)} 2240 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 800 0 0 {name=Mib L=1 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -48,12 +48,21 @@ Figures of `comp` (a differential ramp from -10 to +10 mV and back at 0.5 mV a c
 The current off is the clock input inverter's switching and, at fast and 85 C, the leakage of
 the minimum-length logic; no bias current flows.
 
-Offset under mismatch (8 fixed-seed samples at tt):
-`signoff sim signoff/stitia.toml comp --corner tt --samples 8 -j 2`
-gives -0.50, -0.50, +0.50, +1.50, +0.25, 0.00, 0.00, -0.50 mV: mean +0.09 mV, sigma 0.68 mV,
-so 3 sigma about 2.0 mV against the 3 mV budget (architecture.md section 3). Eight samples
-estimate sigma to about +-25%; the slow and fast corners were not run under mismatch for the
-comparator alone (the cal bench below was).
+Offset under mismatch (8 fixed-seed samples a corner):
+`signoff sim signoff/stitia.toml comp --corner tt --samples 8 -j 2` and
+`signoff sim signoff/stitia.toml comp --corner slow,fast --samples 8 -j 2`
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| tt, mV | -0.50 | -0.50 | +0.50 | +1.50 | +0.25 | 0.00 | 0.00 | -0.50 |
+| slow, mV | -0.50 | -0.50 | +0.50 | +1.50 | +0.50 | 0.00 | 0.00 | -0.50 |
+| fast, mV | -0.50 | -0.50 | +0.50 | +1.50 | 0.00 | 0.00 | 0.00 | -0.50 |
+
+At tt: mean +0.09 mV, sigma 0.68 mV, so 3 sigma about 2.0 mV against the 3 mV budget
+(architecture.md section 3). The trip point is read to 0.25 mV (the mean of the two ramp
+directions, each stepping 0.5 mV a decision), and eight samples estimate sigma to about +-25%.
+The draws follow each device's place in the netlist, so the cal bench's samples below are other
+draws of the comparator than these.
 
 Input load on the TIA outputs: 0.34 pF differential with en high (0.67 pF a side for a
 differential signal) and 0.24 pF with en low, from a scratch .ac run of the comparator at tt
