@@ -56,9 +56,12 @@ run
 let vdif = v(inp) - v(inn)
 let vsrc = v(sp) - v(sn)
 * trip up: the first cmp rise on the rising ramp; trip down: the first fall on the falling ramp
+* a failed measure keeps no value: each starts from a sentinel that is checked
+let t_up = -1
+let t_dn = -1
 meas tran t_up when v(cmp)={vdd/2} rise=1 from=4.2u to=44u
 meas tran t_dn when v(cmp)={vdd/2} fall=1 from=44.2u to=84u
-if (t_up < 1e-9) or (t_dn < 1e-9)
+if (t_up < 0) or (t_dn < 0)
   echo "comp: no trip found on a ramp"
   quit 1
 end
