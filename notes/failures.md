@@ -113,3 +113,8 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
   the pair's bulk on vdd (the body effect lifts its source about 0.15 V). Now 56/59/62 uA and
   gain 10.4/8.9/7.7 at slow/tt/fast, decisions in 4.4/3.2/2.9 ns; offset at tt over 8 samples
   -0.5 to +1.5 mV, sigma 0.68 mV.
+- **Loop gain at 1 MHz, continued (stb).** Attempt (4): Rb1 100 -> 200 kOhm and Rb2 5.9 -> 8 kOhm
+  (s2's gain 2 -> 2.7, its pole 100 -> 75 MHz): +2.2 dB, now 41.5 dB at tt 27 C and above 40 dB
+  at -40 and 27 C at every corner; still missed at 85 C (37.5 tt, 38.4 slow, 35.1 fast). Rb2 of
+  10 kOhm gave +1.3 dB more but 58.7 deg at fast, 85 C; s2's and s3's PMOS at L=0.75 gave +1 dB
+  and cost 16 deg of margin at tt. Both left out.
