@@ -75,7 +75,9 @@ let dda_b2_ua = abs(@m.xtia.x1.xdda.xmb2.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 let ota_ua = s1_tail_ua + s2_loadp_ua + s2_loadn_ua + s3_mainp_ua + s3_mainn_ua
 let dda_ua = dda_ref_ua + dda_taila_ua + dda_tailb_ua
 let supply_ua = abs(i(vdd)) * 1e6
-print s1_tail_ua s1_inp_ua s1_inn_ua s1_loadp_ua s1_loadn_ua s2_csp_ua s2_csn_ua s2_loadp_ua s2_loadn_ua s3_mainp_ua s3_mainn_ua s3_sinkp_ua s3_sinkn_ua s3_cmcp_ua s3_cmcn_ua s3_ffp_ua s3_ffn_ua
+print s1_tail_ua s1_inp_ua s1_inn_ua s1_loadp_ua s1_loadn_ua s2_csp_ua s2_csn_ua s2_loadp_ua
+print s2_loadn_ua s3_mainp_ua s3_mainn_ua s3_sinkp_ua s3_sinkn_ua s3_cmcp_ua s3_cmcn_ua
+print s3_ffp_ua s3_ffn_ua
 print dda_ref_ua dda_taila_ua dda_tailb_ua dda_ua ota_ua supply_ua
 * ---- levels (V)
 let o1_cm_v = (v(xtia.x1.xota.o1p) + v(xtia.x1.xota.o1n)) / 2
@@ -147,8 +149,10 @@ while k < 24
   end
   let k = k + 1
 end
-print m_s1_tail_mv m_s1_inp_mv m_s1_inn_mv m_s1_loadp_mv m_s1_loadn_mv m_s2_csp_mv m_s2_csn_mv m_s2_loadp_mv m_s2_loadn_mv m_s3_mainp_mv m_s3_mainn_mv m_s3_sinkp_mv
-print m_s3_sinkn_mv m_s3_cmcp_mv m_s3_cmcn_mv m_s3_ffp_mv m_s3_ffn_mv m_dda_ref_mv m_dda_taila_mv m_dda_tailb_mv m_dda_a1_mv m_dda_a2_mv m_dda_b1_mv m_dda_b2_mv
+print m_s1_tail_mv m_s1_inp_mv m_s1_inn_mv m_s1_loadp_mv m_s1_loadn_mv m_s2_csp_mv m_s2_csn_mv
+print m_s2_loadp_mv m_s2_loadn_mv m_s3_mainp_mv m_s3_mainn_mv m_s3_sinkp_mv
+print m_s3_sinkn_mv m_s3_cmcp_mv m_s3_cmcn_mv m_s3_ffp_mv m_s3_ffn_mv m_dda_ref_mv
+print m_dda_taila_mv m_dda_tailb_mv m_dda_a1_mv m_dda_a2_mv m_dda_b1_mv m_dda_b2_mv
 print sat_margin_min_mv sat_margin_min_idx
 .endc
 .end
