@@ -12,7 +12,7 @@
 * disturbance at the inputs from clocking, source held at 0), i_on_ua and i_off_ua (the
 * comparator's supply current plus its ncmp leg, averaged over 2 clock periods, from the transient),
 * t_dec_ns (clk edge to cmp at a 0.5 mV step past the trip), preamp_gain (its differential
-* output over the input, at the operating point).
+* output over the input, at the operating point), noise_in_uvrms (an estimate from .noise, below).
 
 
 .param vd_span = 10m
@@ -44,6 +44,18 @@ rsp  sp inp 500
 rsn  sn inn 500
 
 xc vddc 0 inp inn clk en cmp ncmp offset_comp
+
+* a second comparator held in its reset phase (en high, clk low) for the noise estimate:
+* 10 Ohm a side from a 0.5 V node, its own ncmp mirror output, its own supply
+vddn  vddn 0 {vdd}
+vnen  nen 0 {vdd}
+vnclk nclk 0 0
+vnin  nsp cm dc 0 ac 1
+rnp   nsp ninp 10
+rnn   cm  ninn 10
+xpmn  nncmp pbr vddn vddn sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcn vddn 0 ninp ninn nclk nen ncmp_out nncmp offset_comp
+cnc ncmp_out 0 5f
 * the next stage's input: the logic's adc bridge, about 5 fF
 ccmp cmp 0 5f
 
@@ -103,5 +115,16 @@ let ionu = 1e6*ion
 let ioffu = 1e6*ioff
 echo "i_on_ua = $&ionu"
 echo "i_off_ua = $&ioffu"
+* noise estimate (ngspice has no periodic noise; its devices are silent in transient): .noise of
+* the preamp's differential output on the reset-phase operating point, 1 kHz to 10 GHz, divided
+* by its gain at 1 kHz. The latch's own noise, divided by the preamp gain, is not in it.
+ac lin 1 1k 1k
+let g1k = abs(v(xcn.xb) - v(xcn.xa))
+set gain1k = "$&g1k"
+noise v(xcn.xb, xcn.xa) vnin dec 20 1k 10g
+setplot noise2
+let nrms = 1e6*onoise_total/$gain1k
+echo "noise_gain_1k = $gain1k"
+echo "noise_in_uvrms = $&nrms"
 .endc
 .end
