@@ -76,17 +76,18 @@ C {lab_pin.sym} 1660 320 0 0 {name=l30 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1700 290 0 0 {name=l31 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 1700 320 0 0 {name=l32 sig_type=std_logic lab=tb}
 T {pair B, vcm side} 1740 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=RLA W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=RLA W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 610 0 0 {name=l33 sig_type=std_logic lab=na}
 C {lab_pin.sym} 0 670 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 640 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {load about 14 kOhm, as RLB, keeps the pairs symmetric} 60 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 640 0 0 {name=RLB W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+T {load about 16 kOhm, as RLB, keeps the pairs symmetric} 60 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 640 0 0 {name=RLB W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 610 0 0 {name=l36 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 560 670 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 640 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {load about 14 kOhm: gain about 3.5, cmc near 0.6 V, cmc pole
-above 100 MHz} 620 680 0 0 0.2 0.2 {}
+T {load about 16 kOhm: gain about 2.5 from the outputs CM to cmc,
+level 0.62 V at zero CM error (40 uA), cmc pole near 100 MHz
+with the cmc devices gates} 620 680 0 0 0.2 0.2 {}
 C {capa.sym} 1120 640 0 0 {name=Cw_cmc m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1120 610 0 0 {name=l39 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1120 670 0 0 {name=l40 sig_type=std_logic lab=vss}

@@ -42,7 +42,7 @@ C {lab_pin.sym} 1660 0 0 0 {name=l14 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1700 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {fixed sink, outn side} 1740 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=M13 L=0.5 W=64 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=M13 L=0.18 W=32 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -50,10 +50,10 @@ C {lab_pin.sym} 20 290 0 0 {name=l17 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 320 0 0 {name=l18 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 20 350 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 320 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {CM trim: about 130 uA at cmc near 0.57 V, the DDA level at
-zero CM error (66 uA at slow, 187 at fast); wide for gm and CM
-loop gain; cmc up sinks more} 60 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 320 0 0 {name=M14 L=0.5 W=64 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {CM trim: about 137 uA at cmc near 0.64 V (69 uA at slow, 194
+at fast); short L keeps its gate small, so the cmc pole sits
+near 100 MHz; cmc up sinks more} 60 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 320 0 0 {name=M14 L=0.18 W=32 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
