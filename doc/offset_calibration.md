@@ -44,9 +44,14 @@ Figures of `comp` (a differential ramp from -10 to +10 mV and back at 0.5 mV a c
 | preamp output CM, V | 0.64 | 0.67 | 0.60 |
 | supply current on (with the 10 uA ncmp leg), uA | 59.1 | 56.2 | 61.8 |
 | supply current off (en low, clock running), uA | 0.026 | 0.014 | 0.65 |
+| input-referred noise of the preamp, estimate from .noise, uV rms | 75 | 57 | 96 |
 
 The current off is the clock input inverter's switching and, at fast and 85 C, the leakage of
-the minimum-length logic; no bias current flows.
+the minimum-length logic; no bias current flows. The noise figure is an estimate: ngspice's
+devices are silent in transient, so the deck runs .noise on a second comparator held in its
+reset phase (en high, clk low), integrates the preamp's differential output noise from 1 kHz to
+10 GHz (its own pole limits it) and divides by its gain at 1 kHz; the latch's noise, divided by
+that gain, is not in it. At 75 uV rms it is a twentieth of the DAC's 1.6 mV step.
 
 Offset under mismatch (8 fixed-seed samples a corner):
 `signoff sim signoff/stitia.toml comp --corner tt --samples 8 -j 2` and
@@ -133,8 +138,7 @@ deck writes in its run folder.
 ## Not done
 
 - Not drawn, not extracted: every figure is from the schematic with estimated wire loads.
-- The comparator's noise is not simulated (ngspice's devices are silent in transient); at the
-  preamp's 0.68 mV offset sigma the decision near the trip point would dither by its
-  input-referred noise, which has not been estimated.
+- The comparator's noise is an estimate from .noise of the preamp alone (above); the latch's
+  noise and the decision's dither near the trip point are not simulated.
 - Kickback is shown through 500 Ohm; the TIA's own output impedance at the clock's harmonics is
   lower in band and higher above its loop's crossing.
