@@ -40,13 +40,14 @@ bias cell's references (10 uA per nfet_01v8 W=4 L=1, per pfet_01v8 W=8 L=1).
   units, so it mirrors s1's loads; PMOS lvt loads W=20 L=0.5 made diodes for CM by Rb2
   (8 kOhm), which sets o2's CM and the DM gain (about 2.7); pole near 75 MHz.
 - **s3** (2 x about 525 uA): class A. PMOS lvt W=90 L=0.5 on o2 (mirrors s2's loads), a fixed
-  NMOS sink of 20 nb units (200 uA), an NMOS lvt cmc device W=64 L=0.5 (about 130 uA at tt) and
+  NMOS sink of 20 nb units (200 uA), an NMOS lvt cmc device W=32 L=0.18 (about 137 uA at tt) and
   the feedforward NMOS lvt device W=64 L=0.5 on 1.5 Rdeg (190 uA) whose gate is the other side's
   o1 (o1n drives outp), so that it adds in phase with the main path.
 - **cmfb_dda** (87 uA at tt): two pfet_01v8_lvt pairs (outp against vcm, outn against vcm) on
-  40 uA tails mirrored from a local 10 uA leg on nb, resistively loaded (14 kOhm): gain about 3.5
-  from the outputs' CM to cmc, cmc pole above 100 MHz. A rise of the outputs' CM raises cmc and
-  the cmc sink current.
+  40 uA tails mirrored from a local 10 uA leg on nb, resistively loaded (16 kOhm): gain about 2.5
+  from the outputs' CM to cmc, cmc pole near 100 MHz (a run of cmfb_dda alone, its cmc loaded
+  by s3's cmc devices with the outputs held: 99 MHz at tt). A rise of the outputs' CM raises cmc
+  and the cmc sink current.
 - **Rin** (spice/stitia.spice): res_generic_po w=2 l=2, about 50 Ohm: zero near 25 MHz with Cin.
 
 ## Figures at each corner (schematic)
@@ -59,23 +60,26 @@ Commands (from the project's root; `make netlists` first):
 
 ### Loop (stb: Tian's double injection at the OTA outputs of stitia_open)
 
-| corner | temp | lg_10meg_db | lg_1meg_db | lg_dc_db | pm_deg | ugf_mhz | crossings | gain_reduction_margin_db | cm_pm_deg | cm_lg_dc_db |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 19.5 | 44.6 | 48.0 | 76.8 | 64.2 | 1 | -10.6 | 75.2 | 18.4 |
-| tt | 27 | 16.8 | 41.5 | 44.6 | 73.4 | 43.7 | 1 | -11.5 | 77.5 | 17.6 |
-| tt | 85 | 14.7 | 37.5 | 39.4 | 71.1 | 34.9 | 1 | -12.1 | 80.2 | 16.8 |
-| slow | -40 | 17.7 | 43.7 | 48.0 | 81.5 | 76.6 | 1 | -10.2 | 83.8 | 15.9 |
-| slow | 27 | 15.1 | 41.0 | 45.2 | 82.9 | 48.6 | 1 | -10.9 | 83.0 | 16.4 |
-| slow | 85 | 13.4 | 38.4 | 41.6 | 81.3 | 37.9 | 1 | -11.3 | 83.5 | 16.4 |
-| fast | -40 | 21.2 | 45.0 | 47.6 | 66.3 | 56.4 | 1 | -11.2 | 71.8 | 18.7 |
-| fast | 27 | 18.3 | 41.3 | 43.3 | 61.7 | 41.4 | 1 | -12.3 | 75.6 | 17.5 |
-| fast | 85 | 15.8 | 35.1 | 36.1 | 60.6 | 33.4 | 1 | -13.1 | 79.9 | 16.3 |
+| corner | temp | lg_10meg_db | lg_1meg_db | lg_dc_db | pm_deg | ugf_mhz | crossings | gain_reduction_margin_db | cm_pm_deg | cm_lg_dc_db | cm_ugf_mhz |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 19.4 | 43.8 | 47.1 | 77.2 | 64.1 | 1 | -10.6 | 93.4 | 19.8 | 42.2 |
+| tt | 27 | 16.6 | 40.7 | 43.7 | 73.9 | 43.6 | 1 | -11.5 | 95.6 | 18.5 | 35.3 |
+| tt | 85 | 14.6 | 36.6 | 38.5 | 71.7 | 34.8 | 1 | -12.1 | 101.9 | 16.3 | 25.8 |
+| slow | -40 | 17.6 | 43.2 | 47.5 | 81.6 | 76.6 | 1 | -10.2 | 99.8 | 17.4 | 24.7 |
+| slow | 27 | 15.1 | 40.6 | 44.7 | 83.2 | 48.6 | 1 | -10.9 | 99.8 | 17.4 | 24.4 |
+| slow | 85 | 13.3 | 37.9 | 41.0 | 81.7 | 37.9 | 1 | -11.3 | 102.1 | 16.5 | 21.2 |
+| fast | -40 | 20.9 | 43.9 | 46.4 | 67.1 | 56.2 | 1 | -11.2 | 89.3 | 20.0 | 55.2 |
+| fast | 27 | 18.1 | 40.2 | 42.2 | 62.6 | 41.3 | 1 | -12.3 | 93.2 | 18.2 | 43.3 |
+| fast | 85 | 15.5 | 34.0 | 34.9 | 61.7 | 33.3 | 1 | -13.2 | 101.6 | 15.5 | 30.1 |
 
 Limits: lg_10meg_db >= 6, pm_deg >= 50, cm_pm_deg >= 45 at every corner and temperature: met.
 gain_reduction_margin_db is negative everywhere: the phase passes -180 deg only above the
 crossing (near 290 MHz), so the loop is not conditionally stable. The plan's target of 40 dB at
-1 MHz is met at -40 and 27 C and missed at 85 C, by 2.5 dB at tt and 4.9 dB at fast
-(notes/failures.md records the attempts).
+1 MHz is met at -40 and 27 C and missed at 85 C, by 3.4 dB at tt and 6.0 dB at fast
+(notes/failures.md records the attempts). The CM loop crosses at 21 to 55 MHz, so its cmc pole
+(near 100 MHz) sits 2 to 5 times above the crossing, not 5 times everywhere as the plan asked
+(design-review R11); the CM margin is 89 deg or more, because the Rin-Cin zero also lifts the
+CM loop's phase at the output node.
 
 ![loop gain](figures/stb_loop_gain.png)
 
@@ -85,8 +89,8 @@ from each corner's build/signoff/.../stb/CORNER_temp_27.0/stb_loops.txt
 
 At lower bias (`signoff sim signoff/stitia.toml stb --corner tt,slow,fast --at ibias_ua=3,5`),
 the differential loop stays stable with one crossing at every corner and temperature (pm_deg 42
-to 58 at 3 uA, 47 to 73 at 5 uA; lg_10meg_db falls to -1.3 dB at 3 uA) but the CM loop loses
-its gain (cm_lg_dc_db -30 to -56 dB at 3 uA, -29 to +1 dB at 5 uA): the DDA's level (its tail
+to 58 at 3 uA, 48 to 73 at 5 uA; lg_10meg_db falls to -1.3 dB at 3 uA) but the CM loop loses
+its gain (cm_lg_dc_db -30 to -57 dB at 3 uA, -32 to +2 dB at 5 uA): the DDA's level (its tail
 current times its load) falls with the bias while the cmc device's threshold does not, so the
 cmc device turns off and the outputs' CM is then left to the balance of s3's currents.
 
@@ -94,30 +98,30 @@ cmc device turns off and the outputs' CM is then left to the balance of s3's cur
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| s1 tail / each branch (uA) | 585 / 292 | 547 / 274 | 609 / 304 |
+| s1 tail / each branch (uA) | 585 / 292 | 548 / 274 | 609 / 304 |
 | s2 each side (uA) | 99.9 | 91.1 | 106.6 |
-| s3 PMOS / fixed sink / cmc / ff, a side (uA) | 525 / 194 / 132 / 192 | 443 / 183 / 66 / 179 | 594 / 201 / 187 / 200 |
+| s3 PMOS / fixed sink / cmc / ff, a side (uA) | 526 / 194 / 137 / 192 | 444 / 183 / 69 / 179 | 595 / 201 / 194 / 200 |
 | cmfb_dda (uA) | 87 | 78 | 93 |
-| OTA (s1 tail + s2 + s3) (uA) | 1834 | 1616 | 2009 |
-| whole TIA supply (uA) | 2080 | 1770 | 2437 |
-| o1 / o2 / output CM (V) | 0.718 / 1.094 / 0.516 | 0.776 / 0.759 / 0.531 | 0.662 / 1.413 / 0.511 |
-| cmc (V) | 0.574 | 0.602 | 0.545 |
-| smallest saturation margin (mV), device | 243, s1 pair | 161, s1 tail | 96, s1 pair |
+| OTA (s1 tail + s2 + s3) (uA) | 1837 | 1617 | 2012 |
+| whole TIA supply (uA) | 2082 | 1771 | 2439 |
+| o1 / o2 / output CM (V) | 0.718 / 1.094 / 0.509 | 0.775 / 0.759 / 0.527 | 0.661 / 1.413 / 0.501 |
+| cmc (V) | 0.636 | 0.672 | 0.602 |
+| smallest saturation margin (mV), device | 241, s1 pair | 162, s1 tail | 74, DDA vcm-side device |
 
 PMOS input headroom at 0.5 V CM: the s1 pair keeps 410 mV at slow (1.62 V, -40 C) and 242 mV at
-tt, the s1 tail 161 mV at slow. The smallest margin anywhere is the pair's at fast, 85 C (96 mV).
+tt, the s1 tail 162 mV at slow. At fast, 85 C the pair keeps 94 mV and the DDA's vcm-side
+devices 74 mV, the smallest margin anywhere.
 A mismatch run (`signoff sim signoff/stitia.toml op --corner tt,slow,fast --samples 8`) keeps
-every stage defined: s3 PMOS 418 to 615 uA, cmc device 58 to 201 uA, output CM 0.489 to 0.547 V,
-smallest saturation margin 86 mV (s1 pair, fast), |vod| before calibration (DAC at mid code)
-up to 7.8 mV, sigma 4.0 to 4.5 mV.
+every stage defined: cmc device 59 to 210 uA, output CM 0.473 to 0.542 V, |vod| before
+calibration (DAC at mid code) up to 7.7 mV, sigma 4.0 to 4.5 mV.
 
 ### Main path and feedforward path (ota_ac, TIA load, open loop)
 
 | corner | crossing (MHz, from abs(H beta) = 1) | main phase | ff phase | ff - main (deg) | main / ff gain at the crossing (dB) |
 |---|---|---|---|---|---|
-| tt | 46.5 | 34.1 | 59.2 | 25.1 | 8.1 / -11.1 |
-| slow | 84.3 | 46.0 | 84.8 | 38.8 | 3.6 / -15.4 |
-| fast | 35.0 | 27.2 | 45.6 | 18.4 | 10.5 / -7.6 |
+| tt | 46.4 | 34.5 | 59.6 | 25.1 | 8.1 / -11.1 |
+| slow | 84.2 | 46.1 | 84.9 | 38.8 | 3.6 / -15.4 |
+| fast | 34.9 | 28.2 | 46.5 | 18.3 | 10.6 / -7.6 |
 
 The two paths add (within 90 deg of each other) at the crossing at every corner. The ff path is
 18 to 19 dB below the main path there: it adds little gain; its sign is right. This deck's
@@ -127,9 +131,9 @@ crossing is an estimate from the open-loop gain and its own load; stb's is the l
 
 | bench | corner | figures |
 |---|---|---|
-| noise | tt -40 / 27 / 85 C | 35.7 / 43.6 / 50.4 uV rms (row 70; stretch 45) |
+| noise | tt -40 / 27 / 85 C | 35.6 / 43.6 / 50.4 uV rms (row 70; stretch 45) |
 | noise | slow -40 / 27 / 85 C | 37.8 / 46.1 / 53.2 uV rms |
-| noise | fast -40 / 27 / 85 C | 33.0 / 40.4 / 47.0 uV rms |
+| noise | fast -40 / 27 / 85 C | 33.0 / 40.4 / 46.9 uV rms |
 | im3 | tt / slow / fast | im3_dbc -116.4 / -113.3 / -98.7, im3_slope 1.99 / 1.98 / 2.03 (benches/im3.tcl run by hand on each run's folder) |
 | cal | tt, 8 mismatch samples | offset after calibration 0.17 to 2.01 mV, before 1.44 to 7.58 mV; power 3.59 mW; zt 3.98 kOhm (3.89 to 4.08 over -40 to 85 C) |
 
@@ -143,8 +147,11 @@ Noise is led by s1's input pair (18 uV each at tt), then the source, its loads a
 ## Not met, not built
 
 - The OTA is not drawn: no layout, DRC, LVS or extraction; every figure is the schematic's.
-- Loop gain at 1 MHz is below the plan's 40 dB at 85 C (37.5 dB at tt, 38.4 at slow, 35.1 at
+- Loop gain at 1 MHz is below the plan's 40 dB at 85 C (36.6 dB at tt, 37.9 at slow, 34.0 at
   fast): the lvt PMOS's low ro holds s1's DC gain near 40.
-- The outputs' CM sits up to 31 mV above vcm at slow (16 at tt; the CM loop's 16-19 dB of DC gain).
+- The cmc pole is 2 to 5 times the CM crossing, not 5 times everywhere (R11's rule); the CM
+  margin row holds with 89 deg or more.
+- The outputs' CM sits up to 27 mV above vcm at slow (9 mV at tt; the CM loop's 15-20 dB of DC
+  gain).
 - The CM loop loses its gain at 3 and 5 uA of bias (above).
 - The noise stretch row (45 uV) is missed when hot.

@@ -118,3 +118,11 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
   at -40 and 27 C at every corner; still missed at 85 C (37.5 tt, 38.4 slow, 35.1 fast). Rb2 of
   10 kOhm gave +1.3 dB more but 58.7 deg at fast, 85 C; s2's and s3's PMOS at L=0.75 gave +1 dB
   and cost 16 deg of margin at tt. Both left out.
+- **cmc pole at 1.4 times the CM crossing (cmfb_dda alone, tt).** With the cmc devices at W=64
+  L=0.5 (chosen for the CM level), their gates loaded the DDA's 14 kOhm so that the cmc pole sat
+  at 33 MHz against a CM crossing of 24 MHz; the CM margin (77 deg) held only through the
+  output node's Rin-Cin zero. Fix: cmc devices W=32 L=0.18 (a quarter of the gate) and DDA loads
+  of 16 kOhm (level 0.62 V): cmc pole 99 MHz, CM margin 89 deg or more, output CM within 27 mV
+  of vcm. The CM loop now crosses at up to 55 MHz (fast, -40 C), so the pole is 2 to 5 times the
+  crossing, not 5 everywhere. Cost: the short cmc devices' ro takes 0.8 dB of loop gain at 1 MHz
+  (40.7 dB at tt).
