@@ -78,8 +78,7 @@ crossing (near 290 MHz), so the loop is not conditionally stable. The plan's tar
 1 MHz is met at -40 and 27 C and missed at 85 C, by 3.4 dB at tt and 6.0 dB at fast
 (notes/failures.md records the attempts). The CM loop crosses at 21 to 55 MHz, so its cmc pole
 (near 100 MHz) sits 2 to 5 times above the crossing, not 5 times everywhere as the plan asked
-(design-review R11); the CM margin is 89 deg or more, because the Rin-Cin zero also lifts the
-CM loop's phase at the output node.
+(design-review R11); the CM margin is 89 deg or more.
 
 ![loop gain](figures/stb_loop_gain.png)
 
@@ -135,7 +134,7 @@ crossing is an estimate from the open-loop gain and its own load; stb's is the l
 | noise | slow -40 / 27 / 85 C | 37.8 / 46.1 / 53.2 uV rms |
 | noise | fast -40 / 27 / 85 C | 33.0 / 40.4 / 46.9 uV rms |
 | im3 | tt / slow / fast | im3_dbc -116.4 / -113.3 / -98.7, im3_slope 1.99 / 1.98 / 2.03 (benches/im3.tcl run by hand on each run's folder) |
-| cal | tt, 8 mismatch samples | offset after calibration 0.17 to 2.01 mV, before 1.44 to 7.58 mV; power 3.59 mW; zt 3.98 kOhm (3.89 to 4.08 over -40 to 85 C) |
+| cal | tt, 8 mismatch samples | offset after calibration 0.16 to 2.02 mV, before 1.34 to 7.59 mV; power 3.60 mW; zt 3.98 kOhm (3.89 to 4.08 over -40 to 85 C) |
 
 Commands: `signoff sim signoff/stitia.toml noise --corner tt,slow,fast`,
 `signoff sim signoff/stitia.toml im3 --corner tt,slow,fast` then
