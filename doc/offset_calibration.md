@@ -106,21 +106,21 @@ Command (every row's corners and samples, as CI runs it):
 `make rtl netlists && signoff sim signoff/stitia.toml cal -j 2`
 
 Mismatch rows: 8 fixed-seed samples at each corner; transimpedance at -40, 27 and 85 C with
-nominal devices. Run on the schematics of all blocks as they stood at the time of the run
-(ota from its L=2 input-pair revision).
+nominal devices. Run on the schematics of all blocks as committed at 19:45 UTC on 21 December
+2026 (after the OTA's and cmfb_dda's revisions of that hour).
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| offset_before_mv, samples (code 32, largest over 2 us) | 1.45 to 7.56 | 1.09 to 6.62 | 0.97 to 7.74 | printed |
-| offset_after_mv, samples | 0.18 to 2.04 | 0.17 to 3.13 | 0.09 to 2.07 | 10 |
+| offset_before_mv, samples (code 32, largest over 2 us) | 1.34 to 7.59 | 1.12 to 6.64 | 0.97 to 7.70 | printed |
+| offset_after_mv, samples | 0.16 to 2.02 | 0.19 to 3.17 | 0.57 to 2.08 | 10 |
 | code, samples | 28 to 37 | 29 to 36 | 28 to 37 | |
 | offset_after_mv, nominal devices (code 31) | 0.81 | 0.85 | 0.73 | |
-| zt_kohm at -40 / 27 / 85 C | 3.885 / 3.975 / 4.066 | 4.383 / 4.488 / 4.604 | 3.345 / 3.419 / 3.477 | 3.8-4.2 (tt), 3.2-4.9 |
-| vocm_v, nominal | 0.516 | 0.531 | 0.511 | |
-| power_mw, nominal (comparator off) | 3.59 | 2.86 | 4.32 | 5 (tt) |
+| zt_kohm at -40 / 27 / 85 C | 3.889 / 3.981 / 4.075 | 4.389 / 4.496 / 4.614 | 3.349 / 3.424 / 3.486 | 3.8-4.2 (tt), 3.2-4.9 |
+| vocm_v, nominal | 0.509 | 0.527 | 0.501 | |
+| power_mw, nominal (comparator off) | 3.60 | 2.86 | 4.32 | 5 (tt) |
 
 The residual after calibration is the comparator's offset plus up to one LSB (1.6 mV): the
-worst sample, 3.13 mV at slow, started from 2.33 mV, so there the comparator's own offset is
+worst sample, 3.17 mV at slow, started from 2.30 mV, so there the comparator's own offset is
 near 2-3 mV (its preamp gain is 10 at slow, and the lvt pair's mismatch is larger at -40 C).
 
 The measurements of the deck (largest |V(outp)-V(outn)| over 2 us windows, the code from the d
@@ -130,7 +130,7 @@ that never finishes and a run cut short must fail).
 
 ![cal run](figures/cal_transient.png)
 
-The figure: tt, mismatch sample 1 of the run above (7.6 mV before, code 37, 0.18 mV after);
+The figure: tt, mismatch sample 1 of the run above (7.6 mV before, code 37, 0.16 mV after);
 V(outp)-V(outn) on top, the code and cmp_en below. Made by `tclsh benches/cal_plot.tcl RUN/cal_wave.txt out.svg
 "caption" && convert out.svg doc/figures/cal_transient.png`, from the cal_wave.txt that the
 deck writes in its run folder.
