@@ -119,9 +119,13 @@ nominal devices. Run on the schematics of all blocks as committed at 19:45 UTC o
 | vocm_v, nominal | 0.509 | 0.527 | 0.501 | |
 | power_mw, nominal (comparator off) | 3.60 | 2.86 | 4.32 | 5 (tt) |
 
-The residual after calibration is the comparator's offset plus up to one LSB (1.6 mV): the
-worst sample, 3.17 mV at slow, started from 2.30 mV, so there the comparator's own offset is
-near 2-3 mV (its preamp gain is 10 at slow, and the lvt pair's mismatch is larger at -40 C).
+The residual after calibration is the comparator's offset plus up to one LSB (1.6 mV at tt,
+about 1.75 mV at slow, -40 C, where Rf is about 10% higher). The worst sample, 3.17 mV at
+slow, started from 2.30 mV at code 32 and ended at code 29: the SAR kept code 29 (about
+-3.0 mV) and refused code 30 (about -1.2 mV), so the comparator's own offset in that sample lies
+between -1.2 and -3.0 mV, that is 1.8 to 4.4 sigma of the comparator bench's estimate above.
+Neither the comparator's offset in the cal samples nor the DAC's DNL at slow were printed
+separately.
 
 The measurements of the deck (largest |V(outp)-V(outn)| over 2 us windows, the code from the d
 pins, Zt from the settled step, power from the supply current) have known-answer tests on a
@@ -131,9 +135,9 @@ that never finishes and a run cut short must fail).
 ![cal run](figures/cal_transient.png)
 
 The figure: tt, mismatch sample 1 of the run above (7.6 mV before, code 37, 0.16 mV after);
-V(outp)-V(outn) on top, the code and cmp_en below. Made by `tclsh benches/cal_plot.tcl RUN/cal_wave.txt out.svg
-"caption" && convert out.svg doc/figures/cal_transient.png`, from the cal_wave.txt that the
-deck writes in its run folder.
+V(outp)-V(outn) in mV on top, the code and cmp_en below. Made by
+`tclsh benches/cal_plot.tcl RUN/cal_wave.txt out.svg "caption" && convert out.svg
+doc/figures/cal_transient.png`, from the cal_wave.txt that the deck writes in its run folder.
 
 ## Not done
 
