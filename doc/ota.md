@@ -133,12 +133,11 @@ crossing is an estimate from the open-loop gain and its own load; stb's is the l
 | noise | tt -40 / 27 / 85 C | 35.6 / 43.6 / 50.4 uV rms (row 70; stretch 45) |
 | noise | slow -40 / 27 / 85 C | 37.8 / 46.1 / 53.2 uV rms |
 | noise | fast -40 / 27 / 85 C | 33.0 / 40.4 / 46.9 uV rms |
-| im3 | tt / slow / fast | im3_dbc -116.4 / -113.3 / -98.7, im3_slope 1.99 / 1.98 / 2.03 (benches/im3.tcl run by hand on each run's folder) |
+| im3 | tt / slow / fast | im3_dbc -113.2 / -113.3 / -96.0, im3_slope 1.96 / 1.92 / 2.02; zt_1meg_kohm 3.70 / 3.94 / 3.33 |
 | cal | tt, 8 mismatch samples | offset after calibration 0.16 to 2.02 mV, before 1.34 to 7.59 mV; power 3.60 mW; zt 3.98 kOhm (3.89 to 4.08 over -40 to 85 C) |
 
 Commands: `signoff sim signoff/stitia.toml noise --corner tt,slow,fast`,
-`signoff sim signoff/stitia.toml im3 --corner tt,slow,fast` then
-`tclsh benches/im3.tcl build/signoff/stitia.sim.im3/spec/im3/CORNER`,
+`signoff sim signoff/stitia.toml im3 --corner tt,slow,fast`,
 `signoff sim signoff/stitia.toml cal --corner tt`.
 
 Noise is led by s1's input pair (18 uV each at tt), then the source, its loads and Rdeg.
