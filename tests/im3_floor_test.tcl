@@ -7,7 +7,7 @@ source [file join $root benches im3.tcl]
 
 # Deepest transistor IM3 seen so far, from `signoff run signoff/stitia.toml` (im3 row, every
 # corner): see README's results table. The floor must be 30 dB below it.
-set deepest_transistor_dbc -95.0
+set deepest_transistor_dbc -113.3
 set floor_max [expr {$deepest_transistor_dbc - 30.0}]
 
 case "im3 floor: the deck around a linear stand-in reads at least 30 dB below the deepest figure" {
