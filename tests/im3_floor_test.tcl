@@ -5,8 +5,9 @@
 # transistor TIA shows at any corner.
 source [file join $root benches im3.tcl]
 
-# Deepest transistor IM3 seen so far, from `signoff run signoff/stitia.toml` (im3 row, every
-# corner): see README's results table. The floor must be 30 dB below it.
+# Deepest transistor IM3 seen so far: -113.3 dBc at slow, from `signoff run signoff/stitia.toml`
+# in .ci/run on a clean clone of commit a5f68cb (im3 row: tt -113.2, slow -113.3, fast -96.0 dBc;
+# README, Results). The floor must be 30 dB below it; follow the row when the design moves.
 set deepest_transistor_dbc -113.3
 set floor_max [expr {$deepest_transistor_dbc - 30.0}]
 
