@@ -7,7 +7,10 @@
 lassign $argv outpath caption
 set runs [lrange $argv 2 end]
 if {[llength $runs] < 2 || [llength $runs] % 2} { error "usage: stb_plot.tcl OUT.png caption LABEL FILE ..." }
-set font /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf
+# The font file, found by fontconfig.
+if {[catch {exec fc-match -f %{file} {DejaVu Sans}} font] || ![file readable $font]} {
+    error "stb_plot: no font file found by fc-match"
+}
 
 proc read_loops {path} {
     set f [open $path]; set rows {}

@@ -42,15 +42,7 @@ bc cmp vss v = (v(inp) - v(inn) > VOS) ? 1.8 : 0
     set i [string first "\n" $body]
     set text "[string range $body 0 $i]$standin[string range $body [expr {$i+1}] end]"
     set f [open [file join $dir $name.sp] w]; puts $f $text; close $f
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec ngspice -b $name.sp 2>@1} out]
-    cd $here
-    set fig [dict create rc $rc]
-    foreach line [split $out "\n"] {
-        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> n v]} {dict set fig $n $v}
-    }
-    return $fig
+    return [run_deck $dir $name.sp]
 }
 proc calcomp::value {fig name} {
     if {[dict exists $fig $name]} { return [dict get $fig $name] }

@@ -44,15 +44,7 @@ proc calmeas::run_case {name vodpts code donelvl tranline} {
     puts $f ".end"
     close $f
     # run in the case's folder: the deck writes its waveform file where it runs
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec ngspice -b $name.sp 2>@1} out]
-    cd $here
-    set fig [dict create rc $rc]
-    foreach line [split $out "\n"] {
-        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> n v]} {dict set fig $n $v}
-    }
-    return $fig
+    return [run_deck $dir $name.sp]
 }
 proc calmeas::check {what fig name want tol} {
     uplevel 1 [list case "cal_meas: $what" [list expect_near [calmeas::figure_or_none $fig $name] $want $tol $what]]

@@ -4,17 +4,6 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root benches dac_dnl.tcl]
 
-proc same {got want what} { if {$got ne $want} { error "$what: got $got, want $want" } }
-proc check {what got want {tol 1e-9}} {
-    if {[string is double -strict $want]} {
-        uplevel 1 [list case $what [list expect_near $got $want $tol $what]]
-    } else {
-        uplevel 1 [list case $what [list same $got $want $what]]
-    }
-}
-proc check_error {what script} {
-    uplevel 1 [list case $what [list expect_error $script . $what]]
-}
 # write a codes file from a list of output voltages (V); currents +12.6 uA / -12.3 uA
 proc write_codes {path vods {first 0}} {
     set f [open $path w]

@@ -52,3 +52,30 @@ proc expect_error {script pattern what} {
     if {![catch {uplevel 1 $script} msg]} { error "$what: no error raised" }
     if {![regexp -- $pattern $msg]} { error "$what: wrong error '$msg' (want /$pattern/)" }
 }
+
+# One-line checks: a case that compares a value (within tol for numbers, exactly otherwise).
+proc same {got want what} { if {$got ne $want} { error "$what: got $got, want $want" } }
+proc check {what got want {tol 1e-9}} {
+    if {[string is double -strict $want]} {
+        uplevel 1 [list case $what [list expect_near $got $want $tol $what]]
+    } else {
+        uplevel 1 [list case $what [list same $got $want $what]]
+    }
+}
+proc check_error {what script} {
+    uplevel 1 [list case $what [list expect_error $script . $what]]
+}
+
+# Run a test deck with ngspice in its own folder (it writes its files there) and return a dict
+# of its exit status (rc) and every "name = number" line that it printed.
+proc run_deck {dir deck} {
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b $deck 2>@1} out]
+    cd $here
+    set fig [dict create rc $rc]
+    foreach line [split $out "\n"] {
+        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> n v]} {dict set fig $n $v}
+    }
+    return $fig
+}
