@@ -16,7 +16,7 @@
 *
 * Accuracy (design-review R10): reltol 1e-6, vntol 1e-9, abstol 1e-12, maximum step 0.2 ns,
 * coherent tones; the numerical floor of this very deck around a linear stand-in is a test
-* (tests/im3_floor.tcl), which must sit at least 30 dB below the deepest corner's figure.
+* (tests/im3_floor_test.tcl), which must sit at least 30 dB below the deepest corner's figure.
 * The comparator is held off (cmp_en 0, clock low) and the DAC sits at mid code, as after a
 * calibration that found no offset.
 

@@ -18,13 +18,13 @@ e3p op vcm x2 0 -0.5
 e3n on vcm x2 0 0.5
 rop op outp 50
 ron on outn 50
-* feedback and shunt input: Rf 2 kOhm, Cf 31.6 pF, Cin 130 pF with Rin 24 Ohm
+* feedback and shunt input: Rf 2 kOhm, Cf 31.6 pF, Cin 130 pF with Rin 50 Ohm
 rfp outp inp 2k
 rfn outn inn 2k
 cfp outp inp 31.6p
 cfn outn inn 31.6p
-rinp inp cinp 24
-rinn inn cinn 24
+rinp inp cinp 50
+rinn inn cinn 50
 cinp cinp 0 130p
 cinn cinn 0 130p
 * the logic and bias pins see a plain load

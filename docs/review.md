@@ -15,5 +15,5 @@ brings it. Figures name the run that made them (see README, Results).
 | R7 start-up oscillation hidden by means | `benches/cal.sp`: ibias ramps with vdd; offsets are the largest \|Vod\| over a 2 us window; stb prints gain_reduction_margin_db | run: ibias ramps with vdd in every cal run, offsets are maxima of |Vod| over 2 us; every cal run settled (no oscillation seen). stb at ibias 3 and 5 uA was run while designing (doc/ota.md: differential loop stable, CM loop loses its gain at 3 uA); the recorded make targets for it and for the 10x blocker burst are not yet built (signoff/pending: stb_low_bias, blocker_recovery) |
 | R8 transimpedance window | rows transimpedance_typ and transimpedance | met: 3.981 kOhm at tt (3.8-4.2), 3.349-4.614 kOhm over every corner and temperature (3.2-4.9); `.ci/run` on a clean clone of commit a5f68cb (signoff run signoff/stitia.toml and the op and ota_ac runs), schematic |
 | R9 signed fits | tests of the fitting code on a synthetic stage with opposite-sign coefficients | not yet: model step |
-| R10 IM3 measurement floor | `benches/im3.sp` at reltol 1e-6, vntol 1e-9, 0.2 ns step, coherent tones, im3_slope from a 3x run; `tests/im3_test.tcl` (known two-tone within 0.2 dB, both tone orders, missing and garbled input); `tests/im3_floor_test.tcl` (the deck around a linear stand-in) | met: im3 -113.2 (tt), -113.3 (slow), -96.0 (fast) dBc, im3_slope 1.96, 1.92, 2.02; the deck's floor around a linear stand-in reads -150.7 dBc, 37 dB below the deepest figure; tests pass in the same run |
+| R10 IM3 measurement floor | `benches/im3.sp` at reltol 1e-6, vntol 1e-9, 0.2 ns step, coherent tones, im3_slope from a 3x run; `tests/im3_test.tcl` (known two-tone within 0.2 dB, both tone orders, missing and garbled input); `tests/im3_floor_test.tcl` (the deck around a linear stand-in) | met: im3 -113.2 (tt), -113.3 (slow), -96.0 (fast) dBc, im3_slope 1.96, 1.92, 2.02; the deck's floor around a linear stand-in reads -150.8 dBc, 37 dB below the deepest figure; tests pass in the same run |
 | R11 CM loop phase margin | `benches/stb.sp`: cm_pm_deg (row cm_phase_margin) | met: cm_pm_deg >= 89.3 deg at every corner and temperature; the cmc pole (about 100 MHz) sits 2 to 5x above the CM crossing (21-55 MHz), not 5x everywhere as the plan asked (doc/ota.md); `.ci/run` on a clean clone of commit a5f68cb (signoff run signoff/stitia.toml and the op and ota_ac runs), schematic |
