@@ -4,16 +4,18 @@
 #   make test       the project's own tests (the command that .ci/run calls)
 #   make signoff    signoff run on every configuration in signoff/
 #   make tia        the whole TIA at typical: the cal bench, printing its figures
+#   make layout     the drawn OTA: layout/ota.tcl in Magic -> build/layout/ota.gds
 
 SHELL      := /bin/bash
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl test signoff tia clean
-all: netlists rtl
+.PHONY: all netlists rtl layout test signoff tia clean
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -29,12 +31,21 @@ build/rtl/stitia_cal.vvp: rtl/stitia_cal.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# Magic writes the kit devices' cells beside the GDS, in build/layout.
+layout: build/layout/ota.gds
+
+build/layout/ota.gds: layout/ota.tcl $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl </dev/null > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "layout: no GDS written (build/layout/magic.log)"; exit 1; }
+
 rtl: $(if $(wildcard rtl/stitia_cal.sv),build/rtl/stitia_cal.vvp)
 
 test: netlists rtl
 	tclsh tests/run.tcl
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 tia: netlists rtl

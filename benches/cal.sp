@@ -24,7 +24,6 @@
 * Sign: the TIA inverts; the step draws 10 uA out of inp and pushes it into inn, so
 * V(outp)-V(outn) rises by Zt x 10 uA: zt_kohm is positive for a working TIA.
 
-.include $ROOT/spice/ota.spice
 .include $ROOT/spice/stitia.spice
 
 * ---- supplies and references, ramped together from zero

@@ -20,7 +20,6 @@
 * The comparator is held off (cmp_en 0, clock low) and the DAC sits at mid code, as after a
 * calibration that found no offset.
 
-.include $ROOT/spice/ota.spice
 .include $ROOT/spice/stitia.spice
 
 .param amp = 50u

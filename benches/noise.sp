@@ -19,7 +19,6 @@
 * Budget at tt (architecture section 3): 41 uV: source 22.8, Rf 11.4, OTA 31.6, DAC 5, Rin 4,
 * CMFB and bias 5. Limit 70 uV at every corner and -40, 27, 85 C; stretch 45 uV.
 
-.include $ROOT/spice/ota.spice
 .include $ROOT/spice/stitia.spice
 .option sparse
 

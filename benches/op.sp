@@ -14,7 +14,6 @@
 * Device currents are read as @m.<path>[id] of the schematic netlists: once the OTA is drawn and
 * extracted its devices are renumbered, and this deck runs with --schematic.
 
-.include $ROOT/spice/ota.spice
 .include $ROOT/spice/stitia.spice
 
 vdd vdd 0 {vdd}

@@ -19,9 +19,9 @@
 * from their 1 kHz values, where the inverting main path reads 180 deg), their difference
 * ff_main_phase_diff_deg (wrapped to +-180; within +-90 means the two paths add), the paths'
 * gains main_db and ff_db there, and ota_dc_gain_db (H_a at 1 kHz).
-* Both paths' phases are taken with the same continuous unwrapping from 1 kHz.
+* Both paths' phases are taken with the same continuous unwrapping from 1 kHz. ff_lift_deg and
+* ff_lift_db are what the whole OTA (copy a) gains over the main path alone at the crossing.
 
-.include $ROOT/spice/ota.spice
 .include $ROOT/spice/stitia.spice
 
 vdd vdd 0 {vdd}
@@ -164,6 +164,14 @@ if ic > 0
   let main_db = db(hm[ic-1]) + w * (db(hm[ic]) - db(hm[ic-1]))
   let ff_db = db(hf[ic-1]) + w * (db(hf[ic]) - db(hf[ic-1]))
   print f_cross_mhz main_phase_deg ff_phase_deg ff_main_phase_diff_deg main_db ff_db
+
+  * what the ff path adds to the whole OTA at the crossing
+  let whole_phase_deg = pha[ic-1] + w * (pha[ic] - pha[ic-1])
+  let e = whole_phase_deg - main_phase_deg
+  let e = e - 360 * floor((e + 180) / 360)
+  let ff_lift_deg = e
+  let ff_lift_db = db(ha[ic-1]) + w * (db(ha[ic]) - db(ha[ic-1])) - main_db
+  print ff_lift_deg ff_lift_db
 else
   echo "no 0 dB crossing of |H beta|: the phases at the crossing are not defined"
 end

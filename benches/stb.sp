@@ -38,7 +38,6 @@
 * The loop-gain formula is tested around a linear stand-in of known loop gain:
 * tests/stb_test.tcl (the very control section below, on tests/cases/stb_standin.spice).
 
-.include $ROOT/spice/ota.spice
 .include $ROOT/spice/stitia.spice
 
 * Supply, the 10 uA bias reference, and the 0.5 V vcm reference (gates only). ibias_ua lets a

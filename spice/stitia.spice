@@ -1,6 +1,6 @@
 * stitia: the whole analog TIA (both sides), hand-written level above the xschem leaf cells.
-* Leaf cells (ota_s1, ota_s2, ota_s3, cmfb_dda, bias, offset_dac, offset_comp) come from
-* build/xschem/ through signoff; ota comes from spice/ota.spice, included here.
+* The blocks (ota, cmfb_dda, bias, offset_dac, offset_comp) come from signoff: ota is the drawn
+* cell, extracted, and the others are xschem leaf cells (build/xschem/).
 *
 * Ports: vdd vss ibias vcm inp inn outp outn clk cmp_en d5 d4 d3 d2 d1 d0 cmp
 *   inp, inn   virtual grounds (vgp, vgn): the mixer's current enters here
@@ -18,7 +18,7 @@
 * Sign: the OTA inverts from inp to outp (V(outp)-V(outn) = -A (V(inp)-V(inn))), so Rf from
 * outp returns to inp.
 
-* Benches include spice/ota.spice and then this file.
+* Benches include this file.
 
 .subckt stitia_open vdd vss ibias vcm inp inn oap oan outp outn clk cmp_en d5 d4 d3 d2 d1 d0 cmp
 xbias  vdd vss ibias nb pb ndac pdac ncmp bias

@@ -19,14 +19,14 @@ case "im3 floor: the deck around a linear stand-in reads at least 30 dB below th
     set n 0
     set out {}
     foreach line [split $deck "\n"] {
-        if {[regexp {^\.include \$ROOT/spice/(ota|stitia)\.spice} $line]} {
+        if {[regexp {^\.include \$ROOT/spice/stitia\.spice} $line]} {
             incr n
-            if {$n == 1} { lappend out ".include [file join $root tests cases linear_stitia.spice]" }
+            lappend out ".include [file join $root tests cases linear_stitia.spice]"
             continue
         }
         lappend out $line
     }
-    expect_true {$n == 2} "the deck's two includes were found and replaced"
+    expect_true {$n == 1} "the deck's include of the TIA was found and replaced"
     # The header that signoff would give: title, supply parameter and temperature.
     set out [linsert $out 1 ".param vdd=1.8" ".temp 27"]
     set f [open [file join $dir run.sp] w]; puts $f [join $out "\n"]; close $f

@@ -1,7 +1,7 @@
 # The stb deck's loop-gain measurement (Tian's double injection and Middlebrook's combination,
 # the control section of benches/stb.sp) around a linear stand-in of known loop gain
-# (tests/cases/stb_standin.spice), run by ngspice. The very deck is used: its two includes are
-# replaced by the stand-in, and the header that signoff gives (supply parameter, temperature)
+# (tests/cases/stb_standin.spice), run by ngspice. The very deck is used: its include of the TIA
+# is replaced by the stand-in, and the header that signoff gives (supply parameter, temperature)
 # is added.
 #
 # Expected figures, from the stand-in's elements by hand (joined node 2.857 kOhm, 3 pF: pole at
@@ -27,14 +27,14 @@ proc stb_run {name sedit dedit} {
     set n 0
     set out {}
     foreach line [split $deck "\n"] {
-        if {[regexp {^\.include \$ROOT/spice/(ota|stitia)\.spice} $line]} {
+        if {[regexp {^\.include \$ROOT/spice/stitia\.spice} $line]} {
             incr n
-            if {$n == 1} { lappend out ".include [file join $dir standin.spice]" }
+            lappend out ".include [file join $dir standin.spice]"
             continue
         }
         lappend out $line
     }
-    if {$n != 2} { error "the deck's two includes were not found" }
+    if {$n != 1} { error "the deck's include of the TIA was not found" }
     set out [linsert $out 1 ".param vdd=1.8" ".temp 27"]
     set f [open [file join $dir run.sp] w]; puts $f [apply $dedit [join $out "\n"]]; close $f
     catch {exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1"}

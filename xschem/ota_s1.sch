@@ -102,18 +102,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=Ccn model=cap_mim_m3_1 W=25 L=
 C {lab_pin.sym} 0 930 0 0 {name=l41 sig_type=std_logic lab=rcn}
 C {lab_pin.sym} 0 990 0 0 {name=l42 sig_type=std_logic lab=x}
 T {Cc, o1n side} 60 1000 0 0 0.2 0.2 {}
-C {capa.sym} 560 960 0 0 {name=Cw_o1p m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 560 930 0 0 {name=l43 sig_type=std_logic lab=o1p}
-C {lab_pin.sym} 560 990 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {estimated wire load} 620 1000 0 0 0.2 0.2 {}
-C {capa.sym} 1120 960 0 0 {name=Cw_o1n m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1120 930 0 0 {name=l45 sig_type=std_logic lab=o1n}
-C {lab_pin.sym} 1120 990 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {estimated wire load} 1180 1000 0 0 0.2 0.2 {}
-C {capa.sym} 1680 960 0 0 {name=Cw_cs m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1680 930 0 0 {name=l47 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 1680 990 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {estimated wire load} 1740 1000 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=inp}

@@ -80,14 +80,6 @@ C {lab_pin.sym} 1680 610 0 0 {name=l38 sig_type=std_logic lab=o2n}
 C {lab_pin.sym} 1680 670 0 0 {name=l39 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1660 640 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {Rb2, o2n side; y is the CM node of o2 and biases s3s PMOS} 1740 680 0 0 0.2 0.2 {}
-C {capa.sym} 0 960 0 0 {name=Cw_o2p m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 930 0 0 {name=l41 sig_type=std_logic lab=o2p}
-C {lab_pin.sym} 0 990 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {estimated wire load} 60 1000 0 0 0.2 0.2 {}
-C {capa.sym} 560 960 0 0 {name=Cw_o2n m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 560 930 0 0 {name=l43 sig_type=std_logic lab=o2n}
-C {lab_pin.sym} 560 990 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {estimated wire load} 620 1000 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=o1p}

@@ -107,14 +107,6 @@ C {sky130_fd_pr/res_high_po.sym} 560 960 0 0 {name=Rd16c W=5.73 L=5 model=res_hi
 C {lab_pin.sym} 560 930 0 0 {name=l48 sig_type=std_logic lab=s16b}
 C {lab_pin.sym} 560 990 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 960 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {capa.sym} 1120 960 0 0 {name=Cw_outp m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1120 930 0 0 {name=l51 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1120 990 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {estimated wire load} 1180 1000 0 0 0.2 0.2 {}
-C {capa.sym} 1680 960 0 0 {name=Cw_outn m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1680 930 0 0 {name=l53 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1680 990 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {estimated wire load} 1740 1000 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=o2p}
