@@ -31,10 +31,12 @@ build/rtl/stitia_cal.vvp: rtl/stitia_cal.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# Magic writes the kit devices' cells beside the GDS, in build/layout.
+# Magic writes the kit devices' cells beside the GDS, in build/layout. Start from an empty
+# folder, because Magic loads a cell's old .mag from there and the script would draw over it.
 layout: build/layout/ota.gds
 
-build/layout/ota.gds: layout/ota.tcl $(wildcard layout/*.tcl)
+build/layout/ota.gds: layout/ota.tcl
+	rm -rf build/layout
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl </dev/null > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
