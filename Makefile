@@ -5,6 +5,9 @@
 #   make signoff    signoff run on every configuration in signoff/
 #   make tia        the whole TIA at typical: the cal bench, printing its figures
 #   make layout     the drawn OTA: layout/ota.tcl in Magic -> build/layout/ota.gds
+#   make crossings         each block's shortest bench at the corner crossings -> doc/crossings.md
+#   make stb-low-bias      stb at ibias 3 and 5 uA, every corner -> doc/stb_low_bias.md
+#   make blocker-recovery  500 uA tones at 10 and 19 MHz, then the recovery -> doc/blocker_recovery.md
 
 SHELL      := /bin/bash
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -52,6 +55,17 @@ signoff: netlists rtl layout
 
 tia: netlists rtl
 	signoff sim signoff/stitia.toml cal --corner tt
+
+# Recorded runs outside CI (corner crossings, design-review R7)
+.PHONY: crossings stb-low-bias blocker-recovery
+crossings: netlists rtl layout
+	tclsh benches/crossings.tcl
+
+stb-low-bias: netlists rtl layout
+	tclsh benches/stb_low_bias.tcl
+
+blocker-recovery: netlists rtl layout
+	tclsh benches/blocker_recovery.tcl
 
 clean:
 	rm -rf build

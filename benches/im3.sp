@@ -14,7 +14,7 @@
 *        im3_dbc   = worse of 20 log10[(V(1 MHz)/|Zt(1 MHz)|) / (V(fk)/|Zt(fk)|)], k = 10, 19 MHz
 *        im3_slope = (IM3 at 3x - IM3 at 1x) / 20 log10(3), in dB/dB (2 for a third-order product)
 *
-* Accuracy (design-review R10): reltol 1e-6, vntol 1e-9, abstol 1e-12, maximum step 0.2 ns,
+* Accuracy (design-review R10): reltol 1e-6, vntol 1e-9, abstol 1e-12, maximum step 0.1 ns,
 * coherent tones; the numerical floor of this very deck around a linear stand-in is a test
 * (tests/im3_floor_test.tcl), which must sit at least 30 dB below the deepest corner's figure.
 * The comparator is held off (cmp_en 0, clock low) and the DAC sits at mid code, as after a
@@ -78,15 +78,15 @@ meas ac zt_1meg find ztmag at=1meg
 let zt_1meg_kohm = zt_1meg / 1000
 print zt_1meg_kohm
 
-* --- 2. Two-tone transients at 1x and 3x: 0.2 ns maximum step and output grid
-tran 0.2n 6u 0 0.2n
+* --- 2. Two-tone transients at 1x and 3x: 0.1 ns maximum step and output grid
+tran 0.1n 6u 0 0.1n
 let vod = v(outp) - v(outn)
 linearize vod
 wrdata tone_1x.txt vod
 
 alterparam amp = 150u
 reset
-tran 0.2n 6u 0 0.2n
+tran 0.1n 6u 0 0.1n
 let vod = v(outp) - v(outn)
 linearize vod
 wrdata tone_3x.txt vod

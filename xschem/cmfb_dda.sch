@@ -44,11 +44,13 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=MA1 L=0.5 W=20 nf=2 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 350 0 0 {name=l17 sig_type=std_logic lab=na}
+C {lab_pin.sym} 20 350 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 320 0 0 {name=l18 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 290 0 0 {name=l19 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 20 320 0 0 {name=l20 sig_type=std_logic lab=ta}
-T {pair A: outp against vcm; lvt for 0.5 V inputs at 1.62 V} 60 360 0 0 0.2 0.2 {}
+T {pair A: outp against vcm; lvt for 0.5 V inputs at 1.62 V.
+Drain on vss: a load here pushed it into triode when the
+outputs fell, and the loop latched them low (ff, high passives, 85 C)} 60 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 320 0 0 {name=MA2 L=0.5 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -62,7 +64,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 320 0 0 {name=MB1 L=0.5 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1140 350 0 0 {name=l25 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1140 350 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 320 0 0 {name=l26 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1140 290 0 0 {name=l27 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 1140 320 0 0 {name=l28 sig_type=std_logic lab=tb}
@@ -76,26 +78,41 @@ C {lab_pin.sym} 1660 320 0 0 {name=l30 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1700 290 0 0 {name=l31 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 1700 320 0 0 {name=l32 sig_type=std_logic lab=tb}
 T {pair B, vcm side} 1740 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=RLA W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 610 0 0 {name=l33 sig_type=std_logic lab=na}
-C {lab_pin.sym} 0 670 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=RL1 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 610 0 0 {name=l33 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 0 670 0 0 {name=l34 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 640 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {load about 16 kOhm, as RLB, keeps the pairs symmetric} 60 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 640 0 0 {name=RLB W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 560 610 0 0 {name=l36 sig_type=std_logic lab=cmc}
+T {about 16 kOhm: the load above 1 MHz, gain about 2.5 from
+the outputs CM to cmc, cmc pole near 100 MHz with the cmc gates} 60 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 640 0 0 {name=RL2 W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 560 610 0 0 {name=l36 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 560 670 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 640 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {load about 16 kOhm: gain about 2.5 from the outputs CM to cmc,
-level 0.62 V at zero CM error (40 uA), cmc pole near 100 MHz
-with the cmc devices gates} 620 680 0 0 0.2 0.2 {}
-C {capa.sym} 1120 640 0 0 {name=Cw_cmc m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1120 610 0 0 {name=l39 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 1120 670 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {estimated wire load} 1180 680 0 0 0.2 0.2 {}
-C {capa.sym} 1680 640 0 0 {name=Cw_na m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1680 610 0 0 {name=l41 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1680 670 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {estimated wire load} 1740 680 0 0 0.2 0.2 {}
+T {about 48 kOhm: 64 kOhm at DC, about 4x the
+DDA's DC gain with RL1 alone} 620 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 640 0 0 {name=C2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1120 610 0 0 {name=l43 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1120 670 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {5 pF: bypasses RL2 above 0.7 MHz, a decade
+and more below the CM crossing (25-70 MHz)} 1180 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 640 0 0 {name=MS L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1700 610 0 0 {name=l45 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 1660 640 0 0 {name=l46 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1700 670 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 640 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {sink of 20 uA, half the vcm-side current: it keeps
+cmc near 0.63 V at zero CM error with the 64 kOhm load} 1740 680 0 0 0.2 0.2 {}
+C {capa.sym} 0 960 0 0 {name=Cw_cmc m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 930 0 0 {name=l39 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 0 990 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {estimated wire load} 60 1000 0 0 0.2 0.2 {}
+C {capa.sym} 560 960 0 0 {name=Cw_mid m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 560 930 0 0 {name=l41 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 560 990 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {estimated wire load} 620 1000 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=outp}

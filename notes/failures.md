@@ -126,3 +126,48 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
   of vcm. The CM loop now crosses at up to 55 MHz (fast, -40 C), so the pole is 2 to 5 times the
   crossing, not 5 everywhere. Cost: the short cmc devices' ro takes 0.8 dB of loop gain at 1 MHz
   (40.7 dB at tt).
+
+## Corner crossings, the output common mode and the R7 runs
+
+- **Outputs latched low at ff, high passives, 27 and 85 C (op and cal, crossing
+  fast_high_passives).** The output CM read 0.379 V at 27 C and 0.109 V at 85 C, and zt 2.86 kOhm
+  at 85 C; the crossing's own temperature (-40 C) read 0.482 V and hid it. Cause: cmfb_dda's
+  sense devices (outp and outn against vcm) drained into a 16 kOhm load. When the outputs fell,
+  that drain rose above what their sources could follow, they went into triode, the tail current
+  turned to the vcm side, and cmc rose and held the outputs low: a second stable state. Fix: the
+  sense devices drain to vss, with no load. This alone raised the output CM by about 20 mV at
+  every corner (the two halves of each pair now see unequal drain voltages).
+- **Output CM 0.580 V at ss, low passives, -40 C (op, crossing slow_low_passives).** The DDA's
+  level at zero CM error is its vcm-side current times a res_high_po load, 0.46 V there against
+  the 0.64 V that s3's cmc devices needed, and the CM loop's 18.5 dB could not absorb it. A
+  stronger DDA at the same level cuts its cmc pole. Fix: the load is RL1 16 kOhm in series with
+  RL2 48 kOhm, RL2 bypassed by a 5 pF MIM (C2) above about 0.7 MHz, and a 20 uA sink (MS) on cmc
+  keeps the level near 0.63 V. The DDA's DC gain is about 4 times that of RL1 alone, while the
+  load above 1 MHz and the cmc pole stay as they were. Output CM now 0.473 to 0.524 V at every
+  corner, temperature and crossing (cal, no mismatch), CM loop DC gain 23 to 32 dB, cm_pm_deg
+  78 deg or more. Tried first: RL2 16 kOhm with a 15 uA sink (output CM 0.484 to 0.550 V), and
+  RL2 32 kOhm with 23 uA (0.503 to 0.553 V).
+- **Rows missed at low bias (make stb-low-bias).** At 3 uA the loop gain at 10 MHz falls below
+  6 dB at most corners, and the phase margin to 48 deg at tt and 43 deg at fast. At 5 uA the
+  loop gain misses at slow, 85 C and the margin at fast, 27 and 85 C. The rows hold at 10 uA.
+  The loop keeps one crossing and its phase reaches -180 deg only below 0 dB at every point, so
+  it stays stable. The CM loop, which lost all its gain at 3 uA with the first DDA, now keeps 1
+  to 16 dB (doc/stb_low_bias.md).
+
+## The drawn OTA
+
+- **A planted layout fault passed LVS (faults check of signoff/ota.toml).** The patched
+  layout/ota.tcl (dummy gates on inp) was rebuilt in a copy whose build/layout still held the last
+  run's .mag files. Magic loaded the old ota_s1 from there and the script drew over it, so the old
+  wiring stayed and LVS matched. Fix: `make layout` empties build/layout before Magic runs; the
+  fault now fails LVS.
+- **Vias missing with no error (layout/ota.tcl, first cut of s1).** A via centred between two 5 nm
+  grid points came out 0.255 um wide, under the kit's 0.26 um, and the kit's via procedure drew
+  nothing and only printed to stderr. Fix: `vias` centres each cut on the internal grid and sizes
+  it in whole units.
+- **IM3 deck floor 26 dB below the deepest figure (im3, fast, -40 C).** With every point of the
+  im3 row run (9 a corner), the deepest schematic figure was -124.3 dBc at fast, -40 C, while the
+  deck's floor around the linear stand-in read -150.8 dBc at a 0.2 ns maximum step. Fix: 0.1 ns
+  maximum step and output grid; the floor reads -237.6 dBc. The same change moved the transistor
+  figures up (tt, 27 C: -113.4 to -110.0 dBc on the schematic; fast, -40 C: -112.6 dBc extracted),
+  so part of the old depth was the integration's own error.
