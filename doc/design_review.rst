@@ -1,35 +1,154 @@
-Second review of the plan: cases that held
-==========================================
+Design review
+=============
 
-Two cases were raised by reading the plan and the specification. Both held for the plan. This
-file says each briefly, with what the project does about it; the review table of the first round
-(R1-R11) is docs/review.md.
+The plan was reviewed three times by readers who had no part in it: before any circuit (R1-R11),
+a second time on the plan and the specification (cases 1 and 2), and after the first landing, on
+the drawn core, the model and the flow (R12-R20). Each line below gives the failing case that was
+shown, its severity, the fix or the reason for none, and the test or run that covers it with its
+state now. "Not yet" names the step that brings it. Figures come from the run named under the
+table.
 
-1. Extracted rows miss the wiring between the OTA's stages
-----------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
 
-The three stages are to be drawn as separate cells and placed and wired in one ``ota`` cell, but
-the binding rows simulate each stage's own extraction, so the wires that join the stages (o1, o2
-and the crossed feedforward path from one side's o1 to the other side's output device) belong to
-no netlist that the rows read. With about 0.45 pF allowed on o2 for a 168 MHz pole, 50 fF more
-costs about 2 degrees of phase margin: a printed 51 deg could be 49 deg in silicon.
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - R1
+     - Zeros placed at the 50-70 MHz crossing give 26-47 deg at tt: the 3.7 MHz output pole was not counted
+     - high
+     - s1's Rc-Cc zero at 5-40 MHz, s2 wide, the output node as the main pole, loop shape (a) with its phase budget in benches/stb.sp
+     - stb, rows loop_gain_10meg, phase_margin at every corner and temperature: met on the extracted OTA (loop gain 11.8 dB or more, margin 61.0 deg or more, one crossing, gain-reduction margin negative everywhere)
+   * - R2
+     - OTA with no defined operating point: s1's tail and loads both fixed by mirrors
+     - high
+     - s1 and s2 loads diode-connected for CM through Rb1 and Rb2; s2 mirrors s1's loads, s3 mirrors s2's
+     - benches/op.sp at tt, slow and fast in .ci/run (schematic, it reads device currents): every stage defined (smallest saturation margin 64 mV, the DDA at fast)
+   * - R3
+     - Model without the feedforward transconductor doubles the main device's swing
+     - high
+     - gm_ff and gm3_ff in the model, fitted on an s3 bench that drives its inputs apart
+     - not yet: model step
+   * - R4
+     - Feedforward device on its own side's o1: a right-half-plane zero near the crossing
+     - high
+     - ff device takes the other side's o1 (drawn so in layout/ota.tcl, checked by LVS)
+     - benches/ota_ac.sp at tt, slow and fast (schematic stage cells): the paths lie within 90 deg at the crossing (17.5 to 38.6 deg apart)
+   * - R5
+     - Powering the comparator down unbiases the OTA through a shared nb
+     - high
+     - the comparator's own bias leg ncmp, switched inside offset_comp
+     - cal: power, offset and transimpedance measured after done (power 3.62 mW at tt with the comparator off; offset after calibration 2.85 mV or less)
+   * - R6
+     - Corners missed slow-hot and fast-cold, where Rf and the margins are worst
+     - medium
+     - rows at -40, 27 and 85 C at each corner (``at`` in the locked limits)
+     - rows loop_gain_10meg, phase_margin, im3, noise, transimpedance, cm_phase_margin at 9 points each (met at every point, 12 a row)
+   * - R7
+     - A start-up or blocker-recovery oscillation would average away in means
+     - high
+     - offsets as the largest \|Vod\| over 2 us; ibias ramps with vdd; stb prints the gain-reduction margin
+     - rows offset_after_cal and transimpedance; ``make stb-low-bias`` (doc/stb_low_bias.md) and ``make blocker-recovery`` (doc/blocker_recovery.md) (the differential loop keeps one crossing at 3 and 5 uA, the rows are missed there as recorded; recovery in 314 to 539 ns with no ringing)
+   * - R8
+     - Transimpedance window 3.3-4.7 kOhm was the kit's own spread
+     - medium
+     - window 3.2-4.9 kOhm, design centred on 4.00 kOhm through the source
+     - rows transimpedance_typ and transimpedance (3.981 kOhm at tt, 3.349 to 4.615 kOhm over every point)
+   * - R9
+     - Appendix A's magnitude fit loses the coefficients' signs (9.5 dB off at a ratio of 0.5)
+     - high
+     - signed fits
+     - not yet: model step
+   * - R10
+     - IM3 near -90 dBc against a -100 dB simulation floor
+     - high
+     - reltol 1e-6, vntol 1e-9, coherent tones, a 3x run for the slope; the maximum step is 0.1 ns, because 0.2 ns left the floor only 26 dB below the deepest figure
+     - tests/im3_floor_test.tcl (the im3 deck around a linear stand-in) and tests/im3_test.tcl; im3_slope printed (floor -237.6 dBc, 124 dB below the deepest figure, -113.85 dBc; im3_slope 1.98 to 2.12)
+   * - R11
+     - CM loop at 5-15 deg with a 30 dB DDA and a cmc pole at 10-30 MHz
+     - high
+     - low-gain, resistively loaded DDA with its cmc pole near 100 MHz
+     - row cm_phase_margin at every corner and temperature (78.3 deg or more; the cmc pole is 1.4 to 3.7 times the CM crossing, not 5)
+   * - case 1
+     - Extracted rows miss the wiring between the OTA's stages if each stage is extracted alone
+     - medium
+     - the whole ``ota`` cell is the drawn leaf; its extraction holds o1, o2 and the crossed feedforward nets (below)
+     - every binding row simulates build/extracted/ota.spice through signoff (met at every point, 12 a row)
+   * - case 2
+     - The first SAR decision could use a comparison made before the comparator was on
+     - high
+     - rtl/stitia_cal.sv holds code 32, raises cmp_en at the first falling edge and takes bit 5 on the second
+     - tests/cal_reset_phase_tb.sv: reset released in each clock phase, final code checked, no unknown output
+   * - R12
+     - A C-only extraction cannot give the model its node capacitances (loop gain 33 dB in place of 16.6 dB)
+     - high
+     - the model's linear part holds Rc-Cc, Rb1, Rb2, the passives and the stages' device capacitances, plus the extracted wiring
+     - not yet: model and flow step
+   * - R13
+     - The model had no common-mode path, which moves IM3 by up to 6 dB
+     - high
+     - both sides modelled with their CM nodes and the CMFB loop
+     - not yet: model and flow step
+   * - R14
+     - At tt the transistor IM3 is a residue of stage terms that nearly cancel
+     - high
+     - each stage closed in place, within 0.3 dB and 3 deg, with its contribution printed
+     - not yet: model and flow step
+   * - R15
+     - An OTA slip planted in a stage schematic never reaches the extracted netlist
+     - medium
+     - the circuit fault is aimed at cmfb_dda, which stays a schematic; only the layout fault names lvs
+     - faults check: tests/faults/cmfb_bypass_on_cmc.patch (row cm_phase_margin) and tests/faults/dummy_gate_on_input.patch (lvs of signoff/ota.toml) (both caught)
+   * - R16
+     - Device probes (@m...[id]) break on the extracted, renumbered OTA
+     - medium
+     - op runs with ``--schematic`` outside ``signoff run``
+     - .ci/run: op at tt, slow and fast with ``--schematic`` (smallest saturation margin 64 mV, the DDA at fast)
+   * - R17
+     - A test counts the im3 deck's includes, which change when the OTA comes from signoff
+     - low
+     - tests/im3_floor_test.tcl and tests/stb_test.tcl replace the one include of spice/stitia.spice
+     - the tests themselves, in ``make test``
+   * - R18
+     - The R4 path split mixes extracted and schematic views
+     - low
+     - ota_ac runs with ``--schematic``, so all three copies are stage cells; its figures are schematic and say so
+     - .ci/run: ota_ac at tt, slow and fast with ``--schematic`` (17.5 to 38.6 deg apart)
+   * - R19
+     - The flow timed fewer corners than its rows claim
+     - medium
+     - setup and hold at ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, CORNERS = slow fast, a hold margin
+     - not yet: model and flow step
+   * - R20
+     - A new locked file fails the lock check until it is copied and included
+     - medium
+     - signoff/ota.limits.toml copied and included by signoff/ota.toml in the same change
+     - the lock check of ``signoff run`` on both configurations (signoff lock passes against ../shared/lock)
 
-State: not built yet (no layout exists). The rule for the layout step: the binding benches run on
-the netlist extracted from the whole ``ota`` cell, or the parasitics of its inter-stage wiring,
-extracted from ``ota``, are added to ``spice/ota.spice``. Until then the schematics carry
-estimated wire loads on o1, o2 and the feedforward nets. Listed in ``signoff/pending`` as
-``layout_ota_interstage``.
+Figures in the table come from `.ci/run` on a clean clone of commit 6d64170 (``signoff run``
+on signoff/stitia.toml and signoff/ota.toml, and the op and ota_ac runs), except the R7 records,
+which name their own runs. The binding rows read the extracted OTA with the other blocks as
+schematics; op and ota_ac read the stage cells.
 
-2. The first SAR decision could use a comparison made before the comparator was on
------------------------------------------------------------------------------------
+The wiring between the stages
+-----------------------------
 
-Nothing ties the release of the logic's reset to the clock phase, and the comparator is off in
-reset. Released while the clock is high, the next falling edge would take a decision latched
-while the comparator was off: a wrong bit 5 sends the other five trials into the wrong half, and
-calibration ends near code 31 or 32 with the offset uncorrected, while ``done`` still rises.
+The extracted netlist (``signoff extract signoff/ota.toml ota``, build/extracted/ota.spice)
+contains the nets that join the stages, with these total capacitances (every coupling counted):
 
-State: fixed in ``rtl/stitia_cal.sv``: after reset release the logic holds code 32, raises
-``cmp_en`` at the first falling edge and ignores that edge's decision; bit 5 is taken on the second
-falling edge. A self-checking Icarus test (``tests/cal_reset_phase_tb.sv``) releases reset once
-in each clock phase, with the comparator's output unknown until it has been enabled through a
-rising edge, and checks the final code and that no output is unknown after reset.
+=========================  ========  ==========================================================
+net                        total fF  where
+=========================  ========  ==========================================================
+o1p, o1n                   205, 205  s1's drains (182 fF in s1 alone), metal3 to s2's gates,
+                                     metal4 over s2 to the feedforward gates in s3
+o2p, o2n                   22, 22    s2's drains to s3's PMOS gates (the pads meet)
+outp, outn                 48, 48    s3's drains and the output pads
+xs3_s15, xs3_s16           16, 16    the feedforward devices' sources and their Rd15, Rd16
+=========================  ========  ==========================================================
+
+The crossing of the feedforward path (o1n to the device that drives outp) is in the netlist
+as drawn: LVS matched it to spice/ota.spice, and the extraction carries its coupling, for
+example ``Cw92 o1n outp 3.04 fF``.

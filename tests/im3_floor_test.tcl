@@ -5,10 +5,10 @@
 # transistor TIA shows at any corner.
 source [file join $root benches im3.tcl]
 
-# Deepest transistor IM3 seen so far: -113.3 dBc at slow, from `signoff run signoff/stitia.toml`
-# in .ci/run on a clean clone of commit a5f68cb (im3 row: tt -113.2, slow -113.3, fast -96.0 dBc;
-# README, Results). The floor must be 30 dB below it; follow the row when the design moves.
-set deepest_transistor_dbc -113.3
+# Deepest transistor IM3 of the im3 row: -113.85 dBc at fast_high_passives, -40 C, from
+# `signoff run signoff/stitia.toml` in .ci/run on a clean clone of commit 6d64170 (extracted OTA,
+# 12 points from -113.85 to -92.85 dBc). Follow the row when the design moves.
+set deepest_transistor_dbc -113.85
 set floor_max [expr {$deepest_transistor_dbc - 30.0}]
 
 case "im3 floor: the deck around a linear stand-in reads at least 30 dB below the deepest figure" {

@@ -33,7 +33,7 @@ offset at power-up.
 | cell | view | what it does |
 |---|---|---|
 | `ota_s1`, `ota_s2`, `ota_s3` | xschem (xschem/) | the OTA's stages: lvt PMOS input pair with self-biased, degenerated loads and the Rc-Cc zero; NMOS common source mirroring s1's loads; class-A output with the feedforward transconductor |
-| `ota` | SPICE (spice/ota.spice) | s1 -> s2 -> s3 and the feedforward path; no Miller capacitor |
+| `ota` | SPICE (spice/ota.spice), drawn (layout/ota.tcl) | s1 -> s2 -> s3 and the feedforward path; no Miller capacitor; the drawn and extracted cell |
 | `cmfb_dda` | xschem | differential-difference amplifier for the output common mode |
 | `bias` | xschem | mirrors of the 10 uA bench current |
 | `offset_dac` | xschem | 6-bit current steering into the virtual grounds, +-50 mV at the output |
@@ -46,38 +46,49 @@ Datasheets of the blocks: [doc/ota.md](doc/ota.md) (OTA, CMFB, loop),
 
 ## Results
 
-All figures below come from one run: `.ci/run` on a clean clone of commit a5f68cb
-(2026-12-21), whose `signoff run signoff/stitia.toml` ended **SIGNOFF OPEN** (every failure on
-the pending list). Every figure is from the **schematic** (xschem leaf cells with junction areas
-and estimated wire loads, the levels above in SPICE), simulated in ngspice with the kit's models;
-nothing is drawn or extracted yet, and no figure comes from the model (not built yet). The rows'
-own words say "extracted OTA": that is what they will hold once the OTA is drawn; today they hold
-the schematic. "Worst" is over the corners the row runs: tt (1.8 V, 27 C), slow (ss, 1.62 V,
-res/cap high) and fast (ff, 1.98 V, res/cap low), at -40, 27 and 85 C where the row says so, and
-over 8 fixed-seed mismatch samples a corner for the offset rows.
+All figures below come from one run: `.ci/run` on a clean clone of commit 6d64170
+(2026-12-21). Its `signoff run signoff/stitia.toml` ended **SIGNOFF OPEN** and its
+`signoff run signoff/ota.toml` ended **SIGNOFF OPEN**, every failure on the pending list. Every
+binding figure is **extracted**: the OTA is the drawn cell (layout/ota.tcl), extracted with its
+wiring capacitance, and the other blocks are their schematics (xschem leaf cells with junction
+areas and estimated wire loads). No figure comes from the model, which is not built yet.
+"Worst" is over the corners the row runs: tt (1.8 V), slow (ss, 1.62 V, res and cap high), fast
+(ff, 1.98 V, res and cap low) and the project's own fast_high_passives (ff, 1.98 V, res and cap
+high), each at -40, 27 and 85 C where the row says so, and over 8 fixed-seed mismatch samples a
+corner (tt, slow, fast at 27 C) for the offset rows.
 
 | row | limit | tt, 27 C | worst | where | state |
 |---|---|---|---|---|---|
-| loop gain at 10 MHz | >= 6 dB | 16.6 dB | 13.3 dB | slow, 85 C | met (schematic) |
-| phase margin | >= 50 deg | 73.9 deg | 61.7 deg | fast, 85 C | met (schematic) |
-| CM loop phase margin | >= 45 deg | 95.6 deg | 89.3 deg | fast, -40 C | met (schematic) |
-| IM3 at 1 MHz, 50 uA tones at 10 and 19 MHz | <= -55 dBc | -113.2 dBc | -96.0 dBc | fast | met (schematic) |
-| IM3 slope, 3x run (2 +- 0.3) | printed | 1.96 dB/dB | 1.92 / 2.02 | slow / fast | printed |
-| noise, 10 kHz-2.5 MHz | <= 70 uV rms | 43.6 uV | 53.2 uV | slow, 85 C | met (schematic) |
-| offset after calibration (8 samples a corner) | <= 10 mV | 2.02 mV (worst of 8) | 3.17 mV | slow, sample 5 | met (schematic) |
-| offset before calibration (beside it) | printed | 7.59 mV (worst of 8) | 7.70 mV | fast, sample 1 | printed |
-| power after calibration | <= 5 mW | 3.60 mW | | tt only | met (schematic) |
-| transimpedance, typical | 3.8-4.2 kOhm | 3.981 kOhm | | tt only | met (schematic) |
-| transimpedance, every corner | 3.2-4.9 kOhm | 3.981 kOhm | 3.349 / 4.614 kOhm | fast -40 C / slow 85 C | met (schematic) |
+| loop gain at 10 MHz | >= 6 dB | 16.1 dB | 11.8 dB | fast_high_passives, 85 C | met (extracted) |
+| phase margin | >= 50 deg | 72.7 deg | 61.0 deg | fast, 85 C | met (extracted) |
+| phase margin in signoff/ota.toml | >= 50 deg | 72.7 deg | 61.0 deg | fast, 85 C | figure met (extracted); open as a tool row (signoff/pending) |
+| CM loop phase margin | >= 45 deg | 85.6 deg | 78.3 deg | fast, -40 C | met (extracted) |
+| IM3 at 1 MHz, 50 uA tones at 10 and 19 MHz | <= -55 dBc | -108.6 dBc | -92.9 dBc | fast_high_passives, 85 C | met (extracted) |
+| IM3 slope, 3x run (2 +- 0.3) | printed | 2.05 dB/dB | 1.98 / 2.12 | slow -40 C / fast -40 C | printed |
+| noise, 10 kHz-2.5 MHz | <= 70 uV rms | 43.5 uV | 55.2 uV | fast_high_passives, 85 C | met (extracted) |
+| offset after calibration (8 samples a corner) | <= 10 mV | 2.59 mV (worst of 8) | 2.85 mV | slow, sample 8 | met (extracted) |
+| offset before calibration (beside it) | printed | 8.31 mV (worst of 8) | 8.65 mV | fast, sample 3 | printed |
+| power after calibration | <= 5 mW | 3.62 mW | | tt only | met (extracted) |
+| transimpedance, typical | 3.8-4.2 kOhm | 3.981 kOhm | | tt only | met (extracted) |
+| transimpedance, every corner | 3.2-4.9 kOhm | 3.981 kOhm | 3.349 / 4.615 kOhm | fast -40 C / slow 85 C | met (extracted) |
+| output CM (the project's own row) | 0.45-0.55 V | 0.495 V | 0.473 V | fast_high_passives, 85 C | met (extracted) |
 | model IM3 against transistors | <= 3 dB | | | | pending: model not built |
 | logic bench, reset test | 0 failures, 0 unknown | | | | pending: logic bench not built |
 | flow slack and violations | >= 0 ns, 0 | | | | pending: flow not built |
-| stretch: IM3 | <= -62 dBc | -113.2 dBc | -96.0 dBc | fast | met (stretch, gates nothing) |
-| stretch: noise | <= 45 uV rms | 43.6 uV | 53.2 uV | slow, 85 C | missed at 4 of 9 points (stretch, gates nothing) |
+| stretch: IM3 | <= -62 dBc | -108.6 dBc | -92.9 dBc | fast_high_passives, 85 C | met (stretch, gates nothing) |
+| stretch: noise | <= 45 uV rms | 43.5 uV | 55.2 uV | fast_high_passives, 85 C | missed at 6 of 12 points (stretch, gates nothing) |
 
-The offset at tt is the worst of the 8 mismatch samples at tt; with nominal devices the cal
-bench reads 0.81 mV before and after (code 31) and 3.60 mW. What stands open, and why, is
-`signoff/pending`.
+The drawn OTA passes the kit's KLayout DRC deck and Magic's rules with no error, and netgen
+matches it to spice/ota.spice (`signoff run signoff/ota.toml`, same run). It measures
+39,940 um2 (ota.area_um2, 147 x 272 um with its supply rails) and carries 2,665 fF of extracted
+wiring capacitance (ota.wiring_fF). Both planted faults are caught: a cmfb_dda schematic slip
+(its bypass capacitor on cmc) by row cm_phase_margin, and a layout slip (the input pair's dummy
+gates on inp) by LVS.
+
+The offsets at tt are the worst of the 8 mismatch samples at tt. The corner crossings
+(doc/crossings.md), stb at low bias (doc/stb_low_bias.md) and the blocker recovery
+(doc/blocker_recovery.md) are recorded runs outside CI, each naming its run. What stands open,
+and why, is `signoff/pending`.
 
 ## Commands
 
@@ -90,9 +101,17 @@ The tests (what .ci/run calls; the project's own tests, then the runs and sign-o
 
     make test
 
-`make signoff` runs `signoff run` on each configuration in signoff/, and
-`signoff sim signoff/stitia.toml BENCH --corner tt` runs one bench at one corner while working
-(benches: stb, im3, noise, cal, op, ota_ac, dac, comp, rnoise).
+`make layout` draws the OTA (layout/ota.tcl in Magic, into build/layout/ota.gds), and
+`$PYTHON_EXE layout/picture.py` draws its picture. `make signoff` runs `signoff run` on each
+configuration in signoff/, and `signoff sim signoff/stitia.toml BENCH --corner tt` runs one bench
+at one corner while working (benches: stb, im3, noise, cal, op, ota_ac, dac, comp, rnoise,
+im3_paths). op, ota_ac and im3_paths read the stage cells, so they run with `--schematic`.
+
+The recorded runs outside CI, each writing its record into doc/:
+
+    make crossings          # each block's shortest bench at the corner crossings
+    make stb-low-bias       # stb at ibias 3 and 5 uA, every corner
+    make blocker-recovery   # 500 uA tones at 10 and 19 MHz for 2 us, then the recovery time
 
 ## Sign-off
 
@@ -109,5 +128,6 @@ not built yet, each with its reason.
 - `benches/` plain ngspice decks and their Tcl measurement scripts
 - `tests/` the project's own tests (Tcl harness `tests/run.tcl`), test decks and cases
 - `signoff/` the configuration, the locked limits' copy and the pending list
-- `doc/` datasheets and figures; `docs/review.md` the design review table;
-  `doc/design_review.rst` the second review's cases; `notes/failures.md` design failures met
+- `layout/` the drawn OTA (layout/ota.tcl, Magic) and its picture's script
+- `doc/` datasheets, figures and recorded runs; `doc/design_review.rst` the design review table;
+  `notes/failures.md` design failures met

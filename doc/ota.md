@@ -8,9 +8,8 @@ feedforward transconductor in s3. Reference: "Analysis and Design of Highly Line
 Filters for SAW-Less FDD Receivers" (doctoral thesis, Pavia, 2019), chapter 2, eq. 2.6-2.9 and
 section 2.3.1.
 
-Every figure below is from the schematics (junction areas and estimated wire loads included),
-simulated by ngspice through `signoff sim`, with the bias cell, offset DAC and comparator of the
-other blocks as transistors. The OTA is not drawn yet: nothing here is from an extracted layout.
+The OTA is drawn (layout/ota.tcl) and every binding figure below reads its extraction, with the
+other blocks as schematics; figures that need the stage cells say "schematic".
 
 ## Ports and levels
 
@@ -44,112 +43,177 @@ bias cell's references (10 uA per nfet_01v8 W=4 L=1, per pfet_01v8 W=8 L=1).
   the feedforward NMOS lvt device W=64 L=0.5 on 1.5 Rdeg (190 uA) whose gate is the other side's
   o1 (o1n drives outp), so that it adds in phase with the main path.
 - **cmfb_dda** (87 uA at tt): two pfet_01v8_lvt pairs (outp against vcm, outn against vcm) on
-  40 uA tails mirrored from a local 10 uA leg on nb, resistively loaded (16 kOhm): gain about 2.5
-  from the outputs' CM to cmc, cmc pole near 100 MHz (a run of cmfb_dda alone, its cmc loaded
-  by s3's cmc devices with the outputs held: 99 MHz at tt). A rise of the outputs' CM raises cmc
-  and the cmc sink current.
+  40 uA tails mirrored from a local 10 uA leg on nb. The sense devices (on outp and outn) drain
+  straight to vss, and the vcm devices drain into cmc. The cmc load is RL1 (16 kOhm) in series
+  with RL2 (48 kOhm), RL2 bypassed by a 5 pF MIM (C2) above about 0.7 MHz, and a 20 uA sink (MS)
+  holds cmc near 0.63 V. So the DDA has about four times the DC gain of RL1 alone while its load
+  above 1 MHz, and the cmc pole near 100 MHz, stay those of RL1. A rise of the outputs' CM raises
+  cmc and the cmc sink current. A load on the sense devices' drains made a second stable state
+  at ff with high passives (outputs latched low, notes/failures.md), so those drains carry none.
 - **Rin** (spice/stitia.spice): res_generic_po w=2 l=2, about 50 Ohm: zero near 25 MHz with Cin.
 
-## Figures at each corner (schematic)
+## Layout
 
-Commands (from the project's root; `make netlists` first):
+The OTA is drawn as one cell, `ota`, by layout/ota.tcl: a Magic script that places the kit's
+device generators (sky130::*, the same generators as Magic's device menu) and draws every wire
+as a rectangle. `make layout` writes build/layout/ota.gds; nothing drawn is committed.
 
-    signoff sim signoff/stitia.toml stb --corner tt      # also --corner slow, --corner fast
-    signoff sim signoff/stitia.toml op --corner tt,slow,fast
-    signoff sim signoff/stitia.toml ota_ac --corner tt   # also slow, fast
+![drawn OTA](figures/ota_layout.png)
 
-### Loop (stb: Tian's double injection at the OTA outputs of stitia_open)
+The picture is drawn by `$PYTHON_EXE layout/picture.py` (KLayout's Python module) from
+build/layout/ota.gds.
+
+s1 fills the lower part of the cell and s2 and s3 are stacked above it, all three on one
+vertical axis with the p side (inp, o1p, o2p, outp) on the left:
+- s1's tail is one row of 60 fingers in its own nwell on vdd.
+- s1's input pair is two rows of 52 fingers (W 20, L 2) in one nwell tied to cs, ABBA by rows
+  (A B B A over B A A B, segments of 12 fingers), so both devices share one centroid. Two dummy
+  fingers at each row end have every terminal on cs.
+- s1's loads, their Rdeg, Rb1 and Rc are mirrored about the axis. Rb1 is eight straight
+  segments of 25 um in series, joined by metal1.
+- The 12 Cc units form one array, p n p n over n p p n over n p n p, on one metal3 sheet (x),
+  their top plates joined on metal4 lanes between the rows.
+- s2's and s3's pairs are mirrored about the axis. s3's crossed feedforward gates are wired on
+  two metal2 tracks inside s3.
+- Every device has its generator's guard ring, tied to its bulk net.
+- o1 runs from s1 to s2 on metal3 and on to s3's feedforward devices on metal4 over s2. vdd
+  and vss reach every stage from metal4 rails on the left and right edges.
+
+| port | layer | place |
+|---|---|---|
+| inp, inn, pb | metal3 | bottom edge (s1) |
+| outp, outn, cmc, nb | metal3 | top edge (s3) |
+| vdd | metal4 | left rail |
+| vss | metal4 | right rail |
+
+The cell measures 39,940 um2 (ota.area_um2; 147 x 272 um with the rails) and carries 2,665 fF
+of extracted wiring capacitance (ota.wiring_fF), from `signoff run signoff/ota.toml` in
+`.ci/run` on a clean clone of commit 6d64170. It passes the kit's KLayout DRC deck and Magic's
+rules with no error, and netgen matches it to spice/ota.spice. signoff extracts capacitance
+only (parasitics = "c"), and every binding row simulates that extraction.
+
+Note that Magic's extraction counts the metal4-over-metal3 overlap across each MIM unit as a
+wiring capacitor in parallel with the device, although the capacitor's own top plate lies
+between the two: build/extracted/ota.spice holds 367 fF from rcp to x and as much from rcn to x,
+about 60 fF a unit. Each Cc (7.6 pF) then reads about 5% high in every extracted bench, which
+lowers the Rc-Cc zero from about 38 to 36 MHz. The figures below carry it.
+
+## Figures at each corner
+
+Figures marked extracted come from the drawn OTA, extracted, with the other blocks as
+schematics, in `signoff run signoff/stitia.toml` of `.ci/run` on a clean clone of commit 6d64170
+(build/signoff/stitia/spec). Figures marked schematic come from the stage cells, run with
+`--schematic` because they read device currents or split the OTA's paths. The corners are tt
+(1.8 V), slow (ss, 1.62 V, res and cap high), fast (ff, 1.98 V, res and cap low) and the
+project's own fast_high_passives (ff, 1.98 V, res and cap high), where cmfb_dda once latched.
+
+### Loop (stb, extracted)
 
 | corner | temp | lg_10meg_db | lg_1meg_db | lg_dc_db | pm_deg | ugf_mhz | crossings | gain_reduction_margin_db | cm_pm_deg | cm_lg_dc_db | cm_ugf_mhz |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 19.4 | 43.8 | 47.1 | 77.2 | 64.1 | 1 | -10.6 | 93.4 | 19.8 | 42.2 |
-| tt | 27 | 16.6 | 40.7 | 43.7 | 73.9 | 43.6 | 1 | -11.5 | 95.6 | 18.5 | 35.3 |
-| tt | 85 | 14.6 | 36.6 | 38.5 | 71.7 | 34.8 | 1 | -12.1 | 101.9 | 16.3 | 25.8 |
-| slow | -40 | 17.6 | 43.2 | 47.5 | 81.6 | 76.6 | 1 | -10.2 | 99.8 | 17.4 | 24.7 |
-| slow | 27 | 15.1 | 40.6 | 44.7 | 83.2 | 48.6 | 1 | -10.9 | 99.8 | 17.4 | 24.4 |
-| slow | 85 | 13.3 | 37.9 | 41.0 | 81.7 | 37.9 | 1 | -11.3 | 102.1 | 16.5 | 21.2 |
-| fast | -40 | 20.9 | 43.9 | 46.4 | 67.1 | 56.2 | 1 | -11.2 | 89.3 | 20.0 | 55.2 |
-| fast | 27 | 18.1 | 40.2 | 42.2 | 62.6 | 41.3 | 1 | -12.3 | 93.2 | 18.2 | 43.3 |
-| fast | 85 | 15.5 | 34.0 | 34.9 | 61.7 | 33.3 | 1 | -13.2 | 101.6 | 15.5 | 30.1 |
+| tt | -40 | 18.9 | 43.4 | 47.1 | 75.5 | 61.6 | 1 | -10.1 | 83.1 | 29.8 | 53.0 |
+| tt | 27 | 16.1 | 40.4 | 43.7 | 72.7 | 41.8 | 1 | -11.2 | 85.6 | 28.1 | 42.2 |
+| tt | 85 | 14.1 | 36.5 | 38.6 | 70.6 | 33.3 | 1 | -11.9 | 88.0 | 26.4 | 35.7 |
+| slow | -40 | 17.2 | 42.8 | 47.5 | 79.4 | 73.3 | 1 | -9.7 | 90.5 | 27.5 | 33.1 |
+| slow | 27 | 14.6 | 40.2 | 44.7 | 81.6 | 46.5 | 1 | -10.5 | 91.3 | 26.8 | 29.3 |
+| slow | 85 | 12.9 | 37.7 | 41.2 | 80.3 | 36.2 | 1 | -11.0 | 92.0 | 26.1 | 26.7 |
+| fast | -40 | 20.3 | 43.4 | 46.2 | 66.0 | 54.0 | 1 | -10.9 | 78.3 | 30.2 | 68.6 |
+| fast | 27 | 17.5 | 39.8 | 41.9 | 61.8 | 39.6 | 1 | -12.1 | 82.2 | 27.7 | 52.3 |
+| fast | 85 | 14.9 | 33.6 | 34.7 | 61.0 | 31.8 | 1 | -13.0 | 87.3 | 24.6 | 41.1 |
+| fast_high_passives | -40 | 17.8 | 41.8 | 45.6 | 70.4 | 81.2 | 1 | -7.9 | 81.5 | 32.4 | 69.4 |
+| fast_high_passives | 27 | 14.9 | 37.5 | 40.0 | 78.4 | 49.6 | 1 | -9.2 | 84.7 | 29.8 | 52.3 |
+| fast_high_passives | 85 | 11.8 | 29.3 | 30.1 | 81.6 | 32.5 | 1 | -10.5 | 90.0 | 26.3 | 40.1 |
 
 Limits: lg_10meg_db >= 6, pm_deg >= 50, cm_pm_deg >= 45 at every corner and temperature: met.
-gain_reduction_margin_db is negative everywhere: the phase passes -180 deg only above the
-crossing (near 290 MHz), so the loop is not conditionally stable. The plan's target of 40 dB at
-1 MHz is met at -40 and 27 C and missed at 85 C, by 3.4 dB at tt and 6.0 dB at fast
-(notes/failures.md records the attempts). The CM loop crosses at 21 to 55 MHz, so its cmc pole
-(near 100 MHz) sits 2 to 5 times above the crossing, not 5 times everywhere as the plan asked
-(design-review R11); the CM margin is 89 deg or more.
+gain_reduction_margin_db is negative everywhere, so the phase passes -180 deg only above the
+crossing and the loop is not conditionally stable. Against the first landing's schematic figures (estimated wire
+loads, the earlier cmfb_dda), the extracted OTA has about 0.5 dB less loop gain at 10 MHz and
+0.7 to 2.2 deg less margin. o1 carries 205 fF in the drawn cell where 20 fF was estimated, most
+of it between s1's drain strips and the pair's gate fingers. The plan's 40 dB at 1 MHz is missed at 85 C (29 to 38 dB). The CM loop
+crosses at 27 to 69 MHz, so its cmc pole (near 100 MHz) sits 1.4 to 3.7 times above the
+crossing, not 5 times as the plan asked (design-review R11); the CM margin is 78 deg or more.
 
 ![loop gain](figures/stb_loop_gain.png)
 
-Made by `tclsh benches/stb_plot.tcl doc/figures/stb_loop_gain.png "schematic, 27 C" LABEL FILE ...`
-from each corner's build/signoff/.../stb/CORNER_temp_27.0/stb_loops.txt
-(`signoff sim signoff/stitia.toml stb --corner CORNER --at temp=27`).
+Drawn by `tclsh benches/stb_plot.tcl doc/figures/stb_loop_gain.png "extracted OTA, 27 C" LABEL
+FILE ...` from each corner's stb_loops.txt of the same run (spec/stb/CORNER_temp_27).
 
-At lower bias (`signoff sim signoff/stitia.toml stb --corner tt,slow,fast --at ibias_ua=3,5`),
-the differential loop stays stable with one crossing at every corner and temperature (pm_deg 42
-to 58 at 3 uA, 48 to 73 at 5 uA; lg_10meg_db falls to -1.3 dB at 3 uA) but the CM loop loses
-its gain (cm_lg_dc_db -30 to -57 dB at 3 uA, -32 to +2 dB at 5 uA): the DDA's level (its tail
-current times its load) falls with the bias while the cmc device's threshold does not, so the
-cmc device turns off and the outputs' CM is then left to the balance of s3's currents.
-
-### Operating point (op, comparator held in reset)
+### Operating point (op, schematic, comparator held in reset)
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | s1 tail / each branch (uA) | 585 / 292 | 548 / 274 | 609 / 304 |
-| s2 each side (uA) | 99.9 | 91.1 | 106.6 |
-| s3 PMOS / fixed sink / cmc / ff, a side (uA) | 526 / 194 / 137 / 192 | 444 / 183 / 69 / 179 | 595 / 201 / 194 / 200 |
+| s2 each side (uA) | 100.0 | 91.1 | 106.6 |
+| s3 PMOS / fixed sink / cmc / ff, a side (uA) | 528 / 193 / 146 / 191 | 446 / 183 / 79 / 179 | 597 / 200 / 204 / 200 |
 | cmfb_dda (uA) | 87 | 78 | 93 |
-| OTA (s1 tail + s2 + s3) (uA) | 1837 | 1617 | 2012 |
-| whole TIA supply (uA) | 2082 | 1771 | 2439 |
-| o1 / o2 / output CM (V) | 0.718 / 1.094 / 0.509 | 0.775 / 0.759 / 0.527 | 0.661 / 1.413 / 0.501 |
-| cmc (V) | 0.636 | 0.672 | 0.602 |
-| smallest saturation margin (mV), device | 241, s1 pair | 162, s1 tail | 74, DDA vcm-side device |
+| OTA (s1 tail + s2 + s3) (uA) | 1840 | 1622 | 2015 |
+| whole TIA supply (uA) | 2086 | 1776 | 2443 |
+| o1 / o2 / output CM (V) | 0.718 / 1.094 / 0.495 | 0.775 / 0.759 / 0.511 | 0.661 / 1.413 / 0.487 |
+| cmc (V) | 0.640 | 0.678 | 0.606 |
+| smallest saturation margin (mV), device | 238, s1 pair | 165, s1 tail | 64, DDA vcm-side device |
 
-PMOS input headroom at 0.5 V CM: the s1 pair keeps 410 mV at slow (1.62 V, -40 C) and 242 mV at
-tt, the s1 tail 162 mV at slow. At fast, 85 C the pair keeps 94 mV and the DDA's vcm-side
-devices 74 mV, the smallest margin anywhere.
-A mismatch run (`signoff sim signoff/stitia.toml op --corner tt,slow,fast --samples 8`) keeps
-every stage defined: cmc device 59 to 210 uA, output CM 0.473 to 0.542 V, |vod| before
-calibration (DAC at mid code) up to 7.7 mV, sigma 4.0 to 4.5 mV.
+From the op runs of the same `.ci/run` (`signoff sim signoff/stitia.toml op --corner
+tt,slow,fast --schematic`). The smallest margin anywhere is the DDA's vcm-side device at fast,
+85 C. At the crossing ff, 1.98 V, high passives, 85 C, s1's pair keeps 54 mV
+(doc/crossings.md).
 
-### Main path and feedforward path (ota_ac, TIA load, open loop)
+### Main path and feedforward path (ota_ac, schematic, TIA load, open loop)
 
-| corner | crossing (MHz, from abs(H beta) = 1) | main phase | ff phase | ff - main (deg) | main / ff gain at the crossing (dB) |
-|---|---|---|---|---|---|
-| tt | 46.4 | 34.5 | 59.6 | 25.1 | 8.1 / -11.1 |
-| slow | 84.2 | 46.1 | 84.9 | 38.8 | 3.6 / -15.4 |
-| fast | 34.9 | 28.2 | 46.5 | 18.3 | 10.6 / -7.6 |
+| corner | crossing (MHz) | main phase | ff phase | ff - main (deg) | main / ff gain (dB) | ff lift (deg / dB) |
+|---|---|---|---|---|---|---|
+| tt | 47.3 | 36.1 | 60.3 | 24.2 | 8.0 / -11.3 | 1.8 / 0.68 |
+| slow | 89.3 | 47.7 | 86.3 | 38.6 | 3.3 / -15.8 | 2.3 / 0.58 |
+| fast | 35.2 | 29.3 | 46.8 | 17.5 | 10.5 / -7.7 | 1.6 / 0.82 |
 
-The two paths add (within 90 deg of each other) at the crossing at every corner. The ff path is
-18 to 19 dB below the main path there: it adds little gain; its sign is right. This deck's
-crossing is an estimate from the open-loop gain and its own load; stb's is the loop's.
+From the ota_ac runs of the same `.ci/run` (`--schematic`: all three copies are built of stage
+cells, so the path split is a schematic figure, design-review R18). The two paths add (within
+90 deg of each other) at the crossing at every corner. The ff path lies 18 to 19 dB below the
+main path there, and what it adds to the whole OTA (ff lift: the whole OTA's phase and gain less
+the main path's alone) is 1.6 to 2.3 deg of phase and 0.6 to 0.8 dB of gain. It matters for its
+sign, not for the margin.
 
-## Whole-TIA figures with this OTA (benches of the other blocks, schematic)
+The ff device's effect on linearity was read from the im3 testbench with the ff gates held at
+their operating point (benches/im3_paths.sp) against the plain im3 testbench, both on the
+schematic at 27 C (`signoff sim signoff/stitia.toml im3_paths --corner tt,slow,fast --at
+temp=27 --schematic`, and the same for im3, on commit 6d64170):
 
-| bench | corner | figures |
-|---|---|---|
-| noise | tt -40 / 27 / 85 C | 35.6 / 43.6 / 50.4 uV rms (row 70; stretch 45) |
-| noise | slow -40 / 27 / 85 C | 37.8 / 46.1 / 53.2 uV rms |
-| noise | fast -40 / 27 / 85 C | 33.0 / 40.4 / 46.9 uV rms |
-| im3 | tt / slow / fast | im3_dbc -113.2 / -113.3 / -96.0, im3_slope 1.96 / 1.92 / 2.02; zt_1meg_kohm 3.70 / 3.94 / 3.33 |
-| cal | tt, 8 mismatch samples | offset after calibration 0.16 to 2.02 mV, before 1.34 to 7.59 mV; power 3.60 mW; zt 3.98 kOhm (3.89 to 4.08 over -40 to 85 C) |
+| corner | im3_dbc, whole OTA | im3_dbc, ff gates held | difference (dB) |
+|---|---|---|---|
+| tt | -109.98 | -108.07 | 1.9 |
+| slow | -109.69 | -107.66 | 2.0 |
+| fast | -107.15 | -105.05 | 2.1 |
 
-Commands: `signoff sim signoff/stitia.toml noise --corner tt,slow,fast`,
-`signoff sim signoff/stitia.toml im3 --corner tt,slow,fast`,
-`signoff sim signoff/stitia.toml cal --corner tt`.
+With its signal the ff path lowers IM3 by about 2 dB. Part of that is the loop gain it adds
+(0.6 to 0.8 dB at the crossing, less at 10 and 19 MHz), because IM3 relative to the tones falls
+twice as fast as the swings that cause it; any rest is the ff device's third-order current
+partly cancelling the main device's. This run cannot split the two, but it shows that no deep
+cancellation is at work in the output stage at these tones. The model must still hold it (design-review R3), because
+each stage's terms are of the same order as the residue that the transistors leave.
 
-Noise is led by s1's input pair (18 uV each at tt), then the source, its loads and Rdeg.
+## Whole-TIA figures with the drawn OTA (extracted)
+
+| bench | corner | -40 C | 27 C | 85 C |
+|---|---|---|---|---|
+| noise (uV rms) | tt / slow / fast / fast_high_passives | 35.6 / 37.7 / 32.9 / 38.7 | 43.5 / 46.0 / 40.3 / 47.1 | 50.4 / 53.1 / 46.9 / 55.2 |
+| im3 (dBc) | tt / slow / fast / fast_high_passives | -112.6 / -110.3 / -112.6 / -113.9 | -108.6 / -108.2 / -106.2 / -106.4 | -101.0 / -104.6 / -94.1 / -92.9 |
+| im3_slope (dB/dB) | tt / slow / fast / fast_high_passives | 2.06 / 1.98 / 2.12 / 2.06 | 2.05 / 2.00 / 2.09 / 2.04 | 2.05 / 2.02 / 2.05 / 2.02 |
+| transimpedance (kOhm) | tt / slow / fast / fast_high_passives | 3.89 / 4.39 / 3.35 / 4.45 | 3.98 / 4.50 / 3.42 / 4.55 | 4.08 / 4.62 / 3.48 / 4.57 |
+| output CM (V) | tt / slow / fast / fast_high_passives | 0.507 / 0.511 / 0.506 / 0.494 | 0.495 / 0.499 / 0.495 / 0.481 | 0.485 / 0.488 / 0.487 / 0.473 |
+
+The cal testbench with 8 mismatch samples a corner (27 C) reads an offset after calibration of
+0.02 to 2.59 mV at tt, 0.03 to 2.85 mV at slow and 0.20 to 2.26 mV at fast, against 0.81 to
+8.65 mV before; power after calibration is 3.62 mW at tt. Same run as above.
+
+The noise is led by s1's input pair, then the source, s1's loads and Rdeg. Every im3 figure
+lies more than 37 dB below the -55 dBc limit; the worst is fast_high_passives at 85 C, where the
+loop gain at 10 MHz is lowest (11.8 dB).
 
 ## Not met, not built
 
-- The OTA is not drawn: no layout, DRC, LVS or extraction; every figure is the schematic's.
-- Loop gain at 1 MHz is below the plan's 40 dB at 85 C (36.6 dB at tt, 37.9 at slow, 34.0 at
-  fast): the lvt PMOS's low ro holds s1's DC gain near 40.
-- The cmc pole is 2 to 5 times the CM crossing, not 5 times everywhere (R11's rule); the CM
-  margin row holds with 89 deg or more.
-- The outputs' CM sits up to 27 mV above vcm at slow (9 mV at tt; the CM loop's 15-20 dB of DC
-  gain).
-- The CM loop loses its gain at 3 and 5 uA of bias (above).
-- The noise stretch row (45 uV) is missed when hot.
+- Loop gain at 1 MHz is below the plan's 40 dB at 85 C (29.3 to 37.7 dB): the lvt PMOS's low
+  ro holds s1's DC gain near 40.
+- The cmc pole is 1.4 to 3.7 times the CM crossing, not 5 times (R11's rule); the CM margin row
+  holds with 78 deg or more.
+- The noise stretch row (45 uV) is missed when hot (6 of 12 points).
+- The other blocks (cmfb_dda, bias, offset_dac, offset_comp) are not drawn: every figure reads
+  them as schematics.
