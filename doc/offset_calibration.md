@@ -2,9 +2,10 @@
 
 Blocks: `offset_comp` (xschem/offset_comp.sch), `stitia_cal` (rtl/stitia_cal.sv). Benches:
 `comp` (benches/comp.sp, the comparator alone) and `cal` (benches/cal.sp, the whole TIA with
-the logic in Icarus). Every figure below is from the schematic (estimated wire loads, junction
-areas), in ngspice with the kit's models, and names the command that made it. Nothing here has
-been drawn or extracted yet.
+the logic in Icarus). The figures of the sections below are from the schematics of the first landing (estimated
+wire loads, junction areas), in ngspice with the kit's models, and name the command that made
+them; the section "With the drawn OTA" gives the cal figures of the current design, with the OTA
+extracted.
 
 ## Function
 
@@ -139,9 +140,23 @@ V(outp)-V(outn) in mV on top, the code and cmp_en below. Made by
 `tclsh benches/cal_plot.tcl RUN/cal_wave.txt out.svg "caption" && convert out.svg
 doc/figures/cal_transient.png`, from the cal_wave.txt that the deck writes in its run folder.
 
+## With the drawn OTA
+
+The cal testbench run by `signoff run signoff/stitia.toml` in `.ci/run` on a clean clone of
+commit 6d64170: the OTA extracted from its layout, the other blocks as schematics, and cmfb_dda
+with its later load (doc/ota.md). 8 fixed-seed samples at each corner, 27 C.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| offset_before_mv, samples | 0.84 to 8.31 | 1.35 to 8.02 | 0.81 to 8.65 | printed |
+| offset_after_mv, samples | 0.02 to 2.59 | 0.03 to 2.85 | 0.20 to 2.26 | 10 |
+| zt_kohm at -40 / 27 / 85 C | 3.889 / 3.981 / 4.076 | 4.389 / 4.496 / 4.615 | 3.349 / 3.423 / 3.484 | 3.8-4.2 (tt), 3.2-4.9 |
+| vocm_v at -40 / 27 / 85 C | 0.507 / 0.495 / 0.485 | 0.511 / 0.499 / 0.488 | 0.506 / 0.495 / 0.487 | 0.45-0.55 |
+| power_mw (comparator off) | 3.62 | | | 5 (tt) |
+
 ## Not done
 
-- Not drawn, not extracted: every figure is from the schematic with estimated wire loads.
+- offset_comp, offset_dac and bias are not drawn: they are schematics with estimated wire loads.
 - The comparator's noise is an estimate from .noise of the preamp alone (above); the latch's
   noise and the decision's dither near the trip point are not simulated.
 - Kickback is shown through 500 Ohm; the TIA's own output impedance at the clock's harmonics is
