@@ -518,6 +518,20 @@ proc s23_gate {bar side x to} {
     return $y
 }
 
+# Draw a stage's supply rails on metal2 (vdd at vdd_y, vss at both vss heights) and their pads:
+# vdd on the left edge, vss on the right. Returns the two pads.
+proc s23_rails {half vdd_y vss_low vss_high} {
+    rect metal2 [expr {-$half}] [expr {$vdd_y - 0.2}] [expr {$half - 2.5}] [expr {$vdd_y + 0.2}]
+    foreach y [list $vss_low $vss_high] {
+        rect metal2 [expr {-$half}] [expr {$y - 0.2}] $half [expr {$y + 0.2}]
+        vias [expr {$half - 1}] $y 2 3
+    }
+    vias [expr {1 - $half}] $vdd_y 2 3
+    return [dict create \
+        vdd [s23_pad vdd [expr {-$half}] [expr {$vdd_y - 1}] [expr {2 - $half}] [expr {$vdd_y + 1}]] \
+        vss [s23_pad vss [expr {$half - 2}] [expr {$vss_low - 0.6}] $half [expr {$vss_high + 0.6}]]]
+}
+
 proc draw_s2 {} {
     load ota_s2
     set half 33.0
@@ -601,14 +615,7 @@ proc draw_s2 {} {
 
     # Supply rails and pads
     puts "s2: drawing the rails"
-    rect metal2 [expr {-$half}] [expr {$vddP - 0.2}] [expr {$half - 2.5}] [expr {$vddP + 0.2}]
-    foreach y [list $vssN $vssP] {
-        rect metal2 [expr {-$half}] [expr {$y - 0.2}] $half [expr {$y + 0.2}]
-        vias [expr {$half - 1}] $y 2 3
-    }
-    vias [expr {1 - $half}] $vddP 2 3
-    dict set ports vdd [s23_pad vdd [expr {-$half}] [expr {$vddP - 1}] [expr {2 - $half}] [expr {$vddP + 1}]]
-    dict set ports vss [s23_pad vss [expr {$half - 2}] [expr {$vssN - 0.6}] $half [expr {$vssP + 0.6}]]
+    set ports [dict merge $ports [s23_rails $half $vddP $vssN $vssP]]
 
     save ota_s2
     return $ports
@@ -732,14 +739,7 @@ proc draw_s3 {} {
 
     # Supply rails and pads
     puts "s3: drawing the rails"
-    rect metal2 [expr {-$half}] [expr {$vddP - 0.2}] [expr {$half - 2.5}] [expr {$vddP + 0.2}]
-    foreach y [list $vssN $vssS] {
-        rect metal2 [expr {-$half}] [expr {$y - 0.2}] $half [expr {$y + 0.2}]
-        vias [expr {$half - 1}] $y 2 3
-    }
-    vias [expr {1 - $half}] $vddP 2 3
-    dict set ports vdd [s23_pad vdd [expr {-$half}] [expr {$vddP - 1}] [expr {2 - $half}] [expr {$vddP + 1}]]
-    dict set ports vss [s23_pad vss [expr {$half - 2}] [expr {$vssN - 0.6}] $half [expr {$vssS + 0.6}]]
+    set ports [dict merge $ports [s23_rails $half $vddP $vssN $vssS]]
 
     save ota_s3
     return $ports
