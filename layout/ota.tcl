@@ -745,17 +745,16 @@ proc draw_s3 {} {
     return $ports
 }
 
-# Place a stage cell with its origin at (0, y); return its box in the top cell, in um
+# Place a stage cell with its origin at (0, y)
 proc stage {cell inst y} {
     load $cell
     select top cell
-    lassign [box values] x1 y1 x2 y2
+    lassign [box values] x1 y1
     load ota
     box $x1 [expr {[i $y] + $y1}] $x1 [expr {[i $y] + $y1}]
     getcell $cell
     identify $inst
     select clear
-    return [list [expr {$x1 / 200.0}] [expr {$y + $y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y + $y2 / 200.0}]]
 }
 
 # Shift a port pad of a stage placed at height y
@@ -768,7 +767,6 @@ proc at {ports name y} {
 proc wire {layer w points} {
     set h [expr {$w / 2.0}]
     foreach {xa ya} [lrange $points 0 end-2] {xb yb} [lrange $points 2 end] {
-        if {$xb eq ""} break
         rect $layer [expr {min($xa, $xb) - $h}] [expr {min($ya, $yb) - $h}] \
                     [expr {max($xa, $xb) + $h}] [expr {max($ya, $yb) + $h}]
     }
