@@ -20,6 +20,15 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Draw a Manhattan wire of width w through the points (x y x y ...)
+proc wire {layer w points} {
+    set h [expr {$w / 2.0}]
+    foreach {xa ya} [lrange $points 0 end-2] {xb yb} [lrange $points 2 end] {
+        rect $layer [expr {min($xa, $xb) - $h}] [expr {min($ya, $yb) - $h}] \
+                    [expr {max($xa, $xb) + $h}] [expr {max($ya, $yb) + $h}]
+    }
+}
+
 # Draw a via stack from layer $from (0 is local interconnect) up to metal $to, centred on (x, y)
 proc vias {x y from to} {
     set sizes {0 0.17 1 0.26 2 0.28 3 0.32}
@@ -468,18 +477,6 @@ proc draw_s1 {} {
     return $ports
 }
 
-# Paint a straight wire between two points on one axis, with square ends
-proc s23_wire {layer x1 y1 x2 y2 {width 0.4}} {
-    set h [expr {$width / 2.0}]
-    if {$x1 == $x2} {
-        rect $layer [expr {$x1 - $h}] [expr {min($y1, $y2) - $h}] \
-                    [expr {$x1 + $h}] [expr {max($y1, $y2) + $h}]
-    } else {
-        rect $layer [expr {min($x1, $x2) - $h}] [expr {$y1 - $h}] \
-                    [expr {max($x1, $x2) + $h}] [expr {$y1 + $h}]
-    }
-}
-
 # Paint a port pad on metal3 and return its rectangle
 proc s23_pad {name x1 y1 x2 y2} {
     pin $name metal3 $x1 $y1 $x2 $y2
@@ -568,7 +565,7 @@ proc draw_s2 {} {
         if {$s < 0} { set heads [lreverse $heads] }
         lassign $heads a b c
         vias [lindex $a 0] $sourceN 1 2
-        s23_wire metal2 [lindex $a 0] $sourceN $x $sourceN
+        wire metal2 0.4 [list [lindex $a 0] $sourceN $x $sourceN]
 
         # Join a and b at their lower heads (s5b), b and c at their upper heads (s5c)
         foreach {one two end} [list $a $b 2 $b $c 1] {
@@ -585,7 +582,7 @@ proc draw_s2 {} {
         lassign [dict get $bars($pair) bottom] x1 y1 x2 y2
         rect metal1 [expr {min($x1, $xin - 0.18)}] $y1 [expr {max($x2, $xin + 0.18)}] $y2
         set y [s23_gate [list $xin $y1 $xin $y2] bottom $xin 3]
-        s23_wire metal3 $xin 1.0 $xin $y
+        wire metal3 0.4 [list $xin 1.0 $xin $y]
         dict set ports $input [s23_pad $input [expr {$xin - 1}] 0 [expr {$xin + 1}] 2]
 
         # Load, source on the outer strips
@@ -597,7 +594,7 @@ proc draw_s2 {} {
         set xb [expr {$s * 3.5}]
         place sky130_fd_pr__res_high_po_0p35 $rb $xb $rowP w 0.35 l 7 guard 1
         vias $xb $drainP 1 2
-        s23_wire metal2 $xb $drainP $x $drainP
+        wire metal2 0.4 [list $xb $drainP $x $drainP]
         s23_tie $rb $vssP
 
         # Output spine up to the top edge
@@ -605,7 +602,7 @@ proc draw_s2 {} {
         set xs [expr {$s * $spine}]
         vias $xs $drainN 2 3
         vias $xs $drainP 2 3
-        s23_wire metal3 $xs $drainN $xs [expr {$top - 1}]
+        wire metal3 0.4 [list $xs $drainN $xs [expr {$top - 1}]]
         dict set ports $output [s23_pad $output [expr {$x - 1}] [expr {$top - 2}] [expr {$x + 1}] $top]
     }
 
@@ -661,7 +658,7 @@ proc draw_s3 {} {
 
         # Gate from the bottom edge
         set y [s23_gate [dict get $bars($driver) bottom] bottom $x 3]
-        s23_wire metal3 $x 1.0 $x $y
+        wire metal3 0.4 [list $x 1.0 $x $y]
         dict set ports $gate [s23_pad $gate [expr {$x - 1}] 0 [expr {$x + 1}] 2]
 
         # Feedforward device, source on the even strips
@@ -673,7 +670,7 @@ proc draw_s3 {} {
         set xc [expr {$s * 2.6}]
         place sky130_fd_pr__nfet_01v8_lvt $control $xc $rowN w 8 l 0.18 nf 4 guard 1
         set bars($control) [strap $control 8 $vssN $drainN]
-        s23_wire metal2 $x $drainN $xc $drainN
+        wire metal2 0.4 [list $x $drainN $xc $drainN]
         s23_tie $control $vssN
 
         # Degeneration: a in series, b and c in parallel to vss
@@ -683,7 +680,7 @@ proc draw_s3 {} {
         if {$s < 0} { set heads [lreverse $heads] }
         lassign $heads a b c
         vias [lindex $a 0] $sourceN 1 2
-        s23_wire metal2 [lindex $a 0] $sourceN $x $sourceN
+        wire metal2 0.4 [list [lindex $a 0] $sourceN $x $sourceN]
         vias [lindex $b 0] $vssN 1 2
         vias [lindex $c 0] $vssN 1 2
         lassign [lindex $a 2] x1 y1 x2 y2
@@ -699,7 +696,7 @@ proc draw_s3 {} {
         # Output spine up to the top edge
         set xs [expr {$s * $spine}]
         foreach y [list $drainP $drainN $drainS] { vias $xs $y 2 3 }
-        s23_wire metal3 $xs $drainP $xs [expr {$top - 1}]
+        wire metal3 0.4 [list $xs $drainP $xs [expr {$top - 1}]]
         dict set ports $output [s23_pad $output [expr {$xs - 1}] [expr {$top - 2}] [expr {$xs + 1}] $top]
     }
 
@@ -710,12 +707,12 @@ proc draw_s3 {} {
         set x [expr {-$s * $column}]
         set y $track($s)
         dict set ports $input [s23_pad $input [expr {$xin - 1}] 0 [expr {$xin + 1}] 2]
-        s23_wire metal3 $xin 1.0 $xin $y
+        wire metal3 0.4 [list $xin 1.0 $xin $y]
         vias $xin $y 2 3
-        s23_wire metal2 $xin $y $x $y
+        wire metal2 0.4 [list $xin $y $x $y]
         vias $x $y 1 2
         lassign [dict get $bars($feedforward) bottom] x1 y1
-        s23_wire metal1 $x $y $x $y1 0.3
+        wire metal1 0.3 [list $x $y $x $y1]
     }
 
     # Join the alternating gate bars of XM13 and XM14 (cmc)
@@ -727,14 +724,14 @@ proc draw_s3 {} {
     set y2 [lindex [dict get $bars(XM13) top] 3]
     rect metal1 -0.15 $y1 0.15 $y2
     set y [s23_gate [list 0 $y1 0 $y2] top 0 3]
-    s23_wire metal3 0 $y 0 [expr {$top - 1}]
+    wire metal3 0.4 [list 0 $y 0 [expr {$top - 1}]]
     dict set ports cmc [s23_pad cmc -1 [expr {$top - 2}] 1 $top]
 
     # Join the upper gate bars of XM11 and XM12 (nb)
     lassign [dict get $bars(XM11) top] x1 y1 x2 y2
     rect metal1 $x1 $y1 [lindex [dict get $bars(XM12) top] 2] $y2
     set y [s23_gate [list 4.5 $y1 4.5 $y2] top 4.5 3]
-    s23_wire metal3 4.5 $y 4.5 [expr {$top - 1}]
+    wire metal3 0.4 [list 4.5 $y 4.5 [expr {$top - 1}]]
     dict set ports nb [s23_pad nb 3.5 [expr {$top - 2}] 5.5 $top]
 
     # Supply rails and pads
@@ -761,15 +758,6 @@ proc stage {cell inst y} {
 proc at {ports name y} {
     lassign [dict get $ports $name] x1 y1 x2 y2
     return [list $x1 [expr {$y1 + $y}] $x2 [expr {$y2 + $y}]]
-}
-
-# Draw a Manhattan wire of width w through the points (x y x y ...)
-proc wire {layer w points} {
-    set h [expr {$w / 2.0}]
-    foreach {xa ya} [lrange $points 0 end-2] {xb yb} [lrange $points 2 end] {
-        rect $layer [expr {min($xa, $xb) - $h}] [expr {min($ya, $yb) - $h}] \
-                    [expr {max($xa, $xb) + $h}] [expr {max($ya, $yb) + $h}]
-    }
 }
 
 # Draw the stages
