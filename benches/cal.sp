@@ -1,61 +1,38 @@
-* cal: power-up offset calibration of the whole TIA, then its in-band transimpedance
-*
-* What it runs: stitia (spice/stitia.spice: ota, cmfb_dda, bias, offset_dac, offset_comp, Rf,
-* Cf, Cin, Rin, all transistors and kit devices) with the calibration logic stitia_cal
-* (rtl/stitia_cal.sv, compiled by `make rtl`) in Icarus through d_cosim.
-*   0-2 us     vdd, the 10 uA ibias and the 0.5 V vcm ramp together from zero (R7: a start-up
-*              that sticks or oscillates shows in every figure below)
-*   3.5 us on  1 MHz clock, 1 ns edges through 50 Ohm into the IP's clk pin; the logic's clock is
-*              the same node, read by an adc bridge. The first falling edge (4 us) applies reset.
-*   to 9.3 us  reset held: code 32. offset_before_mv over 7-9 us.
-*   9.3 us     reset released (clk low); falling edge 10 us raises cmp_en; the comparator
-*              evaluates on each rising edge; the logic takes bits 5..0 on the falling edges
-*              11..16 us, each DAC step settling for 500 ns before the next evaluation;
-*              done and cmp_en low from 16 us.
-*   16.5-18.5  offset_after_mv (comparator off); vocm_v, power_mw over 17-18.5 us
-*   19 us      a 10 uA differential current step at the input (10 ns edges), in parallel with
-*              the source (500 Ohm a side to a 0.5 V bench node); zt_kohm from the settled
-*              V(outp)-V(outn) at 18-18.9 us and 21.5-22.5 us (about 40 Rf Cf after the step).
-* Logic outputs enter stitia through dac bridges (1 ns edges, high level vdd) and 50 Ohm; cmp
-* returns through an adc bridge at vdd/2. Next-stage load: 10 kOhm to 0.5 V + 1 pF a side.
-* Prints: offset_before_mv, offset_after_mv, code, zt_kohm, vocm_v, power_mw (and checks: the
-* run fails when done is not high, cmp_en not low, or any measure fails). Writes cal_wave.txt
-* (V(outp)-V(outn), the code and cmp_en at the 2 ns step) for the datasheet's figure.
-* Sign: the TIA inverts; the step draws 10 uA out of inp and pushes it into inn, so
-* V(outp)-V(outn) rises by Zt x 10 uA: zt_kohm is positive for a working TIA.
+* cal: power-up calibration of the TIA, then its transimpedance
 
 .include $ROOT/spice/stitia.spice
 
-* ---- supplies and references, ramped together from zero
+* Ramp supply and references together
 vdd   vdd  0 pwl(0 0 2u {vdd})
 iib   0 ibias pwl(0 0 2u 10u)
 vvcm  vcm  0 pwl(0 0 2u 0.5)
 
-* ---- source: 500 Ohm a side to a 0.5 V bench node (the mixer's 1 kOhm differential)
+* Source, 500 Ohm a side
 vsrc  src  0 pwl(0 0 2u 0.5)
 rsp   inp  src 500
 rsn   inn  src 500
-* the 10 uA differential current step, 10 ns edges (out of inp, into inn)
+
+* Step 10 uA at 19 us
+* The step draws current out of inp and into inn, so zt_kohm is positive for a working TIA.
 iinp  inp  0 pwl(0 0 19u 0 19.01u 10u)
 iinn  0  inn pwl(0 0 19u 0 19.01u 10u)
 
-* ---- next stage: 10 kOhm to 0.5 V + 1 pF a side
+* Next stage
 vnl   vnl  0 0.5
 rlp   outp vnl 10k
 rln   outn vnl 10k
 clp   outp 0 1p
 cln   outn 0 1p
 
-* ---- the TIA
 xtia vdd 0 ibias vcm inp inn outp outn clk cmp_en d5 d4 d3 d2 d1 d0 cmp stitia
 
-* ---- clock: 1 MHz, 1 ns edges through 50 Ohm into clk; rising edges at 3.5 us + k x 1 us
+* Clock, 1 MHz from 3.5 us
 vclk  clks 0 pulse(0 {vdd} 3.5u 1n 1n 499n 1u)
 rclk  clks clk 50
 
-* ---- the calibration logic in Icarus
-* rst_n: a falling edge at 10 ns (so the model's asynchronous reset sees its assertion), held
-* low, released at 9.3 us while clk is low
+* Calibration logic in Icarus
+* Give rst_n a falling edge at 10 ns, because the asynchronous reset only sees an edge. It is
+* released at 9.3 us while clk is low.
 vrst  rsts 0 pwl(0 {vdd} 10n {vdd} 11n 0 9.3u 0 9.301u {vdd})
 aadc  [clk rsts cmp] [dclk drst dcmp] cal_in
 .model cal_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
@@ -81,7 +58,7 @@ run
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
 let ptot = -v(vdd)*i(vdd) + v(vdd)*10u
-* every measure starts from a sentinel, so a failed one cannot keep an old value
+* Start every measure from a sentinel, so that a failed one cannot keep an old value.
 let sentinel = 1e99
 let bmax = sentinel
 let bmin = sentinel
@@ -117,6 +94,8 @@ meas tran k3 find v(d3) at=18.5u
 meas tran k2 find v(d2) at=18.5u
 meas tran k1 find v(d1) at=18.5u
 meas tran k0 find v(d0) at=18.5u
+
+* Check the measures and the end of calibration
 let allm = vector(17)
 let allm[0] = bmax
 let allm[1] = bmin
@@ -139,13 +118,14 @@ if vecmax(abs(allm)) > 1e98
   echo "cal: a measure failed"
   quit 1
 end
-* logic threshold: half the settled supply (a scalar, read from the run)
 let vh = vddf/2
 if (vdone < vh) or (ven > vh)
   echo "cal: calibration did not finish (done low or cmp_en high at 18.5 us)"
   quit 1
 end
-* the larger of two magnitudes: (a + b + |a - b|)/2
+
+* Print figures
+* The larger of two magnitudes is (a + b + |a - b|)/2, because ngspice has no two-argument max.
 let offb = 1e3*(abs(bmax) + abs(bmin) + abs(abs(bmax) - abs(bmin)))/2
 let offa = 1e3*(abs(amax) + abs(amin) + abs(abs(amax) - abs(amin)))/2
 let ncode = 32*(k5 gt vh) + 16*(k4 gt vh) + 8*(k3 gt vh) + 4*(k2 gt vh) + 2*(k1 gt vh) + (k0 gt vh)
@@ -157,8 +137,8 @@ echo "code = $&ncode"
 echo "zt_kohm = $&zt"
 echo "vocm_v = $&vcmo"
 echo "power_mw = $&pmw"
-* for the datasheet's figure (doc/figures/cal_transient.png, benches/cal_plot.tcl): V(outp)-V(outn)
-* and the code on the d pins, at the 2 ns step, into this run's folder
+
+* Write the waveform for the plot
 let codet = 32*(v(d5) gt vh) + 16*(v(d4) gt vh) + 8*(v(d3) gt vh) + 4*(v(d2) gt vh) + 2*(v(d1) gt vh) + (v(d0) gt vh)
 linearize vod codet v(cmp_en)
 set wr_singlescale

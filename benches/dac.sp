@@ -1,34 +1,26 @@
-* dac: offset_dac with the bias cell's references, codes 0..63 stepped in one transient
-*
-* The DAC drives two 2 kOhm kit resistors (res_high_po w=1.41 l=7.5, the same device as Rf) to a
-* 0.5 V bench node that stands in for the virtual grounds. A current into vgp lifts V(vgp) by
-* R I here, and lowers V(outp) by Rf I in the TIA, so the TIA's output offset the DAC makes is
-*     vod = V(vgn) - V(vgp)     (= V(outp) - V(outn) in the TIA, to the resistor's accuracy).
-* d5..d0 come through 50 Ohm with 1 ns edges as a binary count, one code per microsecond; vod,
-* the net currents into vgp and vgn and the DAC's supply current are taken 20 ns before each step.
-* Figures: this deck writes dac_codes.txt (code, vod in V, net current into vgp and vgn in A) and
-* prints idac_ua, vgp_mid_v and vgn_mid_v; benches/dac_dnl.tcl (post) prints lsb_mv, span_mv,
-* vod_min_mv, vod_max_mv, mid_mv, dnl_max_lsb, inl_max_lsb, nonmonotonic, icm_ua.
-* Expected at tt: lsb_mv about +1.6 (positive: raising the code raises V(outp)-V(outn)),
-* span_mv about 100, mid_mv within one LSB of zero, DNL well under 0.5 LSB, icm_ua under 1.
+* dac: offset_dac with the bias cell, codes 0 to 63
 
+* Supplies and bias
+* The DAC has a supply source of its own, so that its current is read alone.
 vdd   vdd  0 {vdd}
 vdda  vdda 0 {vdd}
 ibias vdd  ibias 10u
 xbias vdd 0 ibias nb pb ndac pdac ncmp bias
-* the comparator's leg ends in a diode here, as in offset_comp with en high
+* Comparator leg, a diode as in offset_comp with en high
 xcmpd ncmp ncmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xdac vdda 0 vgp vgn d5 d4 d3 d2 d1 d0 ndac pdac offset_dac
 
-* loads: 2 kOhm kit resistors to the 0.5 V node, current sensed on the way
+* Loads, Rf's device to 0.5 V
+* A current into vgp lifts V(vgp) here and lowers V(outp) in the TIA, so the output offset that
+* the DAC makes is V(vgn) - V(vgp).
 xrp vgp sp 0 sky130_fd_pr__res_high_po w=1.41 l=7.5
 xrn vgn sn 0 sky130_fd_pr__res_high_po w=1.41 l=7.5
 vsp sp vcm 0
 vsn sn vcm 0
 vcm vcm 0 0.5
 
-* code n holds from n us to (n+1) us: bit k toggles every 2^k us; 1 ns edges through 50 Ohm
+* Binary count, code n from n to n+1 us
 .param tb=1u tr=1n
 vd0 s0 0 pulse(0 {vdd} {1*tb} {tr} {tr} {1*tb-tr} {2*tb})
 vd1 s1 0 pulse(0 {vdd} {2*tb} {tr} {tr} {2*tb-tr} {4*tb})
@@ -47,12 +39,15 @@ rd5 s5 d5 50
 set num_threads=1
 save v(vgp) v(vgn) i(vsp) i(vsn) i(vdda)
 tran 2n 64u 0 2n
-* resample on a 2 ns grid, so that code n is read at index (n + 1) us / 2 ns - 10
+* Resample on a 2 ns grid
+* Code n is read 20 ns before its step, at index (n + 1) us / 2 ns - 10.
 linearize v(vgp) v(vgn) i(vsp) i(vsn) i(vdda)
 if length(time) < 32000
   echo "ERROR: dac transient is short"
   quit 1
 end
+
+* Write the codes table
 let vodw = v(vgn) - v(vgp)
 let ivp = i(vsp)
 let ivn = i(vsn)
@@ -69,6 +64,8 @@ while n < 64
   let idsum = idsum + idd[k]
   let n = n + 1
 end
+
+* Print figures
 let idac_ua = idsum / 64 * 1e6
 let vgp_mid_v = v(vgp)[16490]
 let vgn_mid_v = v(vgn)[16490]

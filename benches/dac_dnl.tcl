@@ -1,20 +1,9 @@
-# dac_dnl.tcl: static figures of the offset DAC from the codes that benches/dac.sp wrote.
-#
-# Input: dac_codes.txt in $SIGNOFF_DIR (or the file named as the first argument), one line a code,
-# "code vod_V ivgp_A ivgn_A", codes 0..63 in order; lines starting with # are comments.
-# With v(k) the output at code k:
-#   lsb      = (v(63) - v(0)) / 63                 (end-point LSB, signed: > 0 when a higher code
-#                                                    raises V(outp)-V(outn))
-#   DNL(k)   = (v(k) - v(k-1)) / lsb - 1,  k = 1..63
-#   INL(k)   = (v(k) - v(0) - k lsb) / lsb
-#   icm      = ivgp + ivgn at code 32 (the DAC's net common-mode current into the virtual grounds)
-# Prints: lsb_mv span_mv vod_min_mv vod_max_mv mid_mv dnl_max_lsb dnl_worst_code inl_max_lsb
-# nonmonotonic icm_ua. Any missing, short, out-of-order or non-numeric input is an error (exit 1).
+# Static figures of the offset DAC
 
 namespace eval dacdnl {
     variable ncodes 64
 
-    # Read the table; return a list of {vod ivgp ivgn}, index = code.
+    # Read the codes table
     proc read_codes {path} {
         variable ncodes
         if {![file readable $path]} { error "dac_dnl: no file $path" }
@@ -27,7 +16,7 @@ namespace eval dacdnl {
             if {[llength $line] != 4} { close $f; error "dac_dnl: bad line '$line'" }
             lassign $line code v ip in
             foreach x [list $code $v $ip $in] {
-                # string is double accepts NaN and Inf; a finite number equals itself and is < 1e300
+                # Refuse NaN and Inf, which string is double accepts
                 if {![string is double -strict $x] || [string match -nocase *n* $x] || abs($x) > 1e300} {
                     close $f; error "dac_dnl: not a finite number in '$line'"
                 }
@@ -41,7 +30,9 @@ namespace eval dacdnl {
         return $rows
     }
 
-    # Figures from the table, as a dict.
+    # Figures of the table
+    # The LSB is the end-point LSB, signed, and positive when a higher code raises
+    # V(outp)-V(outn). DNL and INL are in LSB, against that line.
     proc figures {rows} {
         variable ncodes
         set last [expr {$ncodes - 1}]
@@ -76,6 +67,7 @@ namespace eval dacdnl {
     }
 }
 
+# Run as the post script or on a file
 if {[info exists argv0] && [file tail $argv0] eq "dac_dnl.tcl"} {
     if {[llength $argv] > 0} {
         set path [lindex $argv 0]

@@ -1,6 +1,5 @@
-# dac_plot.tcl: the offset DAC's transfer and DNL as an SVG, from the codes file of benches/dac.sp.
-# Usage: tclsh benches/dac_plot.tcl CODES.txt OUT.svg "caption"
-#        (then, e.g., convert OUT.svg OUT.png)
+# Offset DAC plot
+
 source [file join [file dirname [info script]] dac_dnl.tcl]
 lassign $argv inpath outpath caption
 set rows [dacdnl::read_codes $inpath]
@@ -8,12 +7,13 @@ set d [dacdnl::figures $rows]
 set lsb [expr {[dict get $d lsb_mv] / 1e3}]
 set v {}; foreach r $rows { lappend v [lindex $r 0] }
 
+# Scale the panels
 set W 640; set H 400; set x0 70; set x1 610
-# panel 1: vod (mV) against code, y from -60 to 60; panel 2: DNL (LSB) from -0.5 to 0.5
 proc px {c} { global x0 x1; expr {$x0 + ($x1 - $x0) * $c / 63.0} }
 proc py1 {mv} { expr {40 + (60.0 - $mv) / 120.0 * 190} }
 proc py2 {l} { expr {280 + (0.5 - $l) / 1.0 * 90} }
-# a curve as line segments (ImageMagick's own SVG renderer draws lines, not long paths)
+# Draw a curve as segments
+# ImageMagick's own SVG renderer draws line segments, not long paths.
 proc segments {pts colour} {
     set out ""
     foreach {xa ya} [lrange $pts 0 end-2] {xb yb} [lrange $pts 2 end] {
@@ -22,6 +22,8 @@ proc segments {pts colour} {
     }
     return $out
 }
+
+# Draw axes
 set s "<svg xmlns='http://www.w3.org/2000/svg' width='$W' height='$H' font-family='DejaVu Sans' font-size='11'>\n"
 append s "<rect width='$W' height='$H' fill='white'/>\n"
 append s "<text x='$x0' y='20' font-size='13'>offset_dac: vod and DNL against code; $caption</text>\n"
@@ -38,6 +40,8 @@ foreach c {0 16 32 48 63} {
 }
 append s "<text x='18' y='135' transform='rotate(-90 18 135)' text-anchor='middle'>vod (mV)</text>\n"
 append s "<text x='18' y='325' transform='rotate(-90 18 325)' text-anchor='middle'>DNL (LSB)</text>\n"
+
+# Draw transfer and DNL
 set pts {}
 for {set k 0} {$k < 64} {incr k} { lappend pts [px $k] [py1 [expr {[lindex $v $k] * 1e3}]] }
 append s [segments $pts #1f4e9a]
@@ -51,3 +55,4 @@ append s [format "<text x='%d' y='262'>LSB %.3f mV, span %.1f mV, code 32 at %+.
     $x0 [dict get $d lsb_mv] [dict get $d span_mv] [dict get $d mid_mv] [dict get $d dnl_max_lsb] [dict get $d dnl_worst_code]]
 append s "</svg>\n"
 set f [open $outpath w]; puts -nonewline $f $s; close $f
+puts "dac_plot: wrote $outpath"

@@ -1,24 +1,8 @@
 #!/usr/bin/env tclsh
-# im3.tcl: the IM3 measurement of benches/im3.sp (its post script).
-#
-# Reads, from the run's folder ($SIGNOFF_DIR, or the folder given as the first argument):
-#   zt.txt       |Zt(f)| in Ohm, 1 to 19 MHz in 1 MHz steps (ngspice wrdata, header line first)
-#   tone_1x.txt  differential output, two tones of 50 uA peak at 10 and 19 MHz (uniform grid)
-#   tone_3x.txt  the same at 3x the amplitude
-# and prints, as "name = number":
-#   im3_dbc        worse (higher) of the input-referred IM3 relative to each tone, 1x run:
-#                  IM3_k = 20 log10[(V(1 MHz)/|Zt(1 MHz)|) / (V(fk)/|Zt(fk)|)], k = 10, 19 MHz
-#   im3_10_dbc, im3_19_dbc   the two
-#   im3_3x_dbc     the worse at 3x
-#   im3_slope      (im3_3x_dbc - im3_dbc) / 20 log10(3), dB/dB (2 for a third-order product)
-#
-# Each tone is a whole multiple of 1 MHz and the window is whole 1 us periods, so a plain
-# correlation with each tone (one DFT bin) has no leakage and needs no window function.
-# Anything missing, garbled, non-uniform or too short stops the script with an error (exit 1):
-# a figure is never printed from data that could not be read.
+# IM3 of the two-tone runs
 
 namespace eval im3 {
-    # Window and tones, as benches/im3.sp runs them.
+    # Window and tones of benches/im3.sp
     variable tstart 4e-6
     variable twin   2e-6
     variable f1     10e6
@@ -27,7 +11,7 @@ namespace eval im3 {
     variable ratio  3.0
 }
 
-# Read an ngspice wrdata file with a header line (set wr_vecnames) and two numeric columns.
+# Read a two-column wrdata file with its header line
 proc im3::read_table {path} {
     if {![file readable $path]} { error "im3: cannot read $path" }
     set f [open $path r]
@@ -40,7 +24,6 @@ proc im3::read_table {path} {
         incr n
         set cols [regexp -all -inline {\S+} $line]
         if {$n == 1} {
-            # The header: two names, not numbers.
             if {[llength $cols] != 2 || [string is double -strict [lindex $cols 0]]} {
                 error "im3: $path line 1 is not a two-name header: '$line'"
             }
@@ -56,14 +39,15 @@ proc im3::read_table {path} {
     return [list $xs $ys]
 }
 
-# Complex amplitude {re im} of the tone at frequency f over [t0, t0 + tw): x(t) = re cos + im sin
-# form, returned as the peak amplitude's in-phase and quadrature parts. The grid must be uniform.
+# Correlate with one tone over [t0, t0 + tw)
+# Every tone is a whole multiple of 1 MHz and the window holds whole 1 us periods, so one DFT bin
+# has no leakage and needs no window function. Returns the peak's in-phase and quadrature parts.
 proc im3::bin {ts xs f t0 tw} {
     set n [llength $ts]
     if {$n < 2} { error "im3: too few samples" }
     set dt [expr {([lindex $ts end] - [lindex $ts 0]) / double($n - 1)}]
     if {$dt <= 0} { error "im3: time does not increase" }
-    # Uniform within 1e-6 of a step at every sample (linearize makes it so).
+    # Check the grid is uniform
     for {set i 1} {$i < $n} {incr i} {
         set d [expr {[lindex $ts $i] - [lindex $ts [expr {$i - 1}]]}]
         if {abs($d - $dt) > 1e-3 * $dt} { error "im3: the time grid is not uniform at sample $i" }
@@ -87,7 +71,7 @@ proc im3::bin {ts xs f t0 tw} {
 
 proc im3::mag {c} { lassign $c re im; return [expr {hypot($re, $im)}] }
 
-# |Zt| at frequency f from the .ac table (the row must be there, within 1 Hz).
+# Look up |Zt| at one frequency
 proc im3::zt_at {fs zs f} {
     foreach x $fs z $zs {
         if {abs($x - $f) <= 1.0} {
@@ -98,8 +82,7 @@ proc im3::zt_at {fs zs f} {
     error "im3: no |Zt| row at [format %g $f] Hz"
 }
 
-# Input-referred IM3 (dBc) relative to each tone, from output bin amplitudes and |Zt|.
-# Returns {im3_rel_f1 im3_rel_f2 worse}.
+# Input-referred IM3 against each tone, and the worse
 proc im3::im3_dbc {vim v1 v2 zim z1 z2} {
     foreach v [list $vim $v1 $v2] { if {$v <= 0} { error "im3: a bin amplitude is zero" } }
     set iim [expr {$vim / $zim}]
@@ -108,7 +91,7 @@ proc im3::im3_dbc {vim v1 v2 zim z1 z2} {
     return [list $a $b [expr {max($a, $b)}]]
 }
 
-# The whole analysis of one run's folder: returns a dict of figures.
+# Analyse one run folder
 proc im3::analyse {dir} {
     variable tstart; variable twin; variable f1; variable f2; variable fim; variable ratio
     lassign [read_table [file join $dir zt.txt]] fs zs
@@ -124,7 +107,7 @@ proc im3::analyse {dir} {
         dict set out $run [im3_dbc $vim $v1 $v2 $zim $z1 $z2]
         dict set out tone1_$run $v1
     }
-    # The 3x run must really be 3x: its tones 9.5 dB above the 1x run's (within 1 dB).
+    # Check the 3x run is 9.5 dB up
     set gain [expr {20 * log10([dict get $out tone1_3x] / [dict get $out tone1_1x])}]
     if {abs($gain - 20 * log10($ratio)) > 1.0} {
         error "im3: the 3x run's tone is [format %.2f $gain] dB above the 1x run's, not 9.54 dB"
@@ -139,6 +122,7 @@ proc im3::analyse {dir} {
     return $out
 }
 
+# Run as the post script or on a folder
 if {[info exists argv0] && [file tail $argv0] eq "im3.tcl"} {
     if {[llength $argv] >= 1} {
         set dir [lindex $argv 0]

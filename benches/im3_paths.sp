@@ -1,10 +1,6 @@
-* im3_paths: two-tone IM3 of the TIA with the OTA's feedforward path held, schematic
-* The OTA is built from its stage cells with s3's ff gates held at o1's operating point (1 GOhm,
-* 1 F), so only the main path o1 -> s2 -> s3's PMOS drives the outputs. Everything else, and the
-* measurement (benches/im3.tcl), is the im3 bench's. Compare im3_dbc with im3's at the same corner
-* (both with --schematic): the difference is what the ff device adds to the output's IM3.
+* im3_paths: two-tone IM3 with the OTA's feedforward path held
 
-
+* The TIA of stitia.spice, with s3's ff gates held at o1's operating point (1 GOhm, 1 F)
 .subckt stitia_main vdd vss ibias vcm inp inn outp outn clk cmp_en d5 d4 d3 d2 d1 d0 cmp
 xbias vdd vss ibias nb pb ndac pdac ncmp bias
 xs1 vdd vss inp inn o1p o1n pb ota_s1
@@ -27,32 +23,33 @@ xrinp inp cinp sky130_fd_pr__res_generic_po w=2 l=2
 xrinn inn cinn sky130_fd_pr__res_generic_po w=2 l=2
 .ends stitia_main
 
+* Tone amplitude, 50 uA peak (150 uA for the slope run)
 .param amp = 50u
-* Timing (also the window that benches/im3.tcl reads): settle 4 us, then 2 us analysed (6 us)
 
-* Supply and the 10 uA bias reference, the 0.5 V vcm reference (gates only)
+* Supply and references
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd ibias 10u
 vcmr vcm 0 0.5
 
-* The source: the mixer as a Norton current source with 500 Ohm a side to a 0.5 V bench node.
+* Source, 500 Ohm a side
 vsrc src 0 0.5
 rsp inp src 500
 rsn inn src 500
-* Differential tones (current leaves inn, enters inp); iac gives the .ac stimulus alone.
+
+* Tones at 10 and 19 MHz, out of inn and into inp
 iac inn inp dc 0 ac 1
 i10 inn inp dc 0 sin(0 {amp} 10meg 0 0 0)
 i19 inn inp dc 0 sin(0 {amp} 19meg 0 0 0)
 
-* The next stage: 10 kOhm to its 0.5 V virtual ground and 1 pF a side
+* Next stage
 vnx nx 0 0.5
 rlp outp nx 10k
 rln outn nx 10k
 clp outp 0 1p
 cln outn 0 1p
 
-* Logic pins through 50 Ohm: DAC at mid code (32 = d5 only), comparator off, clock low
+* Logic pins: code 32, comparator off
 vhi hi 0 {vdd}
 vlo lo 0 0
 rd5 d5 hi 50
@@ -67,6 +64,7 @@ ccmp cmp 0 5f
 
 xtia vdd vss ibias vcm inp inn outp outn clk cmp_en d5 d4 d3 d2 d1 d0 cmp stitia_main
 
+* Tolerances as in the im3 testbench
 .options reltol=1e-6 vntol=1e-9 abstol=1e-12 method=trap
 .save v(outp) v(outn)
 
@@ -75,7 +73,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* --- 1. Zt(f) from .ac: 1 to 19 MHz in 1 MHz steps
+* Transimpedance, 1 to 19 MHz
 ac lin 19 1meg 19meg
 let ztmag = mag(v(outp) - v(outn))
 wrdata zt.txt ztmag
@@ -83,7 +81,7 @@ meas ac zt_1meg find ztmag at=1meg
 let zt_1meg_kohm = zt_1meg / 1000
 print zt_1meg_kohm
 
-* --- 2. Two-tone transients at 1x and 3x: 0.1 ns maximum step and output grid
+* Run both tones at 1x and 3x
 tran 0.1n 6u 0 0.1n
 let vod = v(outp) - v(outn)
 linearize vod

@@ -1,25 +1,9 @@
-# noise_contrib.tcl: who makes the TIA's output noise, from the summary that benches/noise.sp wrote.
-#
-# Input: noise_contrib.txt in $SIGNOFF_DIR (or the file named as the first argument): ngspice's
-# "print all" of the .noise summary plot, one "name = value" a line, values in V rms over the band:
-#   onoise_total                          the whole output noise
-#   onoise_total.m.<path>.msky130_...     a MOS device's total; the same name + ".id", ".1overf",
-#                                         ".rbps", ... are its parts
-#   onoise_total_r.<path>.rbody, .rhead   a kit resistor's two pieces; + "_thermal" their part
-#   onoise_total_<r>, + "_thermal"        a bench (ideal) resistor
-# A name is a part when cutting its last "." or "_" segment gives another device name in the file;
-# the rest are device totals. Devices are keyed by their instance path (the kit's inner element
-# dropped), so a resistor's body and heads add up. Groups are summed in power:
-#   source (rsp, rsn), load (rlp, rln), rf (xrfp, xrfn), rin (xrinp, xrinn), ota and its stages
-#   s1, s2, s3, dda, dac, bias, comp; anything else is "other".
-# Prints, in uV rms: noise_<group>_uvrms for every group above, noise_top1..5_uvrms (the largest
-# devices, each named on a line of its own), and noise_sum_check (sum of device powers over
-# onoise_total^2, 1 when every device is counted once). Missing total, unreadable lines, no
-# device, or a sum check outside 0.99-1.01 are errors (exit 1).
+# Noise contributions of the TIA
 
 namespace eval noisecontrib {
     variable groups {source load rf rin ota ota_s1 ota_s2 ota_s3 dda dac bias comp other}
 
+    # Read the summary, one name = value a line
     proc read_summary {path} {
         if {![file readable $path]} { error "noise_contrib: no file $path" }
         set f [open $path r]
@@ -40,14 +24,17 @@ namespace eval noisecontrib {
         return $d
     }
 
-    # the name cut at its last "." or "_"
+    # Cut the last segment of a name
     proc parent {name} {
         set i [expr {max([string last . $name], [string last _ $name])}]
         if {$i <= 0} { return "" }
         return [string range $name 0 [expr {$i - 1}]]
     }
 
-    # device totals: dict instance-path -> power (V^2)
+    # Sum device powers by instance
+    # In ngspice's summary a MOS device is onoise_total.m.PATH.msky130_..., a kit resistor
+    # onoise_total_r.PATH.rbody and .rhead, a bench resistor onoise_total_NAME. A name is a part
+    # (.id, .1overf, _thermal) when cutting its last "." or "_" segment gives another name.
     proc devices {d} {
         set names {}
         dict for {k v} $d {
@@ -67,7 +54,7 @@ namespace eval noisecontrib {
         return $dev
     }
 
-    # instance path of a device-total name
+    # Instance path of a device total
     proc instance {n} {
         if {[regexp {^onoise_total\.m\.(.*)\.m[^.]*$} $n -> p]} { return $p }
         if {[regexp {^onoise_total_r\.(.*)\.r[^.]*$} $n -> p]} { return $p }
@@ -75,6 +62,7 @@ namespace eval noisecontrib {
         return $n
     }
 
+    # Group of an instance path
     proc group_of {path} {
         set p [string tolower $path]
         if {$p in {rsp rsn}} { return source }
@@ -89,6 +77,7 @@ namespace eval noisecontrib {
         return other
     }
 
+    # Figures by group, and the largest devices
     proc figures {d} {
         variable groups
         set total [dict get $d onoise_total]
@@ -117,6 +106,7 @@ namespace eval noisecontrib {
     }
 }
 
+# Run as the post script or on a file
 if {[info exists argv0] && [file tail $argv0] eq "noise_contrib.tcl"} {
     if {[llength $argv] > 0} {
         set path [lindex $argv 0]

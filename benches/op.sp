@@ -1,25 +1,14 @@
-* op: operating-point table of the OTA and the CMFB amplifier inside the whole TIA
-* (design-review R2: a defined operating point for every stage, at every corner).
-*
-* What it runs: .op of the closed TIA (spice/stitia.spice, every block as transistors) with the
-* bench around it as in every bench (1 kOhm differential source to 0.5 V, 10 kOhm + 1 pF a side,
-* 10 uA into ibias, vcm 0.5 V, DAC at mid code, comparator held in reset: cmp_en low, clock low).
-* Prints, as name = number:
-*   currents in uA (magnitudes): s1 tail and both branches, s2 both sides, s3 main PMOS, fixed
-*   sink, cmc sink and ff device per side, the DDA's local reference and tails, the OTA's total
-*   (s1 tail + s2 + s3 PMOS) and the supply current of the whole TIA;
-*   levels in V: o1, o2 and output common mode, cmc, s1's tail node, the virtual grounds' CM;
-*   saturation margins in mV, |vds| - |vdsat| (BSIM4's vdsat) of each device listed, and the
-*   smallest of them (sat_margin_min_mv, with the device's index in the list, sat_margin_min_idx).
-* Device currents are read as @m.<path>[id] of the schematic netlists: once the OTA is drawn and
-* extracted its devices are renumbered, and this deck runs with --schematic.
+* op: operating point of the OTA and the CMFB amplifier in the TIA
 
 .include $ROOT/spice/stitia.spice
 
+* Supply and references
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd ibias 10u
 vcmr vcm 0 0.5
+
+* Source, next stage and logic pins, as in every testbench
 vsrc src 0 0.5
 rsp inp src 500
 rsn inn src 500
@@ -46,7 +35,8 @@ xtia vdd vss ibias vcm inp inn outp outn clk cmp_en d5 d4 d3 d2 d1 d0 cmp stitia
 set num_threads=1
 op
 
-* ---- currents (uA)
+* Device currents (uA)
+* Devices are read by their schematic paths, so the testbench runs with --schematic.
 let s1_tail_ua = abs(@m.xtia.x1.xota.xs1.xmt.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let s1_inp_ua = abs(@m.xtia.x1.xota.xs1.xm1.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 let s1_inn_ua = abs(@m.xtia.x1.xota.xs1.xm2.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
@@ -78,7 +68,8 @@ print s1_tail_ua s1_inp_ua s1_inn_ua s1_loadp_ua s1_loadn_ua s2_csp_ua s2_csn_ua
 print s2_loadn_ua s3_mainp_ua s3_mainn_ua s3_sinkp_ua s3_sinkn_ua s3_cmcp_ua s3_cmcn_ua
 print s3_ffp_ua s3_ffn_ua
 print dda_ref_ua dda_taila_ua dda_tailb_ua dda_ua ota_ua supply_ua
-* ---- levels (V)
+
+* Node levels (V)
 let o1_cm_v = (v(xtia.x1.xota.o1p) + v(xtia.x1.xota.o1n)) / 2
 let o1_dm_mv = (v(xtia.x1.xota.o1p) - v(xtia.x1.xota.o1n)) * 1e3
 let o2_cm_v = (v(xtia.x1.xota.o2p) + v(xtia.x1.xota.o2n)) / 2
@@ -88,7 +79,8 @@ let in_cm_v = (v(inp) + v(inn)) / 2
 let cmc_v = v(xtia.x1.cmc)
 let s1_tail_node_v = v(xtia.x1.xota.xs1.cs)
 print o1_cm_v o1_dm_mv o2_cm_v out_cm_v out_dm_mv in_cm_v cmc_v s1_tail_node_v
-* ---- saturation margins (mV): |vds| - |vdsat|
+
+* Saturation margins, |vds| - |vdsat| (mV)
 let m_s1_tail_mv = (abs(@m.xtia.x1.xota.xs1.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xtia.x1.xota.xs1.xmt.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
 let m_s1_inp_mv = (abs(@m.xtia.x1.xota.xs1.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xtia.x1.xota.xs1.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
 let m_s1_inn_mv = (abs(@m.xtia.x1.xota.xs1.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xtia.x1.xota.xs1.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
@@ -113,6 +105,8 @@ let m_dda_a1_mv = (abs(@m.xtia.x1.xdda.xma1.msky130_fd_pr__pfet_01v8_lvt[vds]) -
 let m_dda_a2_mv = (abs(@m.xtia.x1.xdda.xma2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xtia.x1.xdda.xma2.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
 let m_dda_b1_mv = (abs(@m.xtia.x1.xdda.xmb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xtia.x1.xdda.xmb1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
 let m_dda_b2_mv = (abs(@m.xtia.x1.xdda.xmb2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xtia.x1.xdda.xmb2.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+
+* Find the smallest margin
 let sat_margin_min_mv = 1e9
 let sat_margin_min_idx = 0
 let margins = vector(24)

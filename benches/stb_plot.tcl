@@ -1,17 +1,15 @@
-# stb_plot.tcl: Bode plot of the TIA's loop gains (differential solid, common mode dashed) as a
-# PNG, from the stb_loops.txt files that benches/stb.sp writes (wrdata: f, |L| dB, f, phase,
-# f, |Lcm| dB, f, phase). It writes ImageMagick's vector format (MVG) beside the PNG and renders
-# it with `convert`. Usage:
-#   tclsh benches/stb_plot.tcl OUT.png "caption" LABEL1 FILE1 [LABEL2 FILE2 ...]
-# A file that is missing or holds no rows stops the script with an error.
+# Loop gain plot
+
 lassign $argv outpath caption
 set runs [lrange $argv 2 end]
 if {[llength $runs] < 2 || [llength $runs] % 2} { error "usage: stb_plot.tcl OUT.png caption LABEL FILE ..." }
-# The font file, found by fontconfig.
+
+# Find the font file
 if {[catch {exec fc-match -f %{file} {DejaVu Sans}} font] || ![file readable $font]} {
     error "stb_plot: no font file found by fc-match"
 }
 
+# Read f, |L|, phase, |Lcm| and phase from wrdata's pairs of columns
 proc read_loops {path} {
     set f [open $path]; set rows {}
     foreach line [split [read $f] "\n"] {
@@ -23,14 +21,17 @@ proc read_loops {path} {
     if {![llength $rows]} { error "$path: no rows" }
     return $rows
 }
+
+# Scale the panels
 set W 720; set H 520; set x0 70; set x1 690
 set fmin 1e3; set fmax 1e10
 proc px {f} { global x0 x1 fmin fmax; expr {$x0 + ($x1 - $x0) * log10($f / $fmin) / log10($fmax / $fmin)} }
-# magnitude panel: -40..60 dB; phase panel: -270..0 deg
 proc pym {db} { expr {40 + (60.0 - $db) / 100.0 * 220} }
 proc pyp {ph} { expr {300 + (0.0 - $ph) / 270.0 * 180} }
 proc clampm {db} { expr {$db > 60 ? 60 : ($db < -40 ? -40 : $db)} }
 proc clampp {ph} { expr {$ph > 0 ? 0 : ($ph < -270 ? -270 : $ph)} }
+
+# Draw in MVG
 proc poly {pts} {
     set s "polyline"
     foreach {x y} $pts { append s [format " %.1f,%.1f" $x $y] }
@@ -41,6 +42,7 @@ proc text {x y str {size 11}} {
 }
 proc hline {y colour} { global x0 x1; return "stroke \"$colour\"\nstroke-width 1\nline $x0,$y $x1,$y\n" }
 
+# Draw axes and grid
 set m "viewbox 0 0 $W $H\nfill \"#ffffff\"\nrectangle 0,0 $W,$H\nfont \"$font\"\nfill none\n"
 append m [text $x0 22 "TIA loop gain (stb: Tian probe at the OTA outputs), $caption" 13]
 foreach db {-40 -20 0 20 40 60} {
@@ -57,9 +59,12 @@ foreach e {3 4 5 6 7 8 9 10} {
 }
 append m [text [expr {($x0 + $x1) / 2 - 40}] 514 "frequency (Hz)"]
 append m [text 8 34 "|L| dB"] [text 8 294 "phase deg"]
+
+# Draw each run
 set colours {#1f4e9a #b03020 #2a8a3a #8a5a00 #6a3a9a}
 set k 0
 foreach {label path} $runs {
+    puts "stb_plot: $label from $path"
     set rows [read_loops $path]
     set col [lindex $colours [expr {$k % [llength $colours]}]]
     set pm {}; set pp {}; set cm {}; set cp {}
@@ -78,7 +83,10 @@ foreach {label path} $runs {
     incr k
 }
 append m [text 455 [expr {56 + 15 * $k}] "solid: differential, dashed: common mode"]
+
+# Render the PNG
 set mvg [file rootname $outpath].mvg
 set f [open $mvg w]; puts -nonewline $f $m; close $f
-exec convert -size ${W}x${H} mvg:$mvg $outpath
+exec convert -size ${W}x${H} mvg:$mvg -strip -colors 64 PNG8:$outpath
 file delete $mvg
+puts "stb_plot: wrote $outpath"

@@ -2,7 +2,7 @@
 
 drc off
 snap internal
-# Units: internal Magic units of 5 nm; every coordinate below is in um.
+# Coordinates in um, on Magic's internal grid of 5 nm
 
 set um 200
 

@@ -1,10 +1,10 @@
-# Known-answer tests of benches/dac_dnl.tcl (the offset DAC's LSB, DNL, INL and CM current).
-# Run by tests/run.tcl (tclsh tests/run.tcl dac_dnl); each check is one case of tests/lib.tcl.
+# Tests of the DAC's static figures
+
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root benches dac_dnl.tcl]
 
-# write a codes file from a list of output voltages (V); currents +12.6 uA / -12.3 uA
+# Write a codes file with currents of +12.6 and -12.3 uA
 proc write_codes {path vods {first 0}} {
     set f [open $path w]
     puts $f "# code vod_V ivgp_A ivgn_A"
@@ -15,7 +15,7 @@ proc write_codes {path vods {first 0}} {
 set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] dac_dnl_test.[pid]]
 file mkdir $tmp
 
-# 1. Ideal DAC: 1.6 mV steps centred on zero, +0.8 mV at code 32.
+# Read an ideal DAC
 set v {}; for {set k 0} {$k < 64} {incr k} { lappend v [expr {(2*$k - 63) * 0.8e-3}] }
 write_codes $tmp/ideal.txt $v
 set d [dacdnl::figures [dacdnl::read_codes $tmp/ideal.txt]]
@@ -27,7 +27,7 @@ check "ideal inl" [dict get $d inl_max_lsb] 0 1e-9
 check "ideal nonmonotonic" [dict get $d nonmonotonic] 0
 check "icm_ua (12.6 - 12.3)" [dict get $d icm_ua] 0.3 1e-9
 
-# 2. The 31 -> 32 step 0.8 mV too large: end-point LSB 101.6/63 mV, DNL(32) = 2.4/LSB - 1.
+# Read a mid-scale step 0.8 mV too large
 set v {}; for {set k 0} {$k < 64} {incr k} {
     lappend v [expr {($k - 31.5) * 1.6e-3 + ($k >= 32 ? 0.8e-3 : 0.0)}] }
 write_codes $tmp/mid.txt $v
@@ -39,7 +39,7 @@ check "mid-step dnl_worst_code" [dict get $d dnl_worst_code] 32
 # INL: codes 31 and 32 sit 31 (lsb - 1.6 mV) either side of the end-point line
 check "mid-step inl_max_lsb" [dict get $d inl_max_lsb] [expr {31 * ($lsb - 1.6) / $lsb}] 1e-9
 
-# 3. Two unequal errors, in both orders: +0.5 LSB at code 10 and -0.25 LSB at code 50.
+# Pick the worse of two errors in both orders
 foreach {ka ea kb eb} {10 0.5 50 -0.25  10 -0.25 50 0.5} {
     set v {}; set acc 0.0
     for {set k 0} {$k < 64} {incr k} {
@@ -56,21 +56,21 @@ foreach {ka ea kb eb} {10 0.5 50 -0.25  10 -0.25 50 0.5} {
     check "two errors ($ka:$ea, $kb:$eb) dnl" [dict get $d dnl_max_lsb] [expr {(1 + $big) * 1.6 / $lsb - 1}] 1e-9
 }
 
-# 4. Swapped sign (a higher code lowers vod): the LSB comes out negative, monotonic all the same.
+# Read a swapped sign as a negative LSB
 set v {}; for {set k 0} {$k < 64} {incr k} { lappend v [expr {-(2*$k - 63) * 0.8e-3}] }
 write_codes $tmp/neg.txt $v
 set d [dacdnl::figures [dacdnl::read_codes $tmp/neg.txt]]
 check "swapped sign lsb_mv" [dict get $d lsb_mv] -1.6 1e-9
 check "swapped sign nonmonotonic" [dict get $d nonmonotonic] 0
 
-# 5. One step backwards (code 40 repeats 38's level): non-monotonic once.
+# Count a step backwards
 set v {}; for {set k 0} {$k < 64} {incr k} { lappend v [expr {(2*$k - 63) * 0.8e-3}] }
 lset v 40 [lindex $v 38]
 write_codes $tmp/back.txt $v
 set d [dacdnl::figures [dacdnl::read_codes $tmp/back.txt]]
 check "backward step nonmonotonic" [dict get $d nonmonotonic] 1
 
-# 6. Bad input fails.
+# Refuse bad input
 check_error "missing file" { dacdnl::read_codes $tmp/none.txt }
 write_codes $tmp/short.txt [lrange $v 0 62]
 check_error "63 codes" { dacdnl::read_codes $tmp/short.txt }

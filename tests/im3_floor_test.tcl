@@ -1,16 +1,16 @@
-# The im3 deck's numerical floor (design-review R10): the very deck benches/im3.sp, with the TIA
-# replaced by a linear stand-in (tests/cases/linear_stitia.spice), run by ngspice, measured by
-# benches/im3.tcl. A linear circuit has no IM3, so what is read is the floor of the simulator's
-# settings and of the measurement; it must lie at least 30 dB below the deepest IM3 that the
-# transistor TIA shows at any corner.
+# Numerical floor of the im3 testbench
+
 source [file join $root benches im3.tcl]
 
-# Deepest transistor IM3 of the im3 row: -113.85 dBc at fast_high_passives, -40 C, from
-# `signoff run signoff/stitia.toml` in .ci/run on a clean clone of commit 6d64170 (extracted OTA,
-# 12 points from -113.85 to -92.85 dBc). Follow the row when the design moves.
+# Deepest transistor IM3 of the im3 row
+# It is -113.85 dBc at fast_high_passives, -40 C, from `signoff run signoff/stitia.toml` in
+# .ci/run on a clean clone of commit 6d64170 (extracted OTA, 12 points from -113.85 to
+# -92.85 dBc). Follow the row when the design moves.
 set deepest_transistor_dbc -113.85
 set floor_max [expr {$deepest_transistor_dbc - 30.0}]
 
+# Run benches/im3.sp around the linear stand-in
+# A linear circuit has no IM3, so what is read is the floor of the settings and the measurement.
 case "im3 floor: the deck around a linear stand-in reads at least 30 dB below the deepest figure" {
     set dir [file join [pwd] build tests im3_floor]
     file delete -force $dir
@@ -27,7 +27,7 @@ case "im3 floor: the deck around a linear stand-in reads at least 30 dB below th
         lappend out $line
     }
     expect_true {$n == 1} "the deck's include of the TIA was found and replaced"
-    # The header that signoff would give: title, supply parameter and temperature.
+    # Add the header that signoff gives
     set out [linsert $out 1 ".param vdd=1.8" ".temp 27"]
     set f [open [file join $dir run.sp] w]; puts $f [join $out "\n"]; close $f
     set rc [catch {exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1"} msg]

@@ -1,9 +1,10 @@
-# Tests of the IM3 measurement (benches/im3.tcl) on synthetic two-tone records with known answers.
+# Tests of the IM3 measurement
+
 source [file join $root benches im3.tcl]
 
-# Write a folder like an im3 run's: zt.txt and tone_1x.txt / tone_3x.txt on a 0.2 ns grid, 0-6 us.
-# a1, a2: tone peaks (V) at 10 and 19 MHz; aim: the 1 MHz product's peak (V) in the 1x run; the 3x
-# run has 3x the tones and 27x the product (a pure third-order law). zs: |Zt| at 1, 10, 19 MHz.
+# Write a synthetic run folder
+# a1 and a2 are the tone peaks at 10 and 19 MHz, aim the 1 MHz product's peak in the 1x run and
+# zs the |Zt| at 1, 10 and 19 MHz. The 3x run has 3x the tones and 27x the product.
 proc synth {dir a1 a2 aim zs {dt 0.2e-9} {tend 6e-6} {garble ""}} {
     file mkdir $dir
     lassign $zs z1 z10 z19
@@ -21,8 +22,7 @@ proc synth {dir a1 a2 aim zs {dt 0.2e-9} {tend 6e-6} {garble ""}} {
         set n [expr {int(round($tend / $dt))}]
         for {set i 0} {$i <= $n} {incr i} {
             set t [expr {$i * $dt}]
-            # tones with arbitrary phases, the product, a DC offset, and a start-up transient
-            # that has died out before the window (4 us)
+            # Add an offset and a start-up transient that dies before the window
             set x [expr {$k*$a1*sin(2*$pi*10e6*$t + 0.3) + $k*$a2*cos(2*$pi*19e6*$t - 1.1)
                          + $k*$k*$k*$aim*sin(2*$pi*1e6*$t + 2.0) + 0.003
                          + 0.05*exp(-$t/0.2e-6)}]

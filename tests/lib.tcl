@@ -1,16 +1,15 @@
-# lib.tcl: the project's small test harness (Tcl). A test file calls `case NAME BODY`; BODY
-# returns normally to pass and raises an error (with its reason) to fail. tests/run.tcl runs
-# every tests/*_test.tcl and prints "N passed, N failed" on its last line.
+# Test harness
+
 namespace eval t {
     variable passed 0
     variable failed 0
     variable failures {}
     variable missed {}
-    # Cases that fail today and stay in as listed misses (tests/misses.txt): they are run and
-    # printed, and do not fail the run.
+    # Listed misses are run and printed, and do not fail the run.
     variable misses {}
 }
 
+# Read the listed misses
 proc t::load_misses {path} {
     variable misses
     if {![file exists $path]} { return }
@@ -23,6 +22,8 @@ proc t::load_misses {path} {
     close $f
 }
 
+# Run one case
+# The body passes when it returns and fails when it raises an error with its reason.
 proc case {name body} {
     set r [catch {uplevel 1 $body} msg]
     if {$r == 0 || $r == 2} {
@@ -38,7 +39,7 @@ proc case {name body} {
     }
 }
 
-# Assertions raise errors with a readable reason.
+# Assertions
 proc expect_near {got want tol what} {
     if {![string is double -strict $got] || abs($got - $want) > $tol} {
         error "$what: got $got, want $want +- $tol"
@@ -47,13 +48,12 @@ proc expect_near {got want tol what} {
 proc expect_true {cond what} {
     if {![uplevel 1 [list expr $cond]]} { error "$what: not true: $cond" }
 }
-# The script must fail: an error whose message matches the pattern.
 proc expect_error {script pattern what} {
     if {![catch {uplevel 1 $script} msg]} { error "$what: no error raised" }
     if {![regexp -- $pattern $msg]} { error "$what: wrong error '$msg' (want /$pattern/)" }
 }
 
-# One-line checks: a case that compares a value (within tol for numbers, exactly otherwise).
+# One-line checks
 proc same {got want what} { if {$got ne $want} { error "$what: got $got, want $want" } }
 proc check {what got want {tol 1e-9}} {
     if {[string is double -strict $want]} {
@@ -66,8 +66,8 @@ proc check_error {what script} {
     uplevel 1 [list case $what [list expect_error $script . $what]]
 }
 
-# Run a test deck with ngspice in its own folder (it writes its files there) and return a dict
-# of its exit status (rc) and every "name = number" line that it printed.
+# Run a deck in its own folder
+# Returns its exit status (rc) and every "name = number" line that it printed.
 proc run_deck {dir deck} {
     set here [pwd]
     cd $dir

@@ -1,5 +1,5 @@
-# Known-answer tests of benches/noise_contrib.tcl (grouping of the TIA's .noise summary).
-# Run by tests/run.tcl (tclsh tests/run.tcl noise_contrib); each check is one case of tests/lib.tcl.
+# Tests of the noise contributions
+
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root benches noise_contrib.tcl]
@@ -7,10 +7,8 @@ source [file join $root benches noise_contrib.tcl]
 set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] noise_contrib_test.[pid]]
 file mkdir $tmp
 
-# A summary in ngspice's form (values in V rms). Device totals (uV): s1 input device 30 (parts
-# 24 thermal + 18 flicker), s1 resistor 12 (body 9.6 + head 7.2, with _thermal parts), source
-# resistors 16 and 16, Rf 8 (body only), DAC sink 6, s3 device 4, DDA device 3, bias 2,
-# comparator 1, load 0.5. The total is their power sum.
+# Write a summary in ngspice's form
+# The total is the power sum of the devices unless it is given.
 proc summary {path devs {total ""} {extra {}}} {
     set sum 0.0
     foreach {n v} $devs { set sum [expr {$sum + $v * $v}] }
@@ -22,6 +20,8 @@ proc summary {path devs {total ""} {extra {}}} {
     foreach {n v} $extra { puts $f "$n = $v" }
     close $f
 }
+
+# Known device totals (V rms)
 set devs {
     onoise_total.m.x1.x1.xota.xs1.xm1.msky130_fd_pr__pfet_01v8_lvt 30e-6
     onoise_total_r.x1.x1.xota.xs1.xrcp.rbody 9.6e-6
@@ -36,7 +36,9 @@ set devs {
     onoise_total.m.x1.x1.xcomp.xm1.msky130_fd_pr__nfet_01v8 1e-6
     onoise_total_rlp 0.5e-6
 }
-# parts: never counted again
+
+# Their parts, never counted again
+# The s1 resistor is 12 uV in all (body 9.6, head 7.2).
 set parts {
     onoise_total.m.x1.x1.xota.xs1.xm1.msky130_fd_pr__pfet_01v8_lvt.id 24e-6
     onoise_total.m.x1.x1.xota.xs1.xm1.msky130_fd_pr__pfet_01v8_lvt.1overf 18e-6
@@ -46,6 +48,8 @@ set parts {
     onoise_total_rsn_thermal 16e-6
     onoise_total.m.x1.x1.xdac.xmkp.msky130_fd_pr__nfet_01v8.igb 0.0000000000e+00
 }
+
+# Group a known summary
 summary $tmp/a.txt $devs "" $parts
 lassign [noisecontrib::figures [noisecontrib::read_summary $tmp/a.txt]] out top
 check "sum check" [dict get $out noise_sum_check] 1.0 1e-9
@@ -66,7 +70,7 @@ check "tops 2 and 3 are the source resistors" [lsort [list [lindex $top 2] [lind
 check "top 4 is s1's resistor, body and head together" [lindex $top 6] x1.x1.xota.xs1.xrcp
 check "top 4 value" [lindex $top 7] 12 1e-6
 
-# unequal values in both orders: the larger of two devices ranks first wherever it stands
+# Rank unequal devices in both orders
 foreach {a b} {20e-6 10e-6  10e-6 20e-6} {
     summary $tmp/b.txt [list onoise_total.m.x1.x1.xdac.xma.msky130_fd_pr__nfet_01v8 $a \
                              onoise_total.m.x1.x1.xdac.xmb.msky130_fd_pr__nfet_01v8 $b]
@@ -75,10 +79,10 @@ foreach {a b} {20e-6 10e-6  10e-6 20e-6} {
     check "order ($a, $b): dac" [dict get $out noise_dac_uvrms] [expr {sqrt(500)}] 1e-6
 }
 
-# a device missing from the list (total twice its sum): the check fails
+# Refuse a total that the devices do not reach
 summary $tmp/c.txt $devs [expr {2 * 41.0e-6}] $parts
 check_error "devices short of the total" { noisecontrib::figures [noisecontrib::read_summary $tmp/c.txt] }
-# bad input
+# Refuse bad input
 check_error "missing file" { noisecontrib::read_summary $tmp/none.txt }
 set f [open $tmp/d.txt w]; puts $f "onoise_total.m.x1.xm1 = 1e-6"; close $f
 check_error "no onoise_total" { noisecontrib::read_summary $tmp/d.txt }

@@ -1,21 +1,8 @@
-# The stb deck's loop-gain measurement (Tian's double injection and Middlebrook's combination,
-# the control section of benches/stb.sp) around a linear stand-in of known loop gain
-# (tests/cases/stb_standin.spice), run by ngspice. The very deck is used: its include of the TIA
-# is replaced by the stand-in, and the header that signoff gives (supply parameter, temperature)
-# is added.
-#
-# Expected figures, from the stand-in's elements by hand (joined node 2.857 kOhm, 3 pF: pole at
-# 18.57 MHz; the bench's 10 kOhm and 1 pF count):
-#   differential  T = 5.714 / ((1 + s/w1)(1 + s/2pi 100 MHz)(1 + s/2pi 400 MHz))
-#     lg_dc_db 15.14, lg_10meg_db 13.99, ugf_mhz 79.37, pm_deg 53.50, crossings 1,
-#     phase -180 deg at 222.0 MHz where |T| = -15.34 dB (gain_reduction_margin_db)
-#   common mode   T = 14.29 / ((1 + s/w1)(1 + s/2pi 50 MHz))
-#     cm_lg_dc_db 23.10, cm_pm_deg 34.31 (crossing 109.0 MHz)
-# The two modes have unequal margins, so a swap of the modes is caught; a loop of the wrong sign
-# must not read as a margin; a deck without its probes must print no margin.
+# Tests of the stb testbench's loop-gain measurement
 
-# Runs the deck on the stand-in; sedit and dedit are lambdas ({t {...}}) applied to the
-# stand-in's text and to the deck's text. Returns the figures printed as "name = number".
+# Run benches/stb.sp around the linear stand-in
+# sedit and dedit are lambdas applied to the stand-in's text and to the deck's text. The header
+# that signoff gives (supply parameter, temperature) is added after the title line.
 proc stb_run {name sedit dedit} {
     global root
     set dir [file join [pwd] build tests stb $name]
@@ -48,6 +35,11 @@ proc stb_run {name sedit dedit} {
 }
 set keep {t {return $t}}
 
+# Expected figures of the stand-in, worked by hand
+# Its joined node is 2.857 kOhm and 3 pF with the bench's load, a pole at 18.57 MHz.
+# Differential T = 5.714 / ((1 + s/w1)(1 + s/2pi 100 MHz)(1 + s/2pi 400 MHz)), so the phase
+# reaches -180 deg at 222.0 MHz where |T| is -15.34 dB. Common mode T = 14.29 / ((1 + s/w1)
+# (1 + s/2pi 50 MHz)), crossing at 109.0 MHz. The modes have unequal margins, so a swap is caught.
 case "stb: known loop gain and margins of a linear stand-in" {
     set fig [stb_run known $keep $keep]
     foreach {k want tol} {

@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: mirrors of the 10 uA bench current (no self-biased loop, so no start-up circuit). 60 uA at tt with the reference: ibias 10 + pb 10 + nb 10 + ncmp 10 + pdac 10 + ndac 10.} -40 -360 0 0 0.2 0.2 {}
-T {nb, pb: the distribution contract (nfet_01v8 W=4 L=1 and pfet_01v8 W=8 L=1 diodes, 10 uA each). ibias has its own diode, so the pin's parasitics and whatever reaches it stay off nb.} -40 -330 0 0 0.2 0.2 {}
-T {pdac, ndac: references of offset_dac (unit source pfet W=2 L=14 at 0.40 uA; sinks nfet W=6.3 L=8 at 31.5 units, 12.8 uA, which the ndac diode W=5 L=8 at 25 units sets by 6.3/5).} -40 -300 0 0 0.2 0.2 {}
+T {bias: mirrors of the 10 uA bench current} -40 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MREF L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -15,7 +13,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ibias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {reference diode: sinks the 10 uA bench current; W=4 L=1 as the nb contract, so every copy off it is a 1:1 ratio} 60 -20 0 0 0.2 0.2 {}
+T {reference diode: W=4 L=1 as the nb diode, so every copy is 1:1; its own diode keeps the ibias pin's parasitics off nb} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MPBF L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

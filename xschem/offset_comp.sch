@@ -12,8 +12,7 @@ C {iopin.sym} -400 160 0 0 {name=p5 lab=clk}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=en}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=cmp}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=ncmp}
-T {offset_comp: resistively loaded PMOS preamp, StrongARM latch, buffers, NOR SR latch, output inverter} -400 -100 0 0 0.2 0.2 {}
-T {cmp = 1 when V(inp) > V(inn); evaluates on clk rising edge; en low: no current, latch held in reset} -400 -80 0 0 0.2 0.2 {}
+T {offset_comp: preamp, StrongARM latch and SR latch} -400 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mpc1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -184,7 +183,7 @@ C {lab_pin.sym} 1520 430 0 0 {name=l73 lab=xa}
 C {lab_pin.sym} 1480 400 0 0 {name=l74 lab=inp}
 C {lab_pin.sym} 1520 370 0 0 {name=l75 lab=tail}
 C {lab_pin.sym} 1520 400 0 0 {name=l76 lab=vdd}
-T {preamp pair, inp side: W L = 320 um2: the kit lvt pfet mismatch gives a comparator offset sigma near 0.7 mV (8 samples, tt); separate instance from Mpb; weak inversion at 20 uA, gm/Id about 12; bulk on vdd: the body effect lifts the source about 0.15 V, so the pair stays saturated at fast, 85 C (0.36 V across it), and both share one nwell} 1540 340 0 0 0.2 0.2 {}
+T {preamp pair, inp side: 320 um2 for an offset sigma near 0.7 mV; bulk on vdd, so the body effect lifts the source about 0.15 V and the pair stays saturated at fast, 85 C} 1540 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 400 0 0 {name=Mpb L=1 W=320 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -198,7 +197,7 @@ C {sky130_fd_pr/res_high_po.sym} 1500 600 0 0 {name=Rla W=1.41 L=140 model=res_h
 C {lab_pin.sym} 1500 570 0 0 {name=l81 lab=xa}
 C {lab_pin.sym} 1500 630 0 0 {name=l82 lab=vss}
 C {lab_pin.sym} 1480 600 0 0 {name=l83 lab=vss}
-T {load, about 32 kOhm (res_high_po 1.41 x 140): 20 uA x R = 0.64 V sets the latch input CM, below the pair source (0.76 V at fast, 85 C) by enough to keep the pair saturated; gain = (gm/Id) x I R: 8.9 at tt, 10.4 slow, 7.7 fast} 1540 540 0 0 0.2 0.2 {}
+T {load, about 32 kOhm (res_high_po 1.41 x 140): 20 uA x R = 0.64 V sets the latch input CM and keeps the pair saturated; gain (gm/Id) I R near 9} 1540 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 600 0 0 {name=Rlb W=1.41 L=140 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 570 0 0 {name=l84 lab=xb}
 C {lab_pin.sym} 1800 630 0 0 {name=l85 lab=vss}

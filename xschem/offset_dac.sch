@@ -4,10 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {offset_dac: 6-bit current steering into the virtual grounds. Bit k steers 2^k units of 0.40 uA (pdac) to vgn when dk = 1, else to vgp; raising the code adds current into vgn, which raises V(outp)-V(outn).} -40 -420 0 0 0.2 0.2 {}
-T {Full scale 63 x 0.40 = 25.2 uA, split between vgp and vgn; two matched sinks (ndac) take 12.6 uA each, so the net common-mode current is about zero.} -40 -390 0 0 0.2 0.2 {}
-T {Output: Vod = Rf (I_vgn - I_vgp) = 2 kOhm x (2 code - 63) x 0.40 uA: LSB 1.6 mV, +-50.4 mV at codes 63 and 0, +0.8 mV at code 32. 25 uA from vdd; inverters draw none when static.} -40 -360 0 0 0.2 0.2 {}
-T {DNL: unit sigma about 0.8% (W=2 L=14, 28 um2, gm/I 6.6/V); the 31 -> 32 step has sigma about sqrt(63) x 0.8% = 6% of an LSB.} -40 -330 0 0 0.2 0.2 {}
+T {offset_dac: 6-bit current steering into the virtual grounds} -40 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MS0 L=14 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

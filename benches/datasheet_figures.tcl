@@ -1,0 +1,79 @@
+# Datasheet figures
+
+source [file join [file dirname [file normalize [info script]]] record.tcl]
+source [file join [file dirname [file normalize [info script]]] curve_plot.tcl]
+set root $record::root
+cd $root
+set out build/datasheet
+set figures doc/figures
+
+# Corners of the curves: typical, the transimpedance extremes and the least loop gain
+set places {tt 27 slow 85 fast -40 fast_high_passives 85}
+
+# Run one bench at one corner and return its run folders
+proc sim {config bench corner folder args} {
+    file delete -force $folder
+    set command [list signoff sim $config $bench --corner $corner --out $folder {*}$args]
+    puts "datasheet: [join $command { }]"
+    if {[catch {exec {*}$command 2>@1} output]} {
+        error "datasheet: $bench at $corner failed:\n$output"
+    }
+    set runs [lsort [glob -nocomplain -type d [file join $folder spec $bench *]]]
+    if {![llength $runs]} { error "datasheet: no run folder of $bench under $folder" }
+    return $runs
+}
+
+# Read one figure from a run's log
+proc figure {run name} {
+    return [record::figure [record::figures [record::slurp [file join $run run.log]]] $name]
+}
+
+# Add the curves testbench to a scratch configuration
+set bench {
+[[bench]]
+name = "curves"
+deck = "benches/curves.sp"
+}
+set config [record::scratch_config $out/stitia.toml stitia_datasheet $bench]
+
+# Plot the loop gain at 27 C
+set loops {}
+foreach corner {tt slow fast fast_high_passives} {
+    set run [lindex [sim signoff/stitia.toml stb $corner $out/stb_$corner --samples 0 -j 1 --at temp=27] 0]
+    lappend loops $corner [file join $run stb_loops.txt]
+}
+exec tclsh benches/stb_plot.tcl $figures/stb_loop_gain.png "extracted OTA, 27 C" {*}$loops >@stdout
+
+# Plot transimpedance and noise density
+set impedances {}
+set densities {}
+foreach {corner temp} $places {
+    set run [lindex [sim $config curves $corner $out/curves_${corner}_$temp --samples 0 -j 1 --at temp=$temp] 0]
+    set label "$corner, $temp C"
+    lassign [curveplot::read_curve [file join $run zt_curve.txt]] xs ys
+    lappend impedances [list $label $xs [lmap y $ys {expr {$y / 1e3}}]]
+    lassign [curveplot::read_curve [file join $run noise_curve.txt]] xs ys
+    lappend densities [list $label $xs [lmap y $ys {expr {$y * 1e9}}]]
+    puts [format "datasheet: %s, Zt %.4g kOhm, -3 dB at %.4g MHz, %.4g nV/rtHz at 100 kHz" $label \
+        [figure $run zt_1k_kohm] [figure $run zt_3db_mhz] [figure $run noise_100k_nv]]
+}
+curveplot::draw $figures/zt_corners.png "Differential transimpedance, extracted OTA" \
+    {fmin 1e3 fmax 1e9 ymin 0.01 ymax 10 ylog 1 yticks {0.01 0.1 1 10} ylabel "|Zt| (kOhm)"} \
+    $impedances {1e4 2.5e6 "10 kHz to 2.5 MHz"}
+curveplot::draw $figures/noise_density.png "Differential output noise density, extracted OTA" \
+    {fmin 1e3 fmax 1e8 ymin 1 ymax 1000 ylog 1 yticks {1 10 100 1000} ylabel "nV/rtHz"} \
+    $densities {1e4 2.5e6 "10 kHz to 2.5 MHz"}
+
+# Plot the calibration of one mismatch sample
+# signoff runs no fewer than two samples, and sample 2 starts from the larger offset at tt.
+set runs [sim signoff/stitia.toml cal tt $out/cal --samples 2 -j 2 --at temp=27]
+set run [lsearch -inline -glob $runs *sample_2]
+if {$run eq ""} { error "datasheet: no run folder of cal sample 2" }
+set caption [format "tt, 27 C, sample 2: %.2f mV before, code %d, %.2f mV after" \
+    [figure $run offset_before_mv] [figure $run code] [figure $run offset_after_mv]]
+exec tclsh benches/cal_plot.tcl [file join $run cal_wave.txt] $figures/cal_transient.png $caption >@stdout
+
+# Draw the layout
+exec $::env(PYTHON_EXE) layout/picture.py build/layout/ota.gds $figures/ota_layout.png >@stdout
+
+puts "datasheet: figures from [record::provenance {make datasheet}]"

@@ -1,0 +1,39 @@
+# Tests of the datasheet's frequency plots
+
+source [file join $root benches curve_plot.tcl]
+set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] datasheet_plot_test.[pid]]
+file mkdir $tmp
+
+# Map known values onto the axes
+check "log axis: a decade of six lands at one sixth" [curveplot::scale 1e4 1e3 1e9 0 600 1] 100 1e-9
+check "log axis: the middle" [curveplot::scale 1e6 1e3 1e9 0 600 1] 300 1e-9
+check "linear axis, falling: the top value" [curveplot::scale 10 0 10 340 40 0] 40 1e-9
+check "a value above the axis is clamped" [curveplot::scale 1e12 1e3 1e9 0 600 1] 600 1e-9
+check "a value below the axis is clamped" [curveplot::scale -5 0 10 340 40 0] 340 1e-9
+
+# Read a curve written by wrdata
+set f [open $tmp/good.txt w]
+puts $f " frequency  zt_ohm\n 1.0e+03 3.98e+03\n 1.0e+04 3.97e+03\n 1.0e+05 2.5e+03"
+close $f
+lassign [curveplot::read_curve $tmp/good.txt] xs ys
+check "rows read" [llength $xs] 3
+check "last frequency" [lindex $xs end] 1e5 1e-6
+check "last value" [lindex $ys end] 2500 1e-9
+
+# Refuse bad input
+check_error "missing file" { curveplot::read_curve $tmp/none.txt }
+foreach {name text} {
+    nan " frequency zt\n 1e3 nan\n 1e4 1"
+    columns " frequency zt\n 1e3 1 2\n 1e4 1"
+    word " frequency zt\n 1e3 abc\n 1e4 1"
+    short " frequency zt\n 1e3 1"
+} {
+    set f [open $tmp/$name.txt w]; puts $f $text; close $f
+    check_error "bad curve: $name" [list curveplot::read_curve $tmp/$name.txt]
+}
+
+# Draw a small plot
+curveplot::draw $tmp/plot.png "test" {fmin 1e3 fmax 1e6 ymin 1 ymax 10 ylog 1 yticks {1 10} ylabel "y"} \
+    [list [list "a" $xs [lmap y $ys {expr {$y / 1e3}}]]]
+check "a PNG is written" [expr {[file size $tmp/plot.png] > 1000}] 1
+file delete -force $tmp

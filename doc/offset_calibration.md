@@ -17,6 +17,33 @@ bit, which leaves the DAC and the TIA 500 ns (7.8 Rf Cf) to settle before the ne
 After bit 0 the code holds, `cmp_en` falls (the comparator then draws no bias current) and
 `done` rises.
 
+## offset_dac
+
+Ports: `vdd vss vgp vgn d5 d4 d3 d2 d1 d0 ndac pdac`. Bit k steers 2^k units of 0.40 uA, mirrored
+from pdac, into vgn when dk is high and into vgp when it is low. Full scale is 63 units
+(25.2 uA), split between the two virtual grounds, and two matched sinks on ndac take 12.6 uA
+each, so the net common-mode current stays near zero. Raising the code adds current into vgn,
+which raises V(outp)-V(outn) by Rf times the difference:
+
+    Vod = Rf (I_vgn - I_vgp) = 2 kOhm x (2 code - 63) x 0.40 uA
+
+This gives an LSB of 1.6 mV, +-50.4 mV at codes 63 and 0, and +0.8 mV at code 32. The DAC draws
+25 uA from vdd, and its inverters draw none when static. A unit (W=2 L=14, 28 um2) has a sigma
+of about 0.8%, so the 31 to 32 step has a sigma of about 6% of an LSB.
+
+The bias cell feeds the DAC's two references. pdac is a diode of 24 units (10 uA / 24), and
+ndac a diode W=5 L=8 at 10 uA that each sink (W=6.3 L=8) copies by 6.3/5.
+
+The dac testbench steps codes 0 to 63 in one transient (one code a microsecond, 1 ns edges
+through 50 Ohm) into two 2 kOhm kit resistors (Rf's device) to a 0.5 V node. A current into vgp
+lifts V(vgp) there and lowers V(outp) in the TIA, so the testbench reads the output offset as
+V(vgn) - V(vgp), 20 ns before each step. benches/dac_dnl.tcl takes the end-point LSB (signed,
+positive when a higher code raises V(outp)-V(outn)), DNL and INL against that line, and the
+net common-mode current at code 32. At tt it reads an LSB of 1.635 mV, a span of 103 mV, 0.82 mV
+at code 32, DNL and INL under 0.001 LSB and -0.26 uA of common-mode current
+(`signoff sim signoff/stitia.toml dac --corner tt` on the netlists of commit 7aa5c55, nominal
+devices).
+
 ## offset_comp
 
 Ports: `vdd vss inp inn clk en cmp ncmp`. cmp = 1 when V(inp) > V(inn) at the rising edge of
@@ -103,6 +130,25 @@ Supply, ibias and vcm ramp together over 2 us; the 1 MHz clock starts at 3.5 us;
 code 32 until 9.3 us; the SAR runs from 10 to 16 us; then a 10 uA differential current step at
 19 us. All analog blocks are transistors (ota, cmfb_dda, bias, offset_dac, offset_comp) with
 the kit's Rf, Cf, Cin, Rin; the logic is rtl/stitia_cal.sv in Icarus through d_cosim.
+
+The clock enters the IP's clk pin through 50 Ohm with 1 ns edges, and the logic reads the same
+node through an adc bridge. rst_n falls at 10 ns, because the model's asynchronous reset acts on
+an edge, and is released at 9.3 us while clk is low. The logic's outputs enter through dac
+bridges (1 ns edges) and 50 Ohm, and cmp returns through an adc bridge at vdd/2. The next stage
+is 10 kOhm to 0.5 V and 1 pF a side.
+
+| figure | how it is read |
+|---|---|
+| offset_before_mv | largest magnitude of V(outp)-V(outn) from 7 to 9 us, code 32 |
+| offset_after_mv | largest magnitude of V(outp)-V(outn) from 16.5 to 18.5 us, comparator off |
+| code | the d pins at 18.5 us |
+| zt_kohm | the step in mean V(outp)-V(outn) from 18-18.9 us to 21.5-22.5 us, over 10 uA |
+| vocm_v, power_mw | means from 17 to 18.5 us; power is vdd times (I(vdd) + ibias) |
+
+The step draws its current out of inp and into inn, so zt_kohm is positive for a working TIA.
+The run fails when done is not high or cmp_en not low at 18.5 us, or when a measure fails. The
+deck also writes cal_wave.txt (V(outp)-V(outn), the code and cmp_en on a 2 ns grid) for the
+figure below.
 Command (every row's corners and samples, as CI runs it):
 `make rtl netlists && signoff sim signoff/stitia.toml cal -j 2`
 
@@ -133,18 +179,12 @@ pins, Zt from the settled step, power from the supply current) have known-answer
 synthetic circuit: `tclsh tests/run.tcl cal_meas` (peaks of unequal size in both orders, a run
 that never finishes and a run cut short must fail).
 
-![cal run](figures/cal_transient.png)
-
-The figure: tt, mismatch sample 1 of the run above (7.6 mV before, code 37, 0.16 mV after);
-V(outp)-V(outn) in mV on top, the code and cmp_en below. Made by
-`tclsh benches/cal_plot.tcl RUN/cal_wave.txt out.svg "caption" && convert out.svg
-doc/figures/cal_transient.png`, from the cal_wave.txt that the deck writes in its run folder.
-
 ## With the drawn OTA
 
 The cal testbench run by `signoff run signoff/stitia.toml` in `.ci/run` on a clean clone of
 commit 6d64170: the OTA extracted from its layout, the other blocks as schematics, and cmfb_dda
-with its later load (doc/ota.md). 8 fixed-seed samples at each corner, 27 C.
+with its later load (doc/ota.md). 8 fixed-seed samples at each corner, at its own temperature
+(tt 27 C, slow -40 C, fast 85 C).
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -153,6 +193,14 @@ with its later load (doc/ota.md). 8 fixed-seed samples at each corner, 27 C.
 | zt_kohm at -40 / 27 / 85 C | 3.889 / 3.981 / 4.076 | 4.389 / 4.496 / 4.615 | 3.349 / 3.423 / 3.484 | 3.8-4.2 (tt), 3.2-4.9 |
 | vocm_v at -40 / 27 / 85 C | 0.507 / 0.495 / 0.485 | 0.511 / 0.499 / 0.488 | 0.506 / 0.495 / 0.487 | 0.45-0.55 |
 | power_mw (comparator off) | 3.62 | | | 5 (tt) |
+
+![cal run](figures/cal_transient.png)
+
+The figure shows tt, 27 C, mismatch sample 2 (8.22 mV before, code 27, 0.21 mV after), with
+V(outp)-V(outn) in mV on top and the code and cmp_en below. It comes from the cal_wave.txt of
+`signoff sim signoff/stitia.toml cal --corner tt --samples 2 --at temp=27`, run by
+benches/datasheet_figures.tcl on a clean clone of commit 7aa5c55 with the datasheet's scripts
+added, and is drawn by `tclsh benches/cal_plot.tcl cal_wave.txt OUT.png caption`.
 
 ## Not done
 

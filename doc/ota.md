@@ -21,8 +21,16 @@ other blocks as schematics; figures that need the stage cells say "schematic".
 | `ota_s3` | vdd vss o2p o2n o1p o1n outp outn cmc nb |
 | `cmfb_dda` | vdd vss outp outn vcm cmc nb |
 
-Inputs and outputs at 0.5 V common mode; V(outp)-V(outn) = -A (V(inp)-V(inn)). nb and pb are the
-bias cell's references (10 uA per nfet_01v8 W=4 L=1, per pfet_01v8 W=8 L=1).
+Inputs and outputs sit at 0.5 V common mode, and V(outp)-V(outn) = -A (V(inp)-V(inn)). o1p is
+the drain of the device whose gate is inp, and o1p, o2p and outp keep their letter through s2
+and s3, so the main path from inp to outp inverts three times. The feedforward device on outp
+takes o1n, one inversion away, so that it adds in phase with the main path. cmc raises s3's NMOS
+sink current when the outputs' common mode rises. nb and pb are the bias cell's references
+(10 uA per nfet_01v8 W=4 L=1 and per pfet_01v8 W=8 L=1).
+
+The pb tail sets s1. s1's loads are diodes for common mode through Rb1 and set o1's level, s2
+(which has no tail) and the ff devices mirror those loads, s2's PMOS loads are diodes for
+common mode through Rb2 and set o2's level, and s3's PMOS mirrors them.
 
 ## Circuit
 
@@ -109,6 +117,43 @@ project's own fast_high_passives (ff, 1.98 V, res and cap high), where cmfb_dda 
 
 ### Loop (stb, extracted)
 
+The stb testbench breaks the loop at the OTA outputs of the real TIA netlist (`stitia_open`)
+with Tian's double injection: a series voltage probe and a shunt current probe a side, four .ac
+runs, combined by Middlebrook's formula T = (Tv Ti - 1) / (Tv + Ti + 2). Runs in antiphase give
+the differential loop and runs in phase the common-mode loop through cmfb_dda. The probes carry
+no DC, so the operating point is that of the closed TIA. The figures are defined as follows.
+
+| figure | meaning |
+|---|---|
+| lg_10meg_db, lg_1meg_db, lg_dc_db | differential loop gain at 10 MHz, 1 MHz and 1 kHz |
+| pm_deg | the smallest phase margin over every 0 dB crossing of the differential loop |
+| ugf_mhz | the highest 0 dB crossing |
+| crossings | the number of 0 dB crossings |
+| gain_reduction_margin_db | the loop gain where the phase first passes -180 deg; negative when that lies above the crossing |
+| cm_pm_deg, cm_lg_dc_db, cm_ugf_mhz | the common-mode loop's margin, gain at 1 kHz and crossing |
+
+A loop that never reaches 0 dB prints no margin, so the rows read it as missing. The formula is
+tested around a linear stand-in of known loop gain (tests/stb_test.tcl).
+
+The loop falls at -20 dB/decade from the output node to the crossing, with the zeros of s1 (Rc,
+Cc) and of the feedback path (Rin, Cin) placed near the crossing. The poles and zeros below are
+estimated from the operating point and the cells' values at tt, 27 C.
+
+| element | estimate | frequency | phase at 44 MHz |
+|---|---|---|---|
+| s1 pole | r_out1 Cc = 13 kOhm x 7.6 pF | 1.6 MHz | -88 deg |
+| output node pole | Cf in series with Cin, plus 1 pF, through Rf + Rs, 10 kOhm and s3's ro | about 3 MHz | -86 deg |
+| s2 pole | (Rb2 parallel ro) x 0.35 pF = 6 kOhm x 0.35 pF | about 75 MHz | -30 deg |
+| Rin pole | Rin x (Cin in series with Cf) = 50 Ohm x 25.7 pF | 125 MHz | -19 deg |
+| s1 above its zero | Rc x C_L1 = 560 Ohm x about 1 pF | about 280 MHz | -9 deg |
+| s1 zero | 1/(2 pi Rc Cc) | 38 MHz | +49 deg |
+| feedback zero | 1/(2 pi Rin Cin) | 25 MHz | +60 deg |
+
+These sum to -123 deg, a margin near 57 deg. The testbench reads 73 deg, because the ff path (in
+phase with the main path within 25 deg at the crossing) and the output node's resistive part
+add the rest. The loop falls at 40 dB/decade only between 2 and about 20 MHz, where its phase
+stays above -126 deg at tt (-131 deg at fast).
+
 | corner | temp | lg_10meg_db | lg_1meg_db | lg_dc_db | pm_deg | ugf_mhz | crossings | gain_reduction_margin_db | cm_pm_deg | cm_lg_dc_db | cm_ugf_mhz |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | -40 | 18.9 | 43.4 | 47.1 | 75.5 | 61.6 | 1 | -10.1 | 83.1 | 29.8 | 53.0 |
@@ -135,10 +180,16 @@ crossing, not 5 times as the plan asked (design-review R11); the CM margin is 78
 
 ![loop gain](figures/stb_loop_gain.png)
 
-Drawn by `tclsh benches/stb_plot.tcl doc/figures/stb_loop_gain.png "extracted OTA, 27 C" LABEL
-FILE ...` from each corner's stb_loops.txt of the same run (spec/stb/CORNER_temp_27).
+The figure is drawn by benches/stb_plot.tcl from the stb_loops.txt of `signoff sim
+signoff/stitia.toml stb --corner CORNER --at temp=27` at each corner, run by
+benches/datasheet_figures.tcl on a clean clone of commit 7aa5c55 with the datasheet's scripts
+added. Its figures equal those of the table above.
 
 ### Operating point (op, schematic, comparator held in reset)
+
+The op testbench prints device currents, node levels and each listed device's saturation
+margin (|vds| - |vdsat|, BSIM4's vdsat). It reads devices by their schematic paths, so it runs
+with `--schematic`.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -158,6 +209,14 @@ tt,slow,fast --schematic`). The smallest margin anywhere is the DDA's vcm-side d
 (doc/crossings.md).
 
 ### Main path and feedforward path (ota_ac, schematic, TIA load, open loop)
+
+The ota_ac testbench runs one .ac of three copies of the OTA, each with its own cmfb_dda and the
+TIA's own load (Rf, Cf, Cin with Rin, the source, the DAC at mid code, the comparator and the next
+stage), driven open loop with 1 V differential. Copy a is the whole OTA. Copy m holds s3's ff
+gates at o1's operating point (1 GOhm, 1 F), so only the main path drives the outputs, and copy
+f holds s3's PMOS gates at o2's operating point the same way. The crossing is where
+|H_a beta| = 1, with beta read from copy a's own load, and both paths' phases are unwrapped
+from 1 kHz, where the inverting main path reads 180 deg.
 
 | corner | crossing (MHz) | main phase | ff phase | ff - main (deg) | main / ff gain (dB) | ff lift (deg / dB) |
 |---|---|---|---|---|---|---|
@@ -200,9 +259,10 @@ each stage's terms are of the same order as the residue that the transistors lea
 | transimpedance (kOhm) | tt / slow / fast / fast_high_passives | 3.89 / 4.39 / 3.35 / 4.45 | 3.98 / 4.50 / 3.42 / 4.55 | 4.08 / 4.62 / 3.48 / 4.57 |
 | output CM (V) | tt / slow / fast / fast_high_passives | 0.507 / 0.511 / 0.506 / 0.494 | 0.495 / 0.499 / 0.495 / 0.481 | 0.485 / 0.488 / 0.487 / 0.473 |
 
-The cal testbench with 8 mismatch samples a corner (27 C) reads an offset after calibration of
-0.02 to 2.59 mV at tt, 0.03 to 2.85 mV at slow and 0.20 to 2.26 mV at fast, against 0.81 to
-8.65 mV before; power after calibration is 3.62 mW at tt. Same run as above.
+The cal testbench with 8 mismatch samples a corner (tt at 27 C, slow at -40 C, fast at 85 C)
+reads an offset after calibration of 0.02 to 2.59 mV at tt, 0.03 to 2.85 mV at slow and 0.20 to
+2.26 mV at fast, against 0.81 to 8.65 mV before; power after calibration is 3.62 mW at tt. Same
+run as above.
 
 The noise is led by s1's input pair, then the source, s1's loads and Rdeg. Every im3 figure
 lies more than 37 dB below the -55 dBc limit; the worst is fast_high_passives at 85 C, where the

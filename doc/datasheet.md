@@ -1,0 +1,254 @@
+# stitia: datasheet
+
+stitia is a baseband transimpedance amplifier (TIA) for one I or Q path of a SAW-less FDD
+cellular IoT receiver with a 5 MHz channel, on SKY130 at 1.8 V. It takes the differential
+current of a passive mixer and delivers a differential voltage with 4 kOhm of transimpedance and
+a first-order roll-off at 2.5 MHz. Input and output common mode are both 0.5 V.
+
+Its main feature is out-of-band linearity. The OTA has three stages and no Miller capacitor, so
+its loop gain stays high up to the blocker offsets (10 and 19 MHz). The virtual grounds barely
+move there, and the OTA absorbs almost no blocker current. The loop is stabilised by zeros in the
+OTA and in the feedback path, with a feedforward transconductor in the output stage ("Analysis
+and Design of Highly Linear Base-Band Filters for SAW-Less FDD Receivers", doctoral thesis,
+Pavia, 2019, chapter 2). At power-up a 6-bit current DAC, a comparator and a small SAR logic
+cancel the output offset.
+
+## Block diagram
+
+One side is drawn, and the other mirrors it.
+
+```
+                     Cf 31.6 pF
+                +--------||---------+
+                +-----/\/\/\/\------+  Rf 2 kOhm
+                |                   |
+ inp -----------+------[ ota ]------+----------+--------> outp
+ (mixer)        |         ^ cmc                |
+            Rin 50 Ohm    |                    +--> [ cmfb_dda ] <-- vcm
+            Cin 130 pF    +-------------------------------+
+                |                              |
+               vss                             +--> [ offset_comp ] --> cmp
+                                                                         |
+   [ offset_dac ] --> inp, inn                  clk, rst_n --> [ stitia_cal ]
+        ^                                                        |
+        +-------------------- d5..d0 ----------------------------+
+
+   [ bias ] <-- ibias 10 uA, to the OTA, cmfb_dda, offset_dac and offset_comp
+```
+
+| block | function |
+|---|---|
+| `ota` | three-stage OTA: lvt PMOS input pair with an Rc-Cc zero, NMOS common source, class-A output with a feedforward transconductor, drawn in Magic |
+| `cmfb_dda` | differential-difference amplifier that holds the output common mode at vcm |
+| `bias` | mirrors of the 10 uA reference current, with no self-biased loop |
+| `offset_dac` | 6-bit current steering into the virtual grounds, +-50 mV at the output |
+| `offset_comp` | preamplifier, StrongARM latch and SR latch, with its own bias leg that is off after calibration |
+| `stitia_cal` | SystemVerilog SAR logic that runs the calibration at power-up |
+
+The blocks are described in [ota.md](ota.md) (OTA, CMFB and loop) and
+[offset_calibration.md](offset_calibration.md) (DAC, comparator, logic and calibration).
+
+## Pins
+
+The analog part is the subcircuit `stitia` (spice/stitia.spice). The calibration logic
+`stitia_cal` (rtl/stitia_cal.sv) drives its digital inputs.
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V supply and ground |
+| ibias | input | 10 uA reference current, sunk by the bias cell's reference diode |
+| vcm | input | 0.5 V reference for the output common mode (gates only) |
+| inp, inn | input | virtual grounds, where the mixer current enters (0.5 V common mode) |
+| outp, outn | output | differential output, which rises when current is drawn out of inp |
+| clk | input | comparator clock, 1 MHz during calibration |
+| cmp_en | input | comparator enable from stitia_cal (no bias current when low) |
+| d5 to d0 | input | DAC code from stitia_cal |
+| cmp | output | comparator decision to stitia_cal, high when V(outp) > V(outn) |
+
+| stitia_cal pin | direction | description |
+|---|---|---|
+| clk | input | the same 1 MHz clock |
+| rst_n | input | asynchronous reset, active low, which holds code 32 |
+| cmp | input | comparator decision |
+| d[5:0] | output | DAC code |
+| cmp_en | output | comparator enable |
+| done | output | high when the code is final |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 85 | C |
+| reference current ibias | | 10 | | uA |
+| vcm | | 0.5 | | V |
+| input common mode | | 0.5 | | V |
+| source impedance, differential | | 1 | | kOhm |
+| load, each output to 0.5 V | | 10 kOhm and 1 pF | | |
+| clock during calibration | | 1 | | MHz |
+
+Digital pins are 1.8 V CMOS. The testbenches drive them through 50 Ohm with 1 ns edges.
+
+The figures below were simulated at these corners of process, supply and passives.
+
+| corner | transistors | vdd | resistors and capacitors |
+|---|---|---|---|
+| tt | typical | 1.8 V | typical |
+| slow | ss | 1.62 V | high |
+| fast | ff | 1.98 V | low |
+| fast_high_passives | ff | 1.98 V | high |
+
+## Power-up and calibration
+
+You power up stitia as follows:
+1. Ramp vdd, ibias and vcm. The testbench ramps them together over 2 us.
+2. Hold rst_n low and start the 1 MHz clock. The code stays at 32 (mid scale).
+3. Release rst_n, in either clock phase, with no signal at the input and the source connected.
+4. stitia_cal raises cmp_en at the next falling edge, then decides one bit at each of the six
+   falling edges that follow, from bit 5 to bit 0.
+5. done rises and cmp_en falls. The code holds, and the comparator draws no bias current.
+
+Calibration takes 7 clock periods after reset is released. The residual offset is within one
+LSB (1.6 mV) plus the comparator's own offset. To calibrate again, you assert rst_n and repeat
+from step 3. The clock can keep running after done, because the comparator stays off.
+
+![calibration](figures/cal_transient.png)
+
+The figure shows the whole TIA at tt, 27 C (mismatch sample 2): V(outp)-V(outn) on top, the
+code and cmp_en below. The offset is 8.2 mV at code 32 and 0.21 mV after calibration at code
+27. A 10 uA differential current step at 19 us then moves the output by Zt times 10 uA.
+
+## Electrical characteristics
+
+Each row covers the corners and temperatures given. Min and max name where they occur, and
+typ is the figure at tt, 27 C. View extracted means that the OTA is the drawn cell, extracted
+with its wiring capacitance, and that the other blocks are schematics with junction areas and
+estimated wire loads. No figure comes from the model yet. The offsets come from 8 fixed-seed
+mismatch samples at each of tt (27 C), slow (-40 C) and fast (85 C).
+
+<!-- electrical characteristics: begin -->
+
+Generated by benches/datasheet_table.tcl from spec/values.csv of `signoff run signoff/stitia.toml` on commit 7aa5c55, 2026-12-21 23:21 UTC. Do not edit by hand.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | View |
+|---|---|---|---|---|---|---|---|
+| Differential loop gain at 10 MHz, extracted OTA (`loop_gain_10meg`) | tt, slow, fast, fast_high_passives at -40, 27, 85 C | 11.78 (fast_high_passives, 85 C) | 16.14 | 20.35 (fast, -40 C) | dB | >= 6 | extracted |
+| Differential loop phase margin, extracted OTA (`phase_margin`) | tt, slow, fast, fast_high_passives at -40, 27, 85 C | 60.97 (fast, 85 C) | 72.69 | 81.62 (slow, 27 C) | deg | >= 50 | extracted |
+| Input-referred IM3 at 1 MHz, 50 uA-peak tones at 10 and 19 MHz, extracted OTA (`im3`) | tt, slow, fast, fast_high_passives at -40, 27, 85 C | -113.9 (fast_high_passives, -40 C) | -108.6 | -92.85 (fast_high_passives, 85 C) | dBc | <= -55 (stretch <= -62) | extracted |
+| Differential output noise 10 kHz to 2.5 MHz, with source and DAC noise, extracted OTA (`noise`) | tt, slow, fast, fast_high_passives at -40, 27, 85 C | 32.94 (fast, -40 C) | 43.5 | 55.23 (fast_high_passives, 85 C) | uV rms | <= 70 (stretch <= 45) | extracted |
+| Largest \|differential output\| over 2 us after calibration, whole TIA, mismatch run (`offset_after_cal`) | tt, slow, fast, 8 samples each | 0.01523 (tt, sample 7) |  | 2.848 (slow, sample 8) | mV | <= 10 | extracted |
+| Power from the supply after calibration, typical corner (`power`) | tt |  | 3.619 |  | mW | <= 5 | extracted |
+| Largest \|differential output\| over 2 us before calibration (DAC at mid-scale), printed beside offset_after_cal (`offset_before_cal`) | tt, slow, fast, 8 samples each | 0.8079 (fast, sample 1) |  | 8.647 (fast, sample 3) | mV | printed | extracted |
+| In-band differential transimpedance, whole TIA after calibration, typical (`transimpedance_typ`) | tt |  | 3.981 |  | kOhm | 3.8 to 4.2 | extracted |
+| In-band differential transimpedance, whole TIA after calibration, every corner (`transimpedance`) | tt, slow, fast, fast_high_passives at -40, 27, 85 C | 3.349 (fast, -40 C) | 3.981 | 4.615 (slow, 85 C) | kOhm | 3.2 to 4.9 | extracted |
+| Common-mode loop (DDA CMFB) phase margin (`cm_phase_margin`) | tt, slow, fast, fast_high_passives at -40, 27, 85 C | 78.26 (fast, -40 C) | 85.64 | 92.05 (slow, 85 C) | deg | >= 45 | extracted |
+| Output common mode after calibration, every corner and temperature (`output_cm`) | tt, slow, fast, fast_high_passives at -40, 27, 85 C | 0.4734 (fast_high_passives, 85 C) | 0.4951 | 0.511 (slow, -40 C) | V | 0.45 to 0.55 | extracted |
+
+Rows with no figure in this run: `model_agreement`, `logic_bench`, `logic_reset`, `flow_setup_slack`, `flow_hold_slack`, `flow_violations`.
+
+<!-- electrical characteristics: end -->
+
+The IM3 of the `im3` row is the 1 MHz product of two 50 uA-peak tones at 10 and 19 MHz,
+referred to the input through the transimpedance at 1 MHz and taken against each tone. The
+worse of the two is given.
+
+## Curves
+
+### Transimpedance
+
+![transimpedance](figures/zt_corners.png)
+
+| place | Zt at 1 kHz (kOhm) | -3 dB (MHz) |
+|---|---|---|
+| tt, 27 C | 3.981 | 2.557 |
+| slow, 85 C | 4.615 | 1.953 |
+| fast, -40 C | 3.349 | 3.453 |
+| fast_high_passives, 85 C | 4.575 | 1.917 |
+
+The corners shown are the typical one, the two extremes of the transimpedance row and the corner
+with the least loop gain at 10 MHz. The -3 dB frequency follows Rf Cf, so it moves with the
+kit's resistor and capacitor corners.
+
+### Loop gain
+
+![loop gain](figures/stb_loop_gain.png)
+
+The differential loop is drawn solid and the common-mode loop dashed, both at 27 C. The margins
+at every corner and temperature are in [ota.md](ota.md).
+
+### Output noise density
+
+![noise density](figures/noise_density.png)
+
+| place | density at 100 kHz (nV/rtHz) |
+|---|---|
+| tt, 27 C | 29.75 |
+| slow, 85 C | 37.21 |
+| fast, -40 C | 22.31 |
+| fast_high_passives, 85 C | 39.20 |
+
+The density includes the source, Rf, Rin and the DAC at code 32. Below 10 kHz flicker noise
+rises, and above the band the density shows a shallow peak near 10 to 20 MHz before it falls.
+
+### IM3 against blocker offset
+
+This curve comes from the model's sweeps, with transistor points beside them. The model is not
+built yet, so the curve is not drawn.
+
+### Layout
+
+![drawn OTA](figures/ota_layout.png)
+
+Only the OTA is drawn. Its area and wiring capacitance are in [ota.md](ota.md).
+
+All the curves and the calibration figure come from one run of `tclsh
+benches/datasheet_figures.tcl` on a clean clone of commit 7aa5c55, with the datasheet's scripts
+and benches/curves.sp added and the circuit unchanged (2026-12-21). The transimpedance and noise
+curves come from benches/curves.sp, a plot-only testbench with the noise testbench's circuit.
+Its transimpedance at 1 kHz and its density at 100 kHz agree with the cal and noise testbenches
+within 0.2%.
+
+## Estimates and limits
+
+- The comparator's input noise (75 uV rms at tt) is an estimate from .noise of the preamplifier
+  held in its reset phase. ngspice has no periodic noise analysis, and its devices are silent in
+  transient, so the latch's noise and the decision's dither are not simulated.
+- The noise row is a .noise run with the comparator held in reset and the DAC static at code
+  32. The clock's own contribution is not simulated.
+- The offsets come from 8 mismatch samples at each corner, which estimate sigma to about 25%.
+  They are not a yield figure.
+- Only the OTA is drawn. The other blocks are schematics with estimated wire loads.
+- The model, its IM3 sweeps, the logic's self-checking bench and reset test, and the logic's
+  OpenROAD flow are not built yet. Their rows have no figure.
+- Supply rejection, ESD and pad parasitics are not simulated.
+
+## Making the figures and the table
+
+`make datasheet` runs benches/datasheet_figures.tcl, which needs the netlists, the logic and the
+layout (`make netlists rtl layout`). It runs each bench through `signoff sim` into
+build/datasheet and draws:
+
+| figure | runs | script |
+|---|---|---|
+| figures/stb_loop_gain.png | stb at the four corners, 27 C | benches/stb_plot.tcl |
+| figures/zt_corners.png, figures/noise_density.png | curves at four places | benches/curve_plot.tcl |
+| figures/cal_transient.png | cal at tt, 27 C, samples 1 and 2 | benches/cal_plot.tcl |
+| figures/ota_layout.png | build/layout/ota.gds | layout/picture.py |
+
+The curves testbench is not in signoff/stitia.toml, so the script adds it to a scratch copy of
+that configuration (build/datasheet/stitia.toml).
+
+After `signoff run signoff/stitia.toml`, you regenerate the table of electrical characteristics
+with
+
+    tclsh benches/datasheet_table.tcl
+
+which reads build/signoff/stitia/spec/values.csv and the rows of signoff/stitia.toml, and writes
+the table between the two markers of this file. It names the run by the commit of the checkout
+that holds the values file. You can give another values file and document as arguments.
+
+Each plot script can also run alone:
+
+    tclsh benches/stb_plot.tcl OUT.png caption LABEL stb_loops.txt [LABEL stb_loops.txt ...]
+    tclsh benches/cal_plot.tcl cal_wave.txt OUT.png caption
+    $PYTHON_EXE layout/picture.py build/layout/ota.gds OUT.png
