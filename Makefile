@@ -1,13 +1,4 @@
-# stitia: build and test.
-#   make netlists   xschem leaf cells -> build/xschem/CELL.spice (the kit's xschemrc)
-#   make rtl        stitia_cal -> build/rtl/stitia_cal.vvp for d_cosim (Icarus)
-#   make test       the project's own tests (the command that .ci/run calls)
-#   make signoff    signoff run on every configuration in signoff/
-#   make tia        the whole TIA at typical: the cal bench, printing its figures
-#   make layout     the drawn OTA: layout/ota.tcl in Magic -> build/layout/ota.gds
-#   make crossings         each block's shortest bench at the corner crossings -> doc/crossings.md
-#   make stb-low-bias      stb at ibias 3 and 5 uA, every corner -> doc/stb_low_bias.md
-#   make blocker-recovery  500 uA tones at 10 and 19 MHz, then the recovery -> doc/blocker_recovery.md
+# stitia build and tests
 
 SHELL      := /bin/bash
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -56,7 +47,7 @@ signoff: netlists rtl layout
 tia: netlists rtl
 	signoff sim signoff/stitia.toml cal --corner tt
 
-# Recorded runs outside CI (corner crossings, design-review R7)
+# Recorded runs outside CI
 .PHONY: crossings stb-low-bias blocker-recovery
 crossings: netlists rtl layout
 	tclsh benches/crossings.tcl
@@ -66,6 +57,24 @@ stb-low-bias: netlists rtl layout
 
 blocker-recovery: netlists rtl layout
 	tclsh benches/blocker_recovery.tcl
+
+# Calibration logic
+.PHONY: logic flow flow-picture
+logic:
+	signoff sim signoff/stitia.toml logic --corner tt
+
+flow:
+	signoff sim signoff/stitia.toml flow --corner tt
+
+# Route the block again into build/flow, then draw it for the datasheet
+flow-picture:
+	tclsh benches/flow.tcl
+	$(PYTHON_EXE) flow/picture.py build/flow/results/sky130hd/stitia_cal/base/6_final.gds doc/figures/stitia_cal_layout.png
+
+# Datasheet curves (doc/figures), each from its own signoff sim
+.PHONY: datasheet
+datasheet: netlists rtl layout
+	tclsh benches/datasheet_figures.tcl
 
 clean:
 	rm -rf build
