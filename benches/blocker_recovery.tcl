@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] record.tcl]
 set root $record::root
 cd $root
 
+# Places and figures
 set corners {tt slow fast}
 set temps {-40 27 85}
 set names {recovery_ns swings burst_peak_mv burst_vocm_min_v burst_vocm_max_v vod_shift_mv vocm_shift_mv idd_shift_ua}
@@ -31,7 +32,8 @@ foreach corner $corners {
         foreach name $names { lappend line [record::cell [dict get $values $name]] }
         lappend body $line
 
-        # Judge the recovery: back to the same state, at most one overshoot
+        # Judge the recovery
+        # The outputs must come back to their state before the burst, with at most one overshoot.
         set why {}
         if {[llength $faults]} {
             lappend why "[join $faults {, }] ([record::reason $run])"

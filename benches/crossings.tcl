@@ -4,7 +4,8 @@ source [file join [file dirname [file normalize [info script]]] record.tcl]
 set root $record::root
 cd $root
 
-# Corners added for the crossings; fast_high_passives is a corner of signoff/stitia.toml itself
+# Corners of the crossings
+# fast_high_passives is not added, because signoff/stitia.toml has it already.
 set corners {
 [[corner]]
 name = "fast_low_supply"
@@ -34,7 +35,8 @@ set crossings {
     fast_high_passives_hot fast_high_passives 85 "ff, 1.98 V, res and cap high"
 }
 
-# Benches and the figures tabulated; op reads device currents, so it runs on the schematics
+# Benches and their figures
+# op runs on the schematics, because it reads device currents.
 set benches {
     stb {lg_10meg_db pm_deg crossings gain_reduction_margin_db cm_lg_dc_db cm_pm_deg} {}
     op {sat_margin_min_mv sat_margin_min_idx out_cm_v in_cm_v cmc_v o1_cm_v o2_cm_v supply_ua} {--schematic}

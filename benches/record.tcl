@@ -14,7 +14,7 @@ proc record::slurp {path} {
     return $text
 }
 
-# Write a scratch copy of the project's configuration with extra TOML after it
+# Write a scratch configuration
 proc record::scratch_config {path name extra} {
     variable root
     set base [slurp [file join $root signoff stitia.toml]]
@@ -27,7 +27,8 @@ proc record::scratch_config {path name extra} {
     return $path
 }
 
-# Names of the rows that set a key other than false, from a configuration and its includes
+# Rows that set a key
+# A key set to false does not count, and included files are read too.
 proc record::spec_rows {path key} {
     variable root
     set rows {}
@@ -52,7 +53,8 @@ proc record::spec_rows {path key} {
     return $rows
 }
 
-# Every "name = number" line of a log, as a dict of lists; a name with no number is kept as text
+# Figures of a log
+# A name printed without a number is kept as garbled text, so that its figure fails later.
 proc record::figures {text} {
     variable number
     set figures [dict create]
@@ -64,7 +66,7 @@ proc record::figures {text} {
     return $figures
 }
 
-# One figure of a run: exactly one number, else an error naming the fault
+# One figure of a run
 proc record::figure {figures name} {
     if {![dict exists $figures $name]} { error "$name not printed" }
     set values [lsort -unique [dict get $figures $name]]
@@ -74,7 +76,7 @@ proc record::figure {figures name} {
     return $value
 }
 
-# The rows that signoff judged in its output: name, state and the figure with its place
+# Rows that signoff judged
 proc record::rows {output} {
     set rows {}
     foreach line [split $output "\n"] {
@@ -85,13 +87,15 @@ proc record::rows {output} {
     return $rows
 }
 
-# Run one bench at one corner and point into its own folder; return a dict of the run
+# Run one bench at one corner
 proc record::sim {config bench corner at out {options {}}} {
     variable root
     file delete -force $out
     set command [list signoff sim $config $bench --corner $corner --samples 0 -j 1 --out $out {*}$options]
     foreach {key value} $at { lappend command --at $key=$value }
     set status [catch {exec {*}$command 2>@1} output]
+
+    # Read its log and post log
     set run [dict create output $output status $status figures {} rows [rows $output] log ""]
     set folders [glob -nocomplain -type d [file join $out spec $bench *]]
     if {[llength $folders] != 1} {
@@ -111,7 +115,7 @@ proc record::sim {config bench corner at out {options {}}} {
     return $run
 }
 
-# The selected figures of a run: a dict of values and a list of faults
+# Pick figures of a run
 proc record::pick {run names} {
     set values [dict create]
     set faults {}
@@ -126,7 +130,7 @@ proc record::pick {run names} {
     return [list $values $faults]
 }
 
-# The first line of signoff's output that says why a run gave nothing
+# Reason a run gave nothing
 proc record::reason {run} {
     foreach line [split [dict get $run output] "\n"] {
         if {[regexp {^\w+ \S+( \S+=\S+)*: (.*)$} $line -> _ text] && ![regexp {^\w+=} $text]} {
@@ -152,7 +156,7 @@ proc record::table {channel header rows} {
     puts $channel ""
 }
 
-# Name the run: command, commit and date
+# Name the run
 proc record::provenance {command} {
     variable root
     set commit "unknown commit"

@@ -32,7 +32,7 @@ namespace eval recovery {
         return $rows
     }
 
-    # Mean of one column over a window; the window must hold samples
+    # Mean of one column over a window
     proc mean {rows column window} {
         lassign $window t0 t1
         set sum 0.0
@@ -117,6 +117,7 @@ namespace eval recovery {
     }
 }
 
+# Run as the post script or on a file
 if {[info exists argv0] && [file tail $argv0] eq "recovery.tcl"} {
     if {[llength $argv] > 0} {
         set path [lindex $argv 0]

@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] record.tcl]
 set root $record::root
 cd $root
 
+# Places and figures
 set corners {tt slow fast}
 set temps {-40 27 85}
 set currents {3 5}

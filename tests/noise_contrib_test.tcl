@@ -94,4 +94,121 @@ set f [open $tmp/h.txt w]; puts $f "onoise_total = 1e-6"; close $f
 check_error "no device" { noisecontrib::figures [noisecontrib::read_summary $tmp/h.txt] }
 check "script exit code on a missing file" [catch {exec tclsh [file join $root benches noise_contrib.tcl] $tmp/none.txt}] 1
 
+# Write an extracted OTA in Magic's form
+# Devices are numbered, and the s2 resistor's unnamed net is listed before the device that
+# names it. X10 runs on over a continuation line.
+proc ota_netlist {path {extra {}}} {
+    set f [open $path w]
+    puts $f "* ota, extracted by Magic"
+    puts $f ".subckt ota vdd vss inp inn outp outn cmc nb pb"
+    puts $f "X0 net_7_07_92_25 net_6_24_65_25 vss sky130_fd_pr__res_high_po_0p35 l=25"
+    puts $f "X1 o1n inn xs1_cs xs1_cs sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.29 as=2.9 ps=20.29 w=20 l=2"
+    puts $f "X2 vdd pb xs1_cs vdd sky130_fd_pr__pfet_01v8 ad=1.16 pd=8.29 as=1.16 ps=8.29 w=8 l=1"
+    puts $f "X3 o2p o1p xs2_s5 vss sky130_fd_pr__nfet_01v8_lvt ad=2.32 pd=16.29 as=2.32 ps=16.29 w=16 l=0.5"
+    puts $f "X4 net_17_465_202_62 vss vss sky130_fd_pr__res_high_po_5p73 l=5"
+    puts $f "X5 xs2_s5 net_17_465_202_62 vss sky130_fd_pr__res_high_po_5p73 l=5"
+    puts $f "X6 outp o1n xs3_s15 vss sky130_fd_pr__nfet_01v8_lvt ad=2.32 pd=16.29 as=2.32 ps=16.29 w=16 l=0.5"
+    puts $f "X7 vdd o2p outp vdd sky130_fd_pr__pfet_01v8_lvt ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5"
+    puts $f "X8 o1n net_7_9_65_25 vss sky130_fd_pr__res_high_po_0p35 l=25"
+    puts $f "X9 xs1_rcn xs1_x sky130_fd_pr__cap_mim_m3_1 l=25 w=25"
+    puts $f "X10 net_7_07_92_25 net_7_9_65_25 vss sky130_fd_pr__res_high_po_0p35 l=25"
+    puts $f "X11 outn nb vss vss sky130_fd_pr__nfet_01v8"
+    puts $f "+ ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1"
+    foreach line $extra { puts $f $line }
+    puts $f "Cw0 cmc nb 3.8923e-16"
+    puts $f ".ends"
+    close $f
+}
+
+# Known device totals of an extracted OTA (V rms)
+# s1 is 30 (X1), 5 (X2) and 12 (X0, unnamed nets only, body 9.6 and head 7.2). s2 is 20 (X3)
+# and 15 (X4, reached through X5's unnamed net). s3 is 8 (X6, whose gate is s1's output) and
+# 6 (X7, whose gate is s2's output).
+set flat {
+    onoise_total.m.x1.x1.xota.x1.msky130_fd_pr__pfet_01v8_lvt 30e-6
+    onoise_total.m.x1.x1.xota.x2.msky130_fd_pr__pfet_01v8 5e-6
+    onoise_total_r.x1.x1.xota.x0.x0.rbody 9.6e-6
+    onoise_total_r.x1.x1.xota.x0.x0.rhead 7.2e-6
+    onoise_total.m.x1.x1.xota.x3.msky130_fd_pr__nfet_01v8_lvt 20e-6
+    onoise_total_r.x1.x1.xota.x4.x0.rbody 15e-6
+    onoise_total.m.x1.x1.xota.x6.msky130_fd_pr__nfet_01v8_lvt 8e-6
+    onoise_total.m.x1.x1.xota.x7.msky130_fd_pr__pfet_01v8_lvt 6e-6
+    onoise_total_rsp 16e-6
+}
+set flat_parts {
+    onoise_total_r.x1.x1.xota.x0.x0.rbody_thermal 9.6e-6
+    onoise_total.m.x1.x1.xota.x1.msky130_fd_pr__pfet_01v8_lvt.id 24e-6
+}
+
+# Place the devices of an extracted OTA
+ota_netlist $tmp/ota.spice
+set stages [noisecontrib::read_ota_netlist $tmp/ota.spice]
+check "x0, unnamed nets only, is s1" [dict get $stages x0] 1
+check "x1, drain on o1n, is s1" [dict get $stages x1] 1
+check "x2, source on xs1_cs, is s1" [dict get $stages x2] 1
+check "x3, gate on o1p, is s2" [dict get $stages x3] 2
+check "x4, unnamed net listed first, is s2" [dict get $stages x4] 2
+check "x6, gate on o1n, is s3" [dict get $stages x6] 3
+check "x7, gate on o2p, is s3" [dict get $stages x7] 3
+check "x9, the capacitor, is s1" [dict get $stages x9] 1
+check "x11, over two lines, is s3" [dict get $stages x11] 3
+check "parasitic capacitors are not devices" [dict exists $stages cw0] 0
+
+# Group a known extracted summary
+summary $tmp/f.txt $flat "" $flat_parts
+lassign [noisecontrib::figures [noisecontrib::read_summary $tmp/f.txt] $stages] out top
+check "extracted: sum check" [dict get $out noise_sum_check] 1.0 1e-9
+check "extracted: ota_s1 (30, 5, 12)" [dict get $out noise_ota_s1_uvrms] [expr {sqrt(900 + 25 + 144)}] 1e-6
+check "extracted: ota_s2 (20, 15)" [dict get $out noise_ota_s2_uvrms] 25 1e-6
+check "extracted: ota_s3 (8, 6)" [dict get $out noise_ota_s3_uvrms] 10 1e-6
+check "extracted: ota (all stages)" [dict get $out noise_ota_uvrms] [expr {sqrt(1069 + 625 + 100)}] 1e-6
+check "extracted: other (none)" [dict get $out noise_other_uvrms] 0 1e-12
+check "extracted: top 1" [lindex $top 0] x1.x1.xota.x1
+check "extracted: top 1 group" [noisecontrib::group_of [lindex $top 0] $stages] ota_s1
+
+# Swap the s1 and s3 devices' values
+foreach {a b} {20e-6 10e-6  10e-6 20e-6} {
+    summary $tmp/s.txt [list onoise_total.m.x1.x1.xota.x1.msky130_fd_pr__pfet_01v8_lvt $a \
+                             onoise_total.m.x1.x1.xota.x6.msky130_fd_pr__nfet_01v8_lvt $b]
+    lassign [noisecontrib::figures [noisecontrib::read_summary $tmp/s.txt] $stages] out top
+    check "extracted order ($a, $b): s1" [dict get $out noise_ota_s1_uvrms] [expr {$a * 1e6}] 1e-6
+    check "extracted order ($a, $b): s3" [dict get $out noise_ota_s3_uvrms] [expr {$b * 1e6}] 1e-6
+    check "extracted order ($a, $b): first" [lindex $top 0] [expr {$a > $b ? "x1.x1.xota.x1" : "x1.x1.xota.x6"}]
+}
+
+# Read the stage instances of a schematic run as no devices
+set f [open $tmp/sch.spice w]
+puts $f ".subckt ota vdd vss inp inn outp outn cmc nb pb"
+puts $f "xs1 vdd vss inp inn o1p o1n pb ota_s1"
+puts $f "xs2 vdd vss o1p o1n o2p o2n ota_s2"
+puts $f "xs3 vdd vss o2p o2n o1p o1n outp outn cmc nb ota_s3"
+puts $f ".ends ota"
+close $f
+check "schematic ota cell: no devices" [dict size [noisecontrib::read_ota_netlist $tmp/sch.spice]] 0
+check "schematic summary with that cell" [dict get [lindex [noisecontrib::figures \
+    [noisecontrib::read_summary $tmp/a.txt] [noisecontrib::read_ota_netlist $tmp/sch.spice]] 0] noise_ota_s1_uvrms] \
+    [expr {sqrt(900 + 144)}] 1e-6
+
+# Refuse an extracted summary that cannot be placed
+check_error "extracted summary without a netlist" { noisecontrib::figures [noisecontrib::read_summary $tmp/f.txt] }
+summary $tmp/u.txt [list onoise_total.m.x1.x1.xota.x99.msky130_fd_pr__nfet_01v8 1e-6]
+check_error "device missing from the netlist" { noisecontrib::figures [noisecontrib::read_summary $tmp/u.txt] $stages }
+check_error "missing netlist" { noisecontrib::read_ota_netlist $tmp/none.spice }
+ota_netlist $tmp/joined.spice {"X12 o1p inp outp vss sky130_fd_pr__nfet_01v8 w=1 l=1"}
+check_error "device joining two stages" { noisecontrib::read_ota_netlist $tmp/joined.spice }
+ota_netlist $tmp/floating.spice {"X12 net_1 net_2 vss sky130_fd_pr__res_high_po_0p35 l=25" \
+    "X13 vdd vss sky130_fd_pr__cap_mim_m3_1 l=25 w=25"}
+set loose [noisecontrib::read_ota_netlist $tmp/floating.spice]
+check "device on unnamed nets alone is left out" [dict exists $loose x12] 0
+check "capacitor from vdd to vss is left out" [dict exists $loose x13] 0
+check "the others are still placed" [dict get $loose x4] 2
+summary $tmp/loose.txt [list onoise_total_r.x1.x1.xota.x12.x0.rbody 1e-6]
+check_error "noise from a device left out" { noisecontrib::figures [noisecontrib::read_summary $tmp/loose.txt] $loose }
+ota_netlist $tmp/short.spice {"X12 outp nb vss sky130_fd_pr__nfet_01v8 w=1 l=1"}
+check_error "transistor with three nets" { noisecontrib::read_ota_netlist $tmp/short.spice }
+set script [file join $root benches noise_contrib.tcl]
+check "script on the extracted summary and netlist" [catch {exec tclsh $script $tmp/f.txt $tmp/ota.spice}] 0
+check "script exit code without the netlist" [catch {exec tclsh $script $tmp/f.txt}] 1
+check "script exit code on a missing netlist" [catch {exec tclsh $script $tmp/f.txt $tmp/none.spice}] 1
+
 file delete -force $tmp
