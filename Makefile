@@ -58,6 +58,17 @@ stb-low-bias: netlists rtl layout
 blocker-recovery: netlists rtl layout
 	tclsh benches/blocker_recovery.tcl
 
+# Verilog-A model, and IM3 against offset on it at each corner (doc/model_sweeps.md)
+.PHONY: model model-sweeps
+model: build/model/stitia_model.osdi
+
+build/model/stitia_model.osdi: model/stitia_model.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+model-sweeps: netlists rtl layout model
+	tclsh benches/model_sweeps.tcl
+
 # Calibration logic
 .PHONY: logic flow flow-picture
 logic:

@@ -81,7 +81,7 @@ table.
      - The first SAR decision could use a comparison made before the comparator was on
      - high
      - rtl/stitia_cal.sv holds code 32, raises cmp_en at the first falling edge and takes bit 5 on the second
-     - tests/cal_reset_phase_tb.sv: reset released in each clock phase, final code checked, no unknown output
+     - tests/cal_reset_phase_tb.sv: reset released in each clock phase, final code checked, no unknown output; the logic bench (tests/cal_logic_tb.sv, rows logic_bench and logic_reset) releases and asserts reset in both phases and during a calibration (no failure, no unknown output)
    * - R12
      - A C-only extraction cannot give the model its node capacitances (loop gain 33 dB in place of 16.6 dB)
      - high
@@ -121,7 +121,7 @@ table.
      - The flow timed fewer corners than its rows claim
      - medium
      - setup and hold at ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, CORNERS = slow fast, a hold margin
-     - not yet: model and flow step
+     - the flow bench (flow/config.mk, flow/sta.tcl), rows flow_setup_slack, flow_hold_slack and flow_violations: OpenSTA on the routed block with its parasitics, one corner at a time, 5% derate (worst setup slack 96.25 ns at ss_n40C_1v60, worst hold slack 0.169 ns at ff_n40C_1v95, no violation)
    * - R20
      - A new locked file fails the lock check until it is copied and included
      - medium

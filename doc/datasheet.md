@@ -190,10 +190,57 @@ at every corner and temperature are in [ota.md](ota.md).
 The density includes the source, Rf, Rin and the DAC at code 32. Below 10 kHz flicker noise
 rises, and above the band the density shows a shallow peak near 10 to 20 MHz before it falls.
 
+### Noise contributions
+
+The noise testbench's post script (benches/noise_contrib.tcl) groups the .noise contributions by
+block, each integrated from 10 kHz to 2.5 MHz. The groups add in power to the total.
+
+| group | tt, 27 C (uV rms) | fast_high_passives, 85 C (uV rms) |
+|---|---|---|
+| source, 500 Ohm a side | 22.73 | 26.89 |
+| Rf | 11.37 | 12.53 |
+| Rin | 3.84 | 5.32 |
+| OTA | 34.15 | 45.40 |
+| OTA s1 | 33.93 | 43.61 |
+| OTA s2 | 3.83 | 12.33 |
+| OTA s3 | 0.75 | 2.65 |
+| offset_dac at code 32 | 8.05 | 8.97 |
+| bias | 0.65 | 0.69 |
+| cmfb_dda, offset_comp and the load | below 0.2 | below 0.2 |
+| total | 43.50 | 55.23 |
+
+The OTA is the extracted cell, in which Magic numbers the devices (X0, X1 and so on). The script
+places each device in its stage by the nets on its drain and source, or on the ends of a
+resistor or capacitor. These nets keep the schematic's names (o1p and o1n are the outputs of s1,
+and xs1_cs is its tail node). A resistor segment between unnamed nets takes the stage of the
+device beside it. The split agrees with a schematic run of the same testbench at tt, 27 C, which
+gives 34.01, 3.65 and 0.72 uV rms for s1, s2 and s3. The largest single OTA devices are the two
+Rdeg resistors under the loads of s1, at 11.5 uV rms each at tt, 27 C, because the input pair is
+split into many fingers.
+
+The table comes from `signoff sim signoff/stitia.toml noise` at tt and at fast_high_passives,
+with the circuit of commit ff7160b and the present benches/noise_contrib.tcl (2026-12-21).
+
 ### IM3 against blocker offset
 
-This curve comes from the model's sweeps, with transistor points beside them. The model is not
-built yet, so the curve is not drawn.
+![IM3 against offset](figures/im3_offset.png)
+
+Each line is the model with two 50 uA-peak tones at f and 2f - 1 MHz, so the product falls at
+1 MHz. The dots are the extracted transistor TIA at 5, 10 and 30 MHz with the same tones. The
+model stays within 0.5 dB of the transistors at all 12 dots (largest at slow, -40 C, 10 MHz).
+
+| place | worst model IM3 (dBc) | at f (MHz) | model at 10 MHz (dBc) |
+|---|---|---|---|
+| tt, 27 C | -95.1 | 3 | -109.0 |
+| slow, -40 C | -100.3 | 3 | -110.8 |
+| fast, 85 C | -80.1 | 3 | -94.0 |
+| fast_high_passives, 85 C | -75.7 | 3 | -92.6 |
+
+IM3 is highest for the closest tones (3 and 5 MHz), which lie just above the 2.5 MHz band edge,
+where the transimpedance and so the output swing have fallen least. It stays at least 20 dB
+below the limit of the im3 row at every offset from 3 to 100 MHz. The data are
+doc/model_sweeps.csv, written by `make model-sweeps`, and doc/model_sweeps.md names the run that
+made them.
 
 ### Layout
 
@@ -218,8 +265,8 @@ within 0.2%.
 - The offsets come from 8 mismatch samples at each corner, which estimate sigma to about 25%.
   They are not a yield figure.
 - Only the OTA is drawn. The other blocks are schematics with estimated wire loads.
-- The model, its IM3 sweeps, the logic's self-checking bench and reset test, and the logic's
-  OpenROAD flow are not built yet. Their rows have no figure.
+- The model holds no nonlinear capacitance and no swing on the bias nodes (doc/model.md). Its
+  IM3 sweeps are checked against the transistors at 5, 10 and 30 MHz only.
 - Supply rejection, ESD and pad parasitics are not simulated.
 
 ## Making the figures and the table
@@ -238,6 +285,13 @@ build/datasheet and draws:
 The curves testbench is not in signoff/stitia.toml, so the script adds it to a scratch copy of
 that configuration (build/datasheet/stitia.toml).
 
+figures/im3_offset.png is drawn apart, after `make model-sweeps`, by
+
+    tclsh benches/im3_offset_plot.tcl doc/model_sweeps.csv doc/figures/im3_offset.png "model and extracted OTA"
+
+which also prints the worst IM3 of each view and the largest gap between the model and the
+extracted points.
+
 After `signoff run signoff/stitia.toml`, you regenerate the table of electrical characteristics
 with
 
@@ -252,3 +306,4 @@ Each plot script can also run alone:
     tclsh benches/stb_plot.tcl OUT.png caption LABEL stb_loops.txt [LABEL stb_loops.txt ...]
     tclsh benches/cal_plot.tcl cal_wave.txt OUT.png caption
     $PYTHON_EXE layout/picture.py build/layout/ota.gds OUT.png
+    tclsh benches/im3_offset_plot.tcl SWEEPS.csv OUT.png caption

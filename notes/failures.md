@@ -171,3 +171,27 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
   maximum step and output grid; the floor reads -237.6 dBc. The same change moved the transistor
   figures up (tt, 27 C: -113.4 to -110.0 dBc on the schematic; fast, -40 C: -112.6 dBc extracted),
   so part of the old depth was the integration's own error.
+- **OTA stages read 0 in the noise grouping (noise, extracted OTA).** benches/noise_contrib.tcl
+  found the stage of an OTA device in its instance path (xota.xs1.xm1). The extracted OTA is one
+  flat cell whose devices Magic numbers (xota.x204), so every stage read 0 uV rms and only the
+  OTA total was right. Fix: the script reads the ota cell from the run's netlist and places each
+  device in its stage by the nets on its drain and source, which keep the schematic's names
+  (o1p, xs1_cs), and spreads the stage across the unnamed nets between resistor segments. At
+  tt, 27 C the extracted split is 33.9, 3.8 and 0.7 uV rms for s1, s2 and s3 (schematic 34.0,
+  3.7 and 0.7).
+
+## The Verilog-A model and the model bench
+
+- **Stage contributions summed 13 dB short of the model's IM3 (model, tt).** Each stage, driven in
+  place with the 10 and 19 MHz swings alone, gave contributions whose sum read -121.9 dBc against
+  the model's own -108.9 dBc. Cause: at tt most of the IM3 comes from second-order terms mixing
+  the tones with the second-order products at the nodes (9, 20, 29 and 38 MHz), which that drive
+  leaves out, and the 1 MHz bins of the stage currents were multiplied with the .ac paths
+  without conjugation (a bin of re cos + im sin is the phasor re - j im). Fix: the contributions
+  come from a second in-place drive that adds the products, with the bins conjugated. Driven
+  with the model's own swings, their sum matches the model's 1 MHz output within 0.1% at tt.
+  The closure on the tones alone is kept as the stage closure.
+- **s3 missed its in-place closure (model, slow).** With fifth-order fits over six times the 1x
+  swing, s3 read 0.56 dB and -2.9 deg against the transistor stage, because the terms above the
+  fifth folded into the cubic ones over that range. Fix: seventh-order fits over four times the
+  swing (still past the 3x run's peak); s3 reads 0.06 dB and -0.5 deg at slow.
