@@ -80,7 +80,7 @@ flow:
 # Route the block again into build/flow, then draw it for the datasheet
 flow-picture:
 	tclsh benches/flow.tcl
-	$(PYTHON_EXE) flow/picture.py build/flow/results/sky130hd/stitia_cal/base/6_final.gds doc/figures/stitia_cal_layout.png
+	$(PYTHON_EXE) layout/picture.py build/flow/results/sky130hd/stitia_cal/base/6_final.gds doc/figures/stitia_cal_layout.png 640 640
 
 # Datasheet curves (doc/figures), each from its own signoff sim
 .PHONY: datasheet

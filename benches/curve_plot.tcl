@@ -113,14 +113,18 @@ proc curveplot::draw {out title axes curves {band {}}} {
         incr k
     }
 
-    # Render a small palette PNG
+    render $m $width $height $out
+    puts "curve_plot: wrote $out"
+}
+
+# Render MVG drawing commands as a small palette PNG
+proc curveplot::render {m width height out} {
     set mvg [file rootname $out].mvg
     set f [open $mvg w]
     puts -nonewline $f $m
     close $f
     exec convert -size ${width}x${height} mvg:$mvg -strip -colors 64 PNG8:$out
     file delete $mvg
-    puts "curve_plot: wrote $out"
 }
 
 # Frequency label in engineering form

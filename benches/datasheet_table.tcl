@@ -4,6 +4,13 @@ namespace eval dstable {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable begin "<!-- electrical characteristics: begin -->"
     variable end "<!-- electrical characteristics: end -->"
+
+    # Benches whose figures are not a transistor run, with their view and conditions
+    variable own_views {
+        model {{model against extracted} {}}
+        logic {{RTL, Icarus} {no SPICE corner}}
+        flow  {{routed, OpenSTA} {ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95}}
+    }
 }
 
 # Read a text file, or fail naming it
@@ -118,7 +125,9 @@ proc dstable::conditions {entries} {
 # View of a row's figures
 # signoff's netlist column reads schematic in a models configuration, so a run that extracted
 # the drawn OTA is named by its extraction in the run folder.
-proc dstable::view {entries extracted} {
+proc dstable::view {entries extracted bench} {
+    variable own_views
+    if {[dict exists $own_views $bench]} { return [lindex [dict get $own_views $bench] 0] }
     set netlist [lindex $entries 0 3]
     if {[string match -nocase *model* $netlist]} { return model }
     if {[string match -nocase *extract* $netlist] || $extracted} { return extracted }
@@ -167,7 +176,12 @@ proc dstable::table {rows values extracted} {
             set max ""
             set typical [number [lindex $low 1]]
         }
-        lappend lines "| $about (`$name`) | [conditions $entries] | $min | $typical | $max | $unit | [limit $row $twin] | [view $entries $extracted] |"
+        set bench [lindex [split [dict get $row figure] .] 0]
+        set where [conditions $entries]
+        if {[dict exists $dstable::own_views $bench] && [lindex [dict get $dstable::own_views $bench] 1] ne ""} {
+            set where [lindex [dict get $dstable::own_views $bench] 1]
+        }
+        lappend lines "| $about (`$name`) | $where | $min | $typical | $max | $unit | [limit $row $twin] | [view $entries $extracted $bench] |"
     }
     return [list $lines $missing]
 }

@@ -213,13 +213,7 @@ proc im3plot::draw {out caption sweeps limit} {
     }
     append m [curveplot::text $left [expr {$bottom + 56 + 15 * $rows}] "lines: model, dots: extracted transistors" 10]
 
-    # Render a small palette PNG
-    set mvg [file rootname $out].mvg
-    set f [open $mvg w]
-    puts -nonewline $f $m
-    close $f
-    exec convert -size ${width}x${height} mvg:$mvg -strip -colors 64 PNG8:$out
-    file delete $mvg
+    curveplot::render $m $width $height $out
 }
 
 # Run on a sweep file

@@ -118,6 +118,18 @@ set f [open $tmp/run/cells/ota/flat.spice w]; close $f
 dstable::generate $tmp/top.toml $tmp/run/spec/values.csv $tmp/sheet.md "the test run"
 check "extracted view" [lindex [table_row $tmp/sheet.md gain] 7] extracted
 
+# Name the view of the model's and the logic's own benches
+set f [open $tmp/limits.toml a]
+puts $f "\n\[\[spec\]\]\nname = \"logic_bench\"\nfigure = \"logic.failures\"\nmax = 0\nunit = \"checks\""
+close $f
+values $tmp/run/spec/values.csv [concat $known {{model_agreement,tt,0.35,dB,schematic} {logic_bench,tt,0,checks,schematic}}]
+dstable::generate $tmp/top.toml $tmp/run/spec/values.csv $tmp/sheet.md "the test run"
+check "model view" [lindex [table_row $tmp/sheet.md model_agreement] 7] "model against extracted"
+check "model conditions" [lindex [table_row $tmp/sheet.md model_agreement] 1] tt
+check "logic view" [lindex [table_row $tmp/sheet.md logic_bench] 7] "RTL, Icarus"
+check "logic conditions" [lindex [table_row $tmp/sheet.md logic_bench] 1] "no SPICE corner"
+check "gain view stays extracted" [lindex [table_row $tmp/sheet.md gain] 7] extracted
+
 # Refuse bad input
 check_error "missing values file" { dstable::read_values $tmp/none.csv }
 values $tmp/empty.csv {}
