@@ -5,8 +5,7 @@ The plan was reviewed three times by readers who had no part in it: before any c
 a second time on the plan and the specification (cases 1 and 2), and after the first landing, on
 the drawn core, the model and the flow (R12-R20). Each line below gives the failing case that was
 shown, its severity, the fix or the reason for none, and the test or run that covers it with its
-state now. "Not yet" names the step that brings it. Figures come from the run named under the
-table.
+state now. Figures come from the run named under the table.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +29,8 @@ table.
    * - R3
      - Model without the feedforward transconductor doubles the main device's swing
      - high
-     - gm_ff and gm3_ff in the model, fitted on an s3 bench that drives its inputs apart
-     - not yet: model step
+     - the feedforward devices M15 and M16 are elements of the model's s3, fitted on the s3 stage bench with o1p and o1n driven apart from o2p and o2n
+     - the model bench: s3 closed in place within 0.06 dB and 0.52 deg at every corner (rows model_agreement, 0.50 dB or less)
    * - R4
      - Feedforward device on its own side's o1: a right-half-plane zero near the crossing
      - high
@@ -60,13 +59,13 @@ table.
    * - R9
      - Appendix A's magnitude fit loses the coefficients' signs (9.5 dB off at a ratio of 0.5)
      - high
-     - signed fits
-     - not yet: model step
+     - signed fits: each device's current fitted as a polynomial in gate and drain voltage on .dc stage sweeps, terms kept with their signs
+     - tests/model_fit_test.tcl (a synthetic device with gm3 and gds3 of opposite signs recovered; a factor of 2 or a sign slip caught; a missing or garbled sweep fails) and the in-place closure of every stage
    * - R10
      - IM3 near -90 dBc against a -100 dB simulation floor
      - high
      - reltol 1e-6, vntol 1e-9, coherent tones, a 3x run for the slope; the maximum step is 0.1 ns, because 0.2 ns left the floor only 26 dB below the deepest figure
-     - tests/im3_floor_test.tcl (the im3 deck around a linear stand-in) and tests/im3_test.tcl; im3_slope printed (floor -237.6 dBc, 124 dB below the deepest figure, -113.85 dBc; im3_slope 1.98 to 2.12)
+     - tests/im3_floor_test.tcl (the im3 deck around a linear stand-in) and tests/im3_test.tcl; im3_slope printed (floor -237.6 dBc, 124 dB below the deepest figure, -113.85 dBc; im3_slope 1.98 to 2.12); tests/model_floor_test.tcl (the model deck around its own linear stand-in, floor near -234 dBc)
    * - R11
      - CM loop at 5-15 deg with a 30 dB DDA and a cmc pole at 10-30 MHz
      - high
@@ -86,22 +85,22 @@ table.
      - A C-only extraction cannot give the model its node capacitances (loop gain 33 dB in place of 16.6 dB)
      - high
      - the model's linear part holds Rc-Cc, Rb1, Rb2, the passives and the stages' device capacitances, plus the extracted wiring
-     - not yet: model and flow step
+     - the model bench's linear closure against the extracted TIA's loop gain: within 0.13 dB and 0.12 deg at 10 and 19 MHz at every corner
    * - R13
      - The model had no common-mode path, which moves IM3 by up to 6 dB
      - high
-     - both sides modelled with their CM nodes and the CMFB loop
-     - not yet: model and flow step
+     - both sides modelled with their CM nodes (cs, x, y, cmc) and cmfb_dda device by device
+     - the model bench's CM closure: the CM loop gain at 9 and 20 MHz within 0.61 dB of the extracted TIA at every corner
    * - R14
      - At tt the transistor IM3 is a residue of stage terms that nearly cancel
      - high
      - each stage closed in place, within 0.3 dB and 3 deg, with its contribution printed
-     - not yet: model and flow step
+     - the model bench: every stage within 0.06 dB and 0.52 deg at every corner, and IM3 within 0.50 dB of the extracted transistors (row model_agreement). The premise did not hold as stated: at tt and slow, s1 and s3 are of about the same size (-114.7 and -114.0 dBc at tt) and add 35 to 55 deg apart, and the second-order terms acting on the 9, 20, 29 and 38 MHz products raise the IM3 by about 10 dB (doc/model.md)
    * - R15
      - An OTA slip planted in a stage schematic never reaches the extracted netlist
      - medium
      - the circuit fault is aimed at cmfb_dda, which stays a schematic; only the layout fault names lvs
-     - faults check: tests/faults/cmfb_bypass_on_cmc.patch (row cm_phase_margin) and tests/faults/dummy_gate_on_input.patch (lvs of signoff/ota.toml) (both caught)
+     - faults check: tests/faults/cmfb_bypass_on_cmc.patch (row cm_phase_margin), tests/faults/cmfb_pair_a_swapped.patch (row loop_gain_10meg) and tests/faults/dummy_gate_on_input.patch (lvs of signoff/ota.toml), all caught
    * - R16
      - Device probes (@m...[id]) break on the extracted, renumbered OTA
      - medium
@@ -128,10 +127,10 @@ table.
      - signoff/ota.limits.toml copied and included by signoff/ota.toml in the same change
      - the lock check of ``signoff run`` on both configurations (signoff lock passes against ../shared/lock)
 
-Figures in the table come from `.ci/run` on a clean clone of commit 6d64170 (``signoff run``
-on signoff/stitia.toml and signoff/ota.toml, and the op and ota_ac runs), except the R7 records,
-which name their own runs. The binding rows read the extracted OTA with the other blocks as
-schematics; op and ota_ac read the stage cells.
+Figures in the table come from `.ci/run` on a clean clone of commit 01e1e86 (``signoff run``
+on signoff/stitia.toml and signoff/ota.toml, with the model, logic and flow benches, and the op
+and ota_ac runs), except the R7 records, which name their own runs. The binding rows read the
+extracted OTA with the other blocks as schematics; op and ota_ac read the stage cells.
 
 The wiring between the stages
 -----------------------------

@@ -41,21 +41,23 @@ offset at power-up.
 | `stitia` | SPICE (spice/stitia.spice) | the whole TIA: the blocks with Rf, Cf, Cin, Rin (kit devices) |
 | `stitia_cal` | SystemVerilog (rtl/) | power-up SAR offset calibration |
 
-Datasheets of the blocks: [doc/ota.md](doc/ota.md) (OTA, CMFB, loop),
-[doc/offset_calibration.md](doc/offset_calibration.md) (comparator, logic, calibration).
+The [datasheet](doc/datasheet.md) describes the whole TIA. The blocks have their own pages:
+[doc/ota.md](doc/ota.md) (OTA, CMFB, loop), [doc/offset_calibration.md](doc/offset_calibration.md)
+(comparator, logic, calibration) and [doc/model.md](doc/model.md) (the Verilog-A model).
 
 ## Results
 
-All figures below come from one run: `.ci/run` on a clean clone of commit 6d64170
-(2026-12-21). Its `signoff run signoff/stitia.toml` ended **SIGNOFF OPEN** and its
-`signoff run signoff/ota.toml` ended **SIGNOFF OPEN**, every failure on the pending list. Every
-binding figure is **extracted**: the OTA is the drawn cell (layout/ota.tcl), extracted with its
-wiring capacitance, and the other blocks are their schematics (xschem leaf cells with junction
-areas and estimated wire loads). No figure comes from the model, which is not built yet.
-"Worst" is over the corners the row runs: tt (1.8 V), slow (ss, 1.62 V, res and cap high), fast
-(ff, 1.98 V, res and cap low) and the project's own fast_high_passives (ff, 1.98 V, res and cap
-high), each at -40, 27 and 85 C where the row says so, and over 8 fixed-seed mismatch samples a
-corner (tt, slow, fast at 27 C) for the offset rows.
+All figures below come from one run: `.ci/run` on a clean clone of commit 01e1e86
+(2026-12-22). Its `signoff run signoff/stitia.toml` ended **SIGNOFF PASS**. Its
+`signoff run signoff/ota.toml` ended **SIGNOFF OPEN**, with one row on the pending list for a
+reason in the tool (below). Every transistor figure is **extracted**: the OTA is the drawn cell
+(layout/ota.tcl), extracted with its wiring capacitance, and the other blocks are their
+schematics (xschem leaf cells with junction areas and estimated wire loads). "Worst" is over the
+corners the row runs: tt (1.8 V), slow (ss, 1.62 V, res and cap high), fast (ff, 1.98 V, res
+and cap low) and the project's own fast_high_passives (ff, 1.98 V, res and cap high), each at
+-40, 27 and 85 C where the row says so, and over 8 fixed-seed mismatch samples a corner (tt at
+27 C, slow at -40 C, fast at 85 C) for the offset rows. The full table, with min, typical and
+max, is in the [datasheet](doc/datasheet.md).
 
 | row | limit | tt, 27 C | worst | where | state |
 |---|---|---|---|---|---|
@@ -65,6 +67,7 @@ corner (tt, slow, fast at 27 C) for the offset rows.
 | CM loop phase margin | >= 45 deg | 85.6 deg | 78.3 deg | fast, -40 C | met (extracted) |
 | IM3 at 1 MHz, 50 uA tones at 10 and 19 MHz | <= -55 dBc | -108.6 dBc | -92.9 dBc | fast_high_passives, 85 C | met (extracted) |
 | IM3 slope, 3x run (2 +- 0.3) | printed | 2.05 dB/dB | 1.98 / 2.12 | slow -40 C / fast -40 C | printed |
+| model IM3 against the transistors | <= 3 dB | 0.35 dB | 0.50 dB | slow, -40 C | met (model against extracted) |
 | noise, 10 kHz-2.5 MHz | <= 70 uV rms | 43.5 uV | 55.2 uV | fast_high_passives, 85 C | met (extracted) |
 | offset after calibration (8 samples a corner) | <= 10 mV | 2.59 mV (worst of 8) | 2.85 mV | slow, sample 8 | met (extracted) |
 | offset before calibration (beside it) | printed | 8.31 mV (worst of 8) | 8.65 mV | fast, sample 3 | printed |
@@ -72,23 +75,46 @@ corner (tt, slow, fast at 27 C) for the offset rows.
 | transimpedance, typical | 3.8-4.2 kOhm | 3.981 kOhm | | tt only | met (extracted) |
 | transimpedance, every corner | 3.2-4.9 kOhm | 3.981 kOhm | 3.349 / 4.615 kOhm | fast -40 C / slow 85 C | met (extracted) |
 | output CM (the project's own row) | 0.45-0.55 V | 0.495 V | 0.473 V | fast_high_passives, 85 C | met (extracted) |
-| model IM3 against transistors | <= 3 dB | | | | pending: model not built |
-| logic bench, reset test | 0 failures, 0 unknown | | | | pending: logic bench not built |
-| flow slack and violations | >= 0 ns, 0 | | | | pending: flow not built |
+| logic bench failures | 0 | 0 | | no SPICE corner | met (RTL, Icarus) |
+| outputs unknown after reset | 0 | 0 | | no SPICE corner | met (RTL, Icarus) |
+| setup slack, 5% derate | >= 0 ns | | 96.25 ns | ss_n40C_1v60 | met (routed, OpenSTA at four corners) |
+| hold slack, 5% derate | >= 0 ns | | 0.169 ns | ff_n40C_1v95 | met (routed, OpenSTA at four corners) |
+| routing, DRC and DRV violations | 0 | | 0 | | met (stock OpenROAD flow) |
 | stretch: IM3 | <= -62 dBc | -108.6 dBc | -92.9 dBc | fast_high_passives, 85 C | met (stretch, gates nothing) |
 | stretch: noise | <= 45 uV rms | 43.5 uV | 55.2 uV | fast_high_passives, 85 C | missed at 6 of 12 points (stretch, gates nothing) |
+
+The model row compares the Verilog-A model (model/, [doc/model.md](doc/model.md)) with the
+extracted transistor TIA at each corner's own temperature (tt 27 C, slow -40 C, fast and
+fast_high_passives 85 C). The same bench closes the model's loop gain against the extracted TIA
+within 0.13 dB and 0.12 deg at 10 and 19 MHz, its common-mode loop gain within 0.61 dB at 9 and
+20 MHz, and every stage in place within 0.06 dB and 0.52 deg.
 
 The drawn OTA passes the kit's KLayout DRC deck and Magic's rules with no error, and netgen
 matches it to spice/ota.spice (`signoff run signoff/ota.toml`, same run). It measures
 39,940 um2 (ota.area_um2, 147 x 272 um with its supply rails) and carries 2,665 fF of extracted
-wiring capacitance (ota.wiring_fF). Both planted faults are caught: a cmfb_dda schematic slip
-(its bypass capacitor on cmc) by row cm_phase_margin, and a layout slip (the input pair's dummy
-gates on inp) by LVS.
+wiring capacitance (ota.wiring_fF). The routed calibration logic is in
+[doc/figures/stitia_cal_layout.png](doc/figures/stitia_cal_layout.png).
+
+Five planted faults are caught, each a patch applied to a copy (tests/faults/):
+
+| fault | caught by |
+|---|---|
+| cmfb_dda's bypass capacitor on cmc (schematic) | row cm_phase_margin |
+| cmfb_dda's pair A with its gate labels swapped (schematic; moves the model's loop-gain closure by 19 dB) | row loop_gain_10meg |
+| the input pair's dummy gates on inp (layout/ota.tcl) | LVS of signoff/ota.toml |
+| stitia_cal keeps the trial bit when cmp is 1 (RTL) | row logic_bench |
+| stitia_cal's done flop left out of reset (RTL) | row logic_reset |
+
+signoff/ota.toml stays open on one row. signoff fails its phase_margin row because bias,
+cmfb_dda, offset_dac and offset_comp have no layout, although the row names the drawn `ota` and
+the plan lists those blocks as schematics. The figure itself is met on the extracted OTA, and
+row phase_margin of signoff/stitia.toml holds it on the same netlist. The row stands in
+signoff/pending with a reason that starts with 'tool:'.
 
 The offsets at tt are the worst of the 8 mismatch samples at tt. The corner crossings
-(doc/crossings.md), stb at low bias (doc/stb_low_bias.md) and the blocker recovery
-(doc/blocker_recovery.md) are recorded runs outside CI, each naming its run. What stands open,
-and why, is `signoff/pending`.
+(doc/crossings.md), stb at low bias (doc/stb_low_bias.md), the blocker recovery
+(doc/blocker_recovery.md) and the model's IM3 against blocker offset (doc/model_sweeps.md) are
+recorded runs outside CI, each naming its run.
 
 ## Commands
 
@@ -102,21 +128,27 @@ The tests (what .ci/run calls; the project's own tests, then the runs and sign-o
     make test
 
 `make layout` draws the OTA (layout/ota.tcl in Magic, into build/layout/ota.gds), and
-`$PYTHON_EXE layout/picture.py` draws its picture. `make signoff` runs `signoff run` on each
-configuration in signoff/, and `signoff sim signoff/stitia.toml BENCH --corner tt` runs one bench
-at one corner while working (benches: stb, im3, noise, cal, op, ota_ac, dac, comp, rnoise,
-im3_paths). op, ota_ac and im3_paths read the stage cells, so they run with `--schematic`.
+`$PYTHON_EXE layout/picture.py` draws its picture. `make model` compiles the Verilog-A model
+with OpenVAF, `make logic` runs the calibration logic's bench in Icarus, `make flow` runs the
+stock OpenROAD flow on stitia_cal and times it, and `make datasheet` redraws the datasheet's
+curves. `make signoff` runs `signoff run` on each configuration in signoff/, and
+`signoff sim signoff/stitia.toml BENCH --corner tt` runs one bench at one corner while working
+(benches: stb, im3, noise, cal, model, logic, flow, op, ota_ac, dac, comp, rnoise, im3_paths).
+op, ota_ac and im3_paths read the stage cells, so they run with `--schematic`.
 
 The recorded runs outside CI, each writing its record into doc/:
 
     make crossings          # each block's shortest bench at the corner crossings
     make stb-low-bias       # stb at ibias 3 and 5 uA, every corner
     make blocker-recovery   # 500 uA tones at 10 and 19 MHz for 2 us, then the recovery time
+    make model-sweeps       # IM3 against blocker offset on the model, with transistor points
+    make flow-picture       # the routed stitia_cal's picture
 
 ## Sign-off
 
 The project needs `signoff`, the workplace's sign-off command (on PATH in this machine's image),
-with ngspice 45 (d_cosim, Icarus), xschem and the SKY130 kit under `$PDK_ROOT`. signoff judges
+with ngspice 45 (d_cosim, Icarus), xschem, Magic, netgen, KLayout, OpenVAF, Yosys, OpenROAD
+with its flow under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. signoff judges
 the benches against the locked limits (`signoff/stitia.limits.toml`); its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands on the
 pending list, `signoff/pending`, which CI prints: rows not met and parts of the specification
@@ -125,6 +157,8 @@ not built yet, each with its reason.
 ## Layout of the repository
 
 - `xschem/` leaf cells; `spice/` the levels above; `rtl/` the calibration logic
+- `model/` the Verilog-A model and the SPICE level that places its elements
+- `flow/` the OpenROAD flow's configuration, constraints and timing script for stitia_cal
 - `benches/` plain ngspice decks and their Tcl measurement scripts
 - `tests/` the project's own tests (Tcl harness `tests/run.tcl`), test decks and cases
 - `signoff/` the configuration, the locked limits' copy and the pending list

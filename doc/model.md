@@ -99,10 +99,10 @@ once with those terms set to zero, read -119.2 dBc against -108.9 dBc.
 
 ## Figures
 
-The closure and agreement figures come from one run, `tclsh benches/model_sweeps.tcl` (the recipe of `make
-model-sweeps`) on commit f72bf61 with the model's files not yet committed, 2026-12-22, which ran
-`signoff sim signoff/stitia.toml model --corner CORNER` at each corner of row model_agreement
-(tt 27 C, slow -40 C, fast 85 C, fast_high_passives 85 C). Its record is doc/model_sweeps.md.
+The closure and agreement figures come from the model bench in `.ci/run` on a clean clone of
+commit 01e1e86 (2026-12-22), at each corner of row model_agreement (tt 27 C, slow -40 C, fast
+85 C, fast_high_passives 85 C). `make model-sweeps` on the same commit, which runs the model
+bench at each corner first, printed the same figures, and its record is doc/model_sweeps.md.
 
 The linear part against the extracted stb (model minus transistor):
 

@@ -124,6 +124,33 @@ offsets of -20, +13, -60 and +60 mV, codes 44, 23, 63 and 0, no unknown output a
 45 passed, 0 failed. A copy that decides at the first edge, and one with the decision's sign
 swapped, were each run against it and failed (21 and 33 passed, 24 and 12 failed).
 
+### Logic testbench and timing
+
+The `logic` bench (benches/logic.tcl) runs tests/cal_logic_tb.sv in Icarus around a behavioural
+TIA and comparator, whose offset, LSB, comparator offset and noise are parameters with fixed
+seeds. It sweeps the TIA's offset past both ends of the DAC (so codes 0 and 63 are reached),
+releases and asserts reset in either clock phase and during a calibration, stops and restarts
+the clock, and compares every falling edge with a reference model. It prints `failures` and
+`unknown_outputs` (rows logic_bench and logic_reset). In `.ci/run` on commit 01e1e86 both read
+0, over three runs of 258 cases each (nominal, slow and fast parameter sets).
+
+The stock OpenROAD flow (flow/config.mk, sky130hd) places and routes stitia_cal with CORNERS =
+slow fast and a 0.2 ns hold margin, because the flow repairs one corner unless told otherwise.
+flow/sta.tcl then times the routed block with its parasitics at each Liberty corner alone, with
+a 5% derate:
+
+| corner | setup slack (ns) | hold slack (ns) |
+|---|---|---|
+| ss_n40C_1v60 | 96.25 | 1.46 |
+| ss_100C_1v60 | 96.81 | 1.47 |
+| ff_n40C_1v95 | 98.45 | 0.169 |
+| ff_100C_1v95 | 98.56 | 0.196 |
+
+The routed block has no routing, DRC, antenna, slew, capacitance or fanout violation. The
+figures are from the flow bench's log in `.ci/run` on commit 01e1e86.
+
+![routed stitia_cal](figures/stitia_cal_layout.png)
+
 ## The cal bench: the whole TIA
 
 Supply, ibias and vcm ramp together over 2 us; the 1 MHz clock starts at 3.5 us; reset holds
