@@ -1,5 +1,7 @@
 # Frequency plots in ImageMagick's MVG
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval curveplot {
     variable colours {#1f4e9a #b03020 #2a8a3a #8a5a00 #6a3a9a}
     variable width 640
@@ -8,31 +10,6 @@ namespace eval curveplot {
     variable right 610
     variable top 40
     variable bottom 340
-}
-
-# Read a two-column wrdata file with its header line
-proc curveplot::read_curve {path} {
-    if {![file readable $path]} { error "curve_plot: no file $path" }
-    set f [open $path r]
-    set lines [split [string trim [read $f]] "\n"]
-    close $f
-    set xs {}
-    set ys {}
-    foreach line [lrange $lines 1 end] {
-        set columns [regexp -all -inline {\S+} $line]
-        if {[llength $columns] != 2} { error "curve_plot: $path has a line of [llength $columns] columns: '$line'" }
-        lassign $columns x y
-        # Refuse NaN and Inf, which string is double accepts
-        foreach value $columns {
-            if {![string is double -strict $value] || [string match -nocase *n* $value] || abs($value) > 1e300} {
-                error "curve_plot: $path has no number in '$line'"
-            }
-        }
-        lappend xs $x
-        lappend ys $y
-    }
-    if {[llength $xs] < 2} { error "curve_plot: $path holds fewer than two rows" }
-    return [list $xs $ys]
 }
 
 # Find the font file

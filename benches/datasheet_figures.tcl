@@ -50,9 +50,9 @@ set densities {}
 foreach {corner temp} $places {
     set run [lindex [sim $config curves $corner $out/curves_${corner}_$temp --samples 0 -j 1 --at temp=$temp] 0]
     set label "$corner, $temp C"
-    lassign [curveplot::read_curve [file join $run zt_curve.txt]] xs ys
+    lassign [wrdata::columns [file join $run zt_curve.txt]] xs ys
     lappend impedances [list $label $xs [lmap y $ys {expr {$y / 1e3}}]]
-    lassign [curveplot::read_curve [file join $run noise_curve.txt]] xs ys
+    lassign [wrdata::columns [file join $run noise_curve.txt]] xs ys
     lappend densities [list $label $xs [lmap y $ys {expr {$y * 1e9}}]]
     puts [format "datasheet: %s, Zt %.4g kOhm, -3 dB at %.4g MHz, %.4g nV/rtHz at 100 kHz" $label \
         [figure $run zt_1k_kohm] [figure $run zt_3db_mhz] [figure $run noise_100k_nv]]

@@ -1,5 +1,7 @@
 # Electrical characteristics table
 
+source [file join [file dirname [file normalize [info script]]] record.tcl]
+
 namespace eval dstable {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable begin "<!-- electrical characteristics: begin -->"
@@ -13,22 +15,13 @@ namespace eval dstable {
     }
 }
 
-# Read a text file, or fail naming it
-proc dstable::slurp {path} {
-    if {![file readable $path]} { error "datasheet_table: no file $path" }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 # Read the rows of a configuration and its includes, in order
 # Returns a list of dicts with name, figure, about, unit, min, max and stretch.
 proc dstable::spec_rows {path} {
     variable root
     set rows {}
     set row {}
-    foreach line [concat [split [slurp $path] "\n"] {{[end]}}] {
+    foreach line [concat [split [record::slurp $path] "\n"] {{[end]}}] {
         set line [string trim $line]
         if {[regexp {^include\s*=\s*"([^"]+)"} $line -> included]} {
             lappend rows {*}[spec_rows [file join $root $included]]
@@ -47,7 +40,7 @@ proc dstable::spec_rows {path} {
 # Read signoff's values.csv
 # Returns a dict from row name to a list of {where value unit netlist}, in file order.
 proc dstable::read_values {path} {
-    set lines [split [string trim [slurp $path]] "\n"]
+    set lines [split [string trim [record::slurp $path]] "\n"]
     if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
         error "datasheet_table: $path does not start with row,where,value,unit,netlist"
     }
@@ -205,7 +198,7 @@ proc dstable::provenance {path} {
 proc dstable::write {document lines} {
     variable begin
     variable end
-    set text [slurp $document]
+    set text [record::slurp $document]
     set first [string first $begin $text]
     set last [string first $end $text]
     if {$first < 0 || $last < $first} { error "datasheet_table: $document has no table markers in order" }

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # IM3 of the two-tone runs
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval im3 {
     # Window and tones of benches/im3.sp
     variable tstart 4e-6
@@ -9,34 +11,6 @@ namespace eval im3 {
     variable f2     19e6
     variable fim    1e6
     variable ratio  3.0
-}
-
-# Read a two-column wrdata file with its header line
-proc im3::read_table {path} {
-    if {![file readable $path]} { error "im3: cannot read $path" }
-    set f [open $path r]
-    set lines [split [string trim [read $f]] "\n"]
-    close $f
-    if {[llength $lines] < 3} { error "im3: $path has fewer than two data rows" }
-    set xs {}; set ys {}
-    set n 0
-    foreach line $lines {
-        incr n
-        set cols [regexp -all -inline {\S+} $line]
-        if {$n == 1} {
-            if {[llength $cols] != 2 || [string is double -strict [lindex $cols 0]]} {
-                error "im3: $path line 1 is not a two-name header: '$line'"
-            }
-            continue
-        }
-        if {[llength $cols] != 2} { error "im3: $path line $n has [llength $cols] columns: '$line'" }
-        lassign $cols x y
-        if {![string is double -strict $x] || ![string is double -strict $y]} {
-            error "im3: $path line $n is not numeric: '$line'"
-        }
-        lappend xs $x; lappend ys $y
-    }
-    return [list $xs $ys]
 }
 
 # Correlate with one tone over [t0, t0 + tw)
@@ -94,13 +68,13 @@ proc im3::im3_dbc {vim v1 v2 zim z1 z2} {
 # Analyse one run folder
 proc im3::analyse {dir} {
     variable tstart; variable twin; variable f1; variable f2; variable fim; variable ratio
-    lassign [read_table [file join $dir zt.txt]] fs zs
+    lassign [wrdata::columns [file join $dir zt.txt]] fs zs
     set zim [zt_at $fs $zs $fim]
     set z1  [zt_at $fs $zs $f1]
     set z2  [zt_at $fs $zs $f2]
     set out [dict create zt_1meg_ohm $zim]
     foreach run {1x 3x} {
-        lassign [read_table [file join $dir tone_$run.txt]] ts xs
+        lassign [wrdata::columns [file join $dir tone_$run.txt]] ts xs
         set vim [mag [bin $ts $xs $fim $tstart $twin]]
         set v1  [mag [bin $ts $xs $f1 $tstart $twin]]
         set v2  [mag [bin $ts $xs $f2 $tstart $twin]]

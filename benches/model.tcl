@@ -343,7 +343,7 @@ proc model::read_y {free label} {
     variable dir; variable pi
     set g [dict create]; set c [dict create]
     foreach j $free {
-        set rows [modelfit::read_table [file join $dir y_$j.txt] [expr {1 + 2 * [llength $free]}] 2]
+        set rows [wrdata::rows [file join $dir y_$j.txt] [expr {1 + 2 * [llength $free]}] 2]
         set lo [lindex $rows 0]
         set hi [lindex $rows end]
         set f [lindex $hi 0]
@@ -364,7 +364,7 @@ proc model::fit_stage {stage op} {
     foreach {name d} $devices {
         lassign $d st dev kit type dn gn sn swept
         if {$st ne $stage} continue
-        set rows [modelfit::read_table [file join $dir dev_$name.txt] 4 11]
+        set rows [wrdata::rows [file join $dir dev_$name.txt] 4 11]
         set vg0 [expr {[node_op $op $gn] - [node_op $op $sn]}]
         set vd0 [expr {[node_op $op $dn] - [node_op $op $sn]}]
         set us {}; set vs {}; set is {}
@@ -610,7 +610,7 @@ proc model::model_deck {title coeffs amp control} {
 proc model::net_tones {freqs file nets} {
     variable dir; variable tstart; variable twin; variable pi
     set names [dict keys $nets]
-    set rows [modelfit::read_table [file join $dir $file] [expr {1 + [llength $names]}] 1000]
+    set rows [wrdata::rows [file join $dir $file] [expr {1 + [llength $names]}] 1000]
     set ts [lmap r $rows {lindex $r 0}]
     set tones [dict create]
     set k 1
@@ -668,7 +668,7 @@ proc model::inplace_deck {stage which coeffs op tones tag} {
 proc model::inplace_currents {stage which tag} {
     variable stages; variable dir; variable fim; variable stage_tstart; variable twin
     set free [dict get $stages $stage free]
-    set rows [modelfit::read_table [file join $dir inplace_${stage}_${which}_$tag.txt] [expr {1 + [llength $free]}] 1000]
+    set rows [wrdata::rows [file join $dir inplace_${stage}_${which}_$tag.txt] [expr {1 + [llength $free]}] 1000]
     set ts [lmap r $rows {lindex $r 0}]
     set out [dict create]
     set k 1
@@ -795,8 +795,8 @@ proc model::model_steps {e} {
     puts [format "op_err_mv = %.3f" [expr {abs($worst) * 1e3}]]
     say "model operating point: largest difference [format %.2f [expr {$worst * 1e3}]] mV at $wnet"
 
-    set lt [modelfit::read_table [file join $dir loops_transistor.txt] 5 12]
-    set lm [modelfit::read_table [file join $dir loops_1x.txt] 5 12]
+    set lt [wrdata::rows [file join $dir loops_transistor.txt] 5 12]
+    set lm [wrdata::rows [file join $dir loops_1x.txt] 5 12]
     set lin [dict create]
     foreach rt $lt rm $lm {
         set f [expr {round([lindex $rt 0] / 1e6)}]
@@ -822,8 +822,8 @@ proc model::model_steps {e} {
     # IM3 of both; im3.tcl reads the model's run as zt.txt, tone_1x.txt and tone_3x.txt
     file copy -force [file join $dir zt_1x.txt] [file join $dir zt.txt]
     set rm [im3::analyse $dir]
-    lassign [im3::read_table [file join $dir zt_transistor.txt]] fs zs
-    lassign [im3::read_table [file join $dir tone_transistor.txt]] ts xs
+    lassign [wrdata::columns [file join $dir zt_transistor.txt]] fs zs
+    lassign [wrdata::columns [file join $dir tone_transistor.txt]] ts xs
     set vim [im3::mag [im3::bin $ts $xs $fim $tstart $twin]]
     set v1 [im3::mag [im3::bin $ts $xs $f1 $tstart $twin]]
     set v2 [im3::mag [im3::bin $ts $xs $f2 $tstart $twin]]
@@ -866,8 +866,8 @@ proc model::model_steps {e} {
         foreach n [dict get $stages $stage free] { if {$n ni $nets} { lappend nets $n } }
     }
     set z [paths $coeffs $nets]
-    lassign [im3::read_table [file join $dir zt.txt]] fs zs
-    lassign [im3::read_table [file join $dir tone_1x.txt]] ts xs
+    lassign [wrdata::columns [file join $dir zt.txt]] fs zs
+    lassign [wrdata::columns [file join $dir tone_1x.txt]] ts xs
     set ref [expr {min([im3::mag [im3::bin $ts $xs $f1 $tstart $twin]] / [im3::zt_at $fs $zs $f1],
                        [im3::mag [im3::bin $ts $xs $f2 $tstart $twin]] / [im3::zt_at $fs $zs $f2])}]
     set zim [im3::zt_at $fs $zs $fim]

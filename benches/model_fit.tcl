@@ -1,5 +1,7 @@
 # Model fits: device polynomials and bins
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval modelfit {
     variable pi [expr {acos(-1)}]
     # Taylor terms that the model keeps, as {name gate_power drain_power}
@@ -7,35 +9,6 @@ namespace eval modelfit {
         {i0 0 0} {gm 1 0} {gds 0 1} {gm2 2 0} {gmd 1 1} {gds2 0 2}
         {gm3 3 0} {gm2d 2 1} {gmd2 1 2} {gds3 0 3}
     }
-}
-
-# Read a numeric table
-# The first line names the columns (ngspice wrdata with wr_vecnames). Every other line must hold
-# ncols numbers. A missing file, a short table or a garbled line is an error.
-proc modelfit::read_table {path ncols {minrows 2}} {
-    if {![file readable $path]} { error "model: cannot read $path" }
-    set f [open $path r]
-    set lines [split [string trim [read $f]] "\n"]
-    close $f
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[llength $header] != $ncols || [string is double -strict [lindex $header 0]]} {
-        error "model: $path does not start with a header of $ncols names"
-    }
-    set rows {}
-    set n 1
-    foreach line [lrange $lines 1 end] {
-        incr n
-        set cols [regexp -all -inline {\S+} $line]
-        if {[llength $cols] != $ncols} { error "model: $path line $n has [llength $cols] columns, not $ncols" }
-        foreach c $cols {
-            if {![string is double -strict $c] || [string match -nocase *n* $c]} {
-                error "model: $path line $n is not numeric: '$line'"
-            }
-        }
-        lappend rows $cols
-    }
-    if {[llength $rows] < $minrows} { error "model: $path has [llength $rows] rows, fewer than $minrows" }
-    return $rows
 }
 
 # Solve least squares by modified Gram-Schmidt

@@ -48,7 +48,7 @@ proc sweep_point {folder which f} {
     }
     model::write $deck $text
     set e [model::echoed [model::ngspice $deck]]
-    lassign [im3::read_table [file join $folder sweep_${which}_$f.txt]] ts xs
+    lassign [wrdata::columns [file join $folder sweep_${which}_$f.txt]] ts xs
     set vim [im3::mag [im3::bin $ts $xs 1e6 $model::tstart $model::twin]]
     set va [im3::mag [im3::bin $ts $xs $fa $model::tstart $model::twin]]
     set vb [im3::mag [im3::bin $ts $xs $fb $model::tstart $model::twin]]

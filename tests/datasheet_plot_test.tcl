@@ -15,13 +15,13 @@ check "a value below the axis is clamped" [curveplot::scale -5 0 10 340 40 0] 34
 set f [open $tmp/good.txt w]
 puts $f " frequency  zt_ohm\n 1.0e+03 3.98e+03\n 1.0e+04 3.97e+03\n 1.0e+05 2.5e+03"
 close $f
-lassign [curveplot::read_curve $tmp/good.txt] xs ys
+lassign [wrdata::columns $tmp/good.txt] xs ys
 check "rows read" [llength $xs] 3
 check "last frequency" [lindex $xs end] 1e5 1e-6
 check "last value" [lindex $ys end] 2500 1e-9
 
 # Refuse bad input
-check_error "missing file" { curveplot::read_curve $tmp/none.txt }
+check_error "missing file" { wrdata::columns $tmp/none.txt }
 foreach {name text} {
     nan " frequency zt\n 1e3 nan\n 1e4 1"
     columns " frequency zt\n 1e3 1 2\n 1e4 1"
@@ -29,7 +29,7 @@ foreach {name text} {
     short " frequency zt\n 1e3 1"
 } {
     set f [open $tmp/$name.txt w]; puts $f $text; close $f
-    check_error "bad curve: $name" [list curveplot::read_curve $tmp/$name.txt]
+    check_error "bad curve: $name" [list wrdata::columns $tmp/$name.txt]
 }
 
 # Draw a small plot

@@ -64,7 +64,7 @@ proc sheet {path} {
     close $f
 }
 proc table_row {path name} {
-    foreach line [split [dstable::slurp $path] "\n"] {
+    foreach line [split [record::slurp $path] "\n"] {
         if {![string match "*(`$name`)*" $line]} continue
         set line [string map [list \\| \x01] [string trim $line |]]
         return [lmap cell [split $line |] {string trim [string map [list \x01 |] $cell]}]
@@ -103,7 +103,7 @@ foreach {order lines} [list forward $known reverse [lreverse $known]] {
     check "$order: offset typ is empty" [lindex $offset 3] ""
     check "$order: offset conditions" [lindex $offset 1] "tt, 2 samples each"
 }
-set text [dstable::slurp $tmp/sheet.md]
+set text [record::slurp $tmp/sheet.md]
 check "pipes are escaped" [string match {*Largest \\|output\\| after*} $text] 1
 check "stretch twin has no line" [string match *gain_stretch* $text] 0
 check "row without figures is listed" [string match {*no figure in this run: `model_agreement`*} $text] 1

@@ -73,13 +73,13 @@ set f [open $good w]
 puts $f "v-sweep vg id"
 foreach row {{0.1 0.2 1e-4} {0.2 0.3 2e-4} {0.3 0.4 3e-4}} { puts $f [join $row " "] }
 close $f
-check "read_table reads a sweep" [llength [modelfit::read_table $good 3]] 3
-check_error "read_table fails on a missing sweep" { modelfit::read_table [file join $tmp none.txt] 3 }
+check "wrdata reads a sweep" [llength [wrdata::rows $good 3]] 3
+check_error "wrdata fails on a missing sweep" { wrdata::rows [file join $tmp none.txt] 3 }
 set bad [file join $tmp bad.txt]
 file copy -force [file join $root tests cases model_garbled_sweep.txt] $bad
-check_error "read_table fails on a garbled sweep" { modelfit::read_table $bad 3 }
-check_error "read_table fails on a short sweep" { modelfit::read_table $good 3 10 }
-check_error "read_table fails on a wrong column count" { modelfit::read_table $good 4 }
+check_error "wrdata fails on a garbled sweep" { wrdata::rows $bad 3 }
+check_error "wrdata fails on a short sweep" { wrdata::rows $good 3 10 }
+check_error "wrdata fails on a wrong column count" { wrdata::rows $good 4 }
 
 # Bins and comparisons: a known answer in both orders
 set ts {}; set xs {}

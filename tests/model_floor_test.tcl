@@ -34,7 +34,7 @@ check "the model deck runs on the linear stand-in" $rc 0
 
 # Known answer: the tt fit's loop gain at 10 MHz (16.0 dB, -124 deg)
 case "the linear stand-in keeps the loop gain at 10 MHz" {
-    foreach row [modelfit::read_table [file join $dir loops_1x.txt] 5 12] {
+    foreach row [wrdata::rows [file join $dir loops_1x.txt] 5 12] {
         if {abs([lindex $row 0] - 10e6) < 1} { lassign $row f lg ph }
     }
     expect_near $lg 16.0 0.3 "loop gain (dB)"
@@ -43,8 +43,8 @@ case "the linear stand-in keeps the loop gain at 10 MHz" {
 
 # Floor: at least 30 dB below the deepest model figure (about -111 dBc)
 case "the model deck's IM3 floor lies 30 dB below the figures" {
-    lassign [im3::read_table [file join $dir zt_1x.txt]] fs zs
-    lassign [im3::read_table [file join $dir tone_1x.txt]] ts xs
+    lassign [wrdata::columns [file join $dir zt_1x.txt]] fs zs
+    lassign [wrdata::columns [file join $dir tone_1x.txt]] ts xs
     set vim [im3::mag [im3::bin $ts $xs 1e6 4e-6 2e-6]]
     set v1 [im3::mag [im3::bin $ts $xs 10e6 4e-6 2e-6]]
     set v2 [im3::mag [im3::bin $ts $xs 19e6 4e-6 2e-6]]
