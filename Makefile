@@ -25,16 +25,18 @@ build/rtl/stitia_cal.vvp: rtl/stitia_cal.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# Magic writes the kit devices' cells beside the GDS, in build/layout. Start from an empty
-# folder, because Magic loads a cell's old .mag from there and the script would draw over it.
-layout: build/layout/ota.gds
+# Each block is drawn in its own work folder, build/layout/CELL, where Magic writes the kit
+# devices' cells; the GDS and LEF land in build/layout. Start from an empty folder, because Magic
+# loads a cell's old .mag from there and the script would draw over it.
+BLOCKS     := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(BLOCKS)))
 
-build/layout/ota.gds: layout/ota.tcl
-	rm -rf build/layout
-	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl </dev/null > magic.log 2>&1 \
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	rm -rf build/layout/$* $@ build/layout/$*.lef
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
-	@test -s $@ || { echo "layout: no GDS written (build/layout/magic.log)"; exit 1; }
+	@test -s $@ && test -s build/layout/$*.lef || { echo "layout: no GDS or LEF for $* (build/layout/$*/magic.log)"; exit 1; }
 
 rtl: $(if $(wildcard rtl/stitia_cal.sv),build/rtl/stitia_cal.vvp)
 

@@ -1,148 +1,6 @@
 # ota: the drawn three-stage OTA
 
-drc off
-snap internal
-# Coordinates in um, on Magic's internal grid of 5 nm
-
-set um 200
-
-proc i {x} { return [expr {round($x * $::um)}] }
-
-# Paint and label
-proc rect {layer x1 y1 x2 y2} {
-    box [i $x1] [i $y1] [i $x2] [i $y2]
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# Draw a Manhattan wire of width w through the points (x y x y ...)
-proc wire {layer w points} {
-    set h [expr {$w / 2.0}]
-    foreach {xa ya} [lrange $points 0 end-2] {xb yb} [lrange $points 2 end] {
-        rect $layer [expr {min($xa, $xb) - $h}] [expr {min($ya, $yb) - $h}] \
-                    [expr {max($xa, $xb) + $h}] [expr {max($ya, $yb) + $h}]
-    }
-}
-
-# Draw a via stack from layer $from (0 is local interconnect) up to metal $to, centred on (x, y)
-proc vias {x y from to} {
-    set sizes {0 0.17 1 0.26 2 0.28 3 0.32}
-    set draw {0 mcon 1 via1 2 via2 3 via3}
-    for {set k $from} {$k < $to} {incr k} {
-        set h [expr {round([dict get $sizes $k] * $::um / 2.0)}]
-        box [expr {[i $x] - $h}] [expr {[i $y] - $h}] [expr {[i $x] + $h}] [expr {[i $y] + $h}]
-        sky130::[dict get $draw $k]_draw
-    }
-}
-
-# Place a kit device with its origin at (x, y); return the instance name
-proc place {device inst x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::$device $inst {*}$args
-    set def [instance list celldef $inst]
-    lassign [cellname list property $def FIXED_BBOX] fx1 fy1
-    lassign [instance list abutment $inst] ax1 ay1
-    select cell $inst
-    lassign [box values] bx1 by1
-    move to [expr {$bx1 + [i $x] - ($ax1 - $fx1)}] [expr {$by1 + [i $y] - ($ay1 - $fy1)}]
-    select clear
-    set ::origin($inst) [list $x $y]
-    set ::celldef($inst) $def
-    return $inst
-}
-
-# Read a device's rectangles on one layer, in um about the instance's origin
-proc shapes {inst layer} {
-    set def $::celldef($inst)
-    if {![info exists ::magtext($def)]} {
-        writeall force $def
-        set f [open $def.mag]
-        set ::magtext($def) [read $f]
-        close $f
-    }
-    lassign $::origin($inst) ox oy
-    set out {}
-    set on 0
-    foreach line [split $::magtext($def) \n] {
-        if {[regexp {^<< (\S+) >>} $line -> l]} { set on [expr {$l eq $layer}]; continue }
-        if {$on && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            lappend out [list [expr {$ox + $x1 / 200.0}] [expr {$oy + $y1 / 200.0}] \
-                             [expr {$ox + $x2 / 200.0}] [expr {$oy + $y2 / 200.0}]]
-        }
-    }
-    return $out
-}
-
-# Source/drain contacts (tall viali) left to right, and gate contacts above and below
-proc mos_terms {inst w} {
-    lassign $::origin($inst) ox oy
-    set strips {}
-    set top {}
-    set bottom {}
-    foreach r [shapes $inst viali] {
-        lassign $r x1 y1 x2 y2
-        set yc [expr {($y1 + $y2) / 2.0 - $oy}]
-        if {$y2 - $y1 > $w / 2.0} {
-            lappend strips [list [expr {($x1 + $x2) / 2.0}] [expr {$y1 - 0.06}] [expr {$y2 + 0.06}]]
-        } elseif {$yc > $w / 2.0 && $yc < $w / 2.0 + 0.6} {
-            lappend top [list [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]]
-        } elseif {$yc < -$w / 2.0 && $yc > -$w / 2.0 - 0.6} {
-            lappend bottom [list [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]]
-        }
-    }
-    return [dict create strips [lsort -real -index 0 $strips] \
-                top [lsort -real -index 0 $top] bottom [lsort -real -index 0 $bottom]]
-}
-
-# Outer box of a device's guard-ring contacts
-proc ring {inst} {
-    set xs {}
-    set ys {}
-    foreach layer {psubdiffcont nsubdiffcont} {
-        foreach r [shapes $inst $layer] {
-            lassign $r x1 y1 x2 y2
-            lappend xs $x1 $x2
-            lappend ys $y1 $y2
-        }
-    }
-    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-                 [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
-}
-
-# Join a device's gate contacts on metal1 bars, and its source/drain strips on two metal2 bars:
-# even strips (from the left) at height ya, odd strips at yb. Returns the bars' rectangles.
-proc strap {inst w ya yb {bar 0.4}} {
-    set t [mos_terms $inst $w]
-    set strips [dict get $t strips]
-    set x1 [expr {[lindex $strips 0 0] - 0.2}]
-    set x2 [expr {[lindex $strips end 0] + 0.2}]
-    set h [expr {$bar / 2.0}]
-    rect metal2 $x1 [expr {$ya - $h}] $x2 [expr {$ya + $h}]
-    rect metal2 $x1 [expr {$yb - $h}] $x2 [expr {$yb + $h}]
-    set k 0
-    foreach s $strips {
-        vias [lindex $s 0] [expr {$k % 2 ? $yb : $ya}] 1 2
-        incr k
-    }
-    set out [dict create a [list $x1 [expr {$ya - $h}] $x2 [expr {$ya + $h}]] \
-                         b [list $x1 [expr {$yb - $h}] $x2 [expr {$yb + $h}]]]
-    foreach side {top bottom} {
-        set pads [dict get $t $side]
-        if {[llength $pads] == 0} continue
-        set gx1 [lindex $pads 0 0]
-        set gx2 [lindex $pads end 2]
-        set gy1 [lindex $pads 0 1]
-        set gy2 [lindex $pads 0 3]
-        rect metal1 $gx1 $gy1 $gx2 $gy2
-        dict set out $side [list $gx1 $gy1 $gx2 $gy2]
-    }
-    return $out
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Floor plan (um)
 set s1_tail_y 8.0
@@ -239,36 +97,6 @@ proc s1_pair_row {inst y gates side} {
     vias $xo $line_y 2 3
 }
 
-# Segments in series
-# The jumpers alternate bottom and top from the first segment, so with an even count both
-# free ends (returned) are top pads.
-proc s1_chain {inst} {
-    set top {}
-    set bottom {}
-    lassign $::origin($inst) ox oy
-    foreach r [shapes $inst viali] {
-        lassign $r x1 y1 x2 y2
-        set pad [list [expr {$x1 - 0.03}] [expr {$y1 - 0.06}] [expr {$x2 + 0.03}] [expr {$y2 + 0.06}]]
-        if {$y1 > $oy} { lappend top $pad } else { lappend bottom $pad }
-    }
-    set top [lsort -real -index 0 $top]
-    set bottom [lsort -real -index 0 $bottom]
-    set n [llength $top]
-    for {set k 0} {$k < $n - 1} {incr k} {
-        set pads [expr {$k % 2 ? $top : $bottom}]
-        set a [lindex $pads $k]
-        set b [lindex $pads [expr {$k + 1}]]
-        rect metal1 [lindex $a 0] [lindex $a 1] [lindex $b 2] [lindex $b 3]
-    }
-    return [list [lindex $top 0] [lindex $top end]]
-}
-
-# Rectangle centre on a 10 nm grid
-proc centre {r} {
-    lassign $r x1 y1 x2 y2
-    return [list [expr {round(($x1 + $x2) * 50) / 100.0}] [expr {round(($y1 + $y2) * 50) / 100.0}]]
-}
-
 # Load band, one side (sx -1 for o1p, 1 for o1n)
 proc s1_load_side {sx load deg bias zero} {
     set yb $::s1_band_y
@@ -321,7 +149,7 @@ proc s1_load_side {sx load deg bias zero} {
     vias $xc [expr {$gy1 + 0.085}] 0 1
 
     # Chain Rb1, x on the inner end
-    lassign [s1_chain $bias] first last
+    lassign [chain $bias] first last
     if {$sx < 0} { lassign [list $last $first] first last }
     lassign [centre $first] px py
     vias $px [expr {[lindex $first 3] - 0.35}] 1 3
@@ -477,44 +305,6 @@ proc draw_s1 {} {
     return $ports
 }
 
-# Paint a port pad on metal3 and return its rectangle
-proc s23_pad {name x1 y1 x2 y2} {
-    pin $name metal3 $x1 $y1 $x2 $y2
-    return [lmap v [list $x1 $y1 $x2 $y2] {expr {round($v * 1000) / 1000.0}}]
-}
-
-# Tie a guard ring to the metal2 rail that crosses both its sides at height y
-proc s23_tie {inst y} {
-    lassign [ring $inst] x1 y1 x2 y2
-    vias [expr {$x1 + 0.085}] $y 0 2
-    vias [expr {$x2 - 0.085}] $y 0 2
-}
-
-# List a resistor's heads as {x top bottom} per segment, left to right
-proc s23_heads {inst} {
-    lassign $::origin($inst) ox oy
-    set top {}
-    set bottom {}
-    foreach r [shapes $inst viali] {
-        lassign $r x1 y1 x2 y2
-        set key [expr {round(($x1 + $x2) * 100)}]
-        if {$y1 + $y2 > 2 * $oy} { dict set top $key $r } else { dict set bottom $key $r }
-    }
-    set out {}
-    foreach key [lsort -integer [dict keys $top]] {
-        lappend out [list [expr {$key / 200.0}] [dict get $top $key] [dict get $bottom $key]]
-    }
-    return $out
-}
-
-# Stack vias up to metal $to just outside a gate bar at x, and return their height
-proc s23_gate {bar side x to} {
-    lassign $bar x1 y1 x2 y2
-    set y [expr {$side eq "top" ? $y2 + 0.1 : $y1 - 0.1}]
-    vias $x $y 1 $to
-    return $y
-}
-
 # Draw a stage's supply rails on metal2 (vdd at vdd_y, vss at both vss heights) and their pads:
 # vdd on the left edge, vss on the right. Returns the two pads.
 proc s23_rails {half vdd_y vss_low vss_high} {
@@ -525,8 +315,8 @@ proc s23_rails {half vdd_y vss_low vss_high} {
     }
     vias [expr {1 - $half}] $vdd_y 2 3
     return [dict create \
-        vdd [s23_pad vdd [expr {-$half}] [expr {$vdd_y - 1}] [expr {2 - $half}] [expr {$vdd_y + 1}]] \
-        vss [s23_pad vss [expr {$half - 2}] [expr {$vss_low - 0.6}] $half [expr {$vss_high + 0.6}]]]
+        vdd [pad vdd [expr {-$half}] [expr {$vdd_y - 1}] [expr {2 - $half}] [expr {$vdd_y + 1}]] \
+        vss [pad vss [expr {$half - 2}] [expr {$vss_low - 0.6}] $half [expr {$vss_high + 0.6}]]]
 }
 
 proc draw_s2 {} {
@@ -557,11 +347,11 @@ proc draw_s2 {} {
         # Pair device, source on the outer strips
         place sky130_fd_pr__nfet_01v8_lvt $pair $x $rowN w 16 l 0.5 nf 2 guard 1
         set bars($pair) [strap $pair 16 $sourceN $drainN]
-        s23_tie $pair $vssN
+        tie $pair $vssN
 
         # Degeneration a, b, c from the pair outward, in series to vss
         place sky130_fd_pr__res_high_po_5p73 $rd [expr {$s * 20.33}] $rowN w 5.73 l 5 nx 3 guard 1
-        set heads [s23_heads $rd]
+        set heads [heads $rd]
         if {$s < 0} { set heads [lreverse $heads] }
         lassign $heads a b c
         vias [lindex $a 0] $sourceN 1 2
@@ -574,28 +364,28 @@ proc draw_s2 {} {
             rect metal1 [expr {min($x1, $u1)}] $y1 [expr {max($x2, $u2)}] $y2
         }
         vias [lindex $c 0] $vssN 1 2
-        s23_tie $rd $vssN
+        tie $rd $vssN
 
         # Input from the bottom edge onto the pair's lower gate bar
         # Place the o1 pads at x = -3 and +3 in both stages, under the top cell's metal4 run to s3.
         set xin [expr {$s * 3.0}]
         lassign [dict get $bars($pair) bottom] x1 y1 x2 y2
         rect metal1 [expr {min($x1, $xin - 0.18)}] $y1 [expr {max($x2, $xin + 0.18)}] $y2
-        set y [s23_gate [list $xin $y1 $xin $y2] bottom $xin 3]
+        set y [gate_vias [list $xin $y1 $xin $y2] bottom $xin 3]
         wire metal3 0.4 [list $xin 1.0 $xin $y]
-        dict set ports $input [s23_pad $input [expr {$xin - 1}] 0 [expr {$xin + 1}] 2]
+        dict set ports $input [pad $input [expr {$xin - 1}] 0 [expr {$xin + 1}] 2]
 
         # Load, source on the outer strips
         place sky130_fd_pr__pfet_01v8_lvt $load $x $rowP w 10 l 0.5 nf 2 guard 1
         set bars($load) [strap $load 10 $vddP $drainP]
-        s23_tie $load $vddP
+        tie $load $vddP
 
         # Rb2 between o2 and y, beside the load
         set xb [expr {$s * 3.5}]
         place sky130_fd_pr__res_high_po_0p35 $rb $xb $rowP w 0.35 l 7 guard 1
         vias $xb $drainP 1 2
         wire metal2 0.4 [list $xb $drainP $x $drainP]
-        s23_tie $rb $vssP
+        tie $rb $vssP
 
         # Output spine up to the top edge
         # Centre the o2 pads on the gate column of XM9 and XM10, so the pads of abutted stages meet.
@@ -603,7 +393,7 @@ proc draw_s2 {} {
         vias $xs $drainN 2 3
         vias $xs $drainP 2 3
         wire metal3 0.4 [list $xs $drainN $xs [expr {$top - 1}]]
-        dict set ports $output [s23_pad $output [expr {$x - 1}] [expr {$top - 2}] [expr {$x + 1}] $top]
+        dict set ports $output [pad $output [expr {$x - 1}] [expr {$top - 2}] [expr {$x + 1}] $top]
     }
 
     # Node y: both load gates and both Rb2 lower heads on one metal1 bar
@@ -654,29 +444,29 @@ proc draw_s3 {} {
         } else {
             set bars($driver) [strap $driver 10 $drainP $vddP]
         }
-        s23_tie $driver $vddP
+        tie $driver $vddP
 
         # Gate from the bottom edge
-        set y [s23_gate [dict get $bars($driver) bottom] bottom $x 3]
+        set y [gate_vias [dict get $bars($driver) bottom] bottom $x 3]
         wire metal3 0.4 [list $x 1.0 $x $y]
-        dict set ports $gate [s23_pad $gate [expr {$x - 1}] 0 [expr {$x + 1}] 2]
+        dict set ports $gate [pad $gate [expr {$x - 1}] 0 [expr {$x + 1}] 2]
 
         # Feedforward device, source on the even strips
         place sky130_fd_pr__nfet_01v8_lvt $feedforward $x $rowN w 16 l 0.5 nf 4 guard 1
         set bars($feedforward) [strap $feedforward 16 $sourceN $drainN]
-        s23_tie $feedforward $vssN
+        tie $feedforward $vssN
 
         # Common-mode control device beside the axis
         set xc [expr {$s * 2.6}]
         place sky130_fd_pr__nfet_01v8_lvt $control $xc $rowN w 8 l 0.18 nf 4 guard 1
         set bars($control) [strap $control 8 $vssN $drainN]
         wire metal2 0.4 [list $x $drainN $xc $drainN]
-        s23_tie $control $vssN
+        tie $control $vssN
 
         # Degeneration: a in series, b and c in parallel to vss
         place sky130_fd_pr__res_high_po_5p73 $rd [expr {$s * 21.15}] [expr {$rowN - 0.6}] \
             w 5.73 l 5 nx 3 guard 1
-        set heads [s23_heads $rd]
+        set heads [heads $rd]
         if {$s < 0} { set heads [lreverse $heads] }
         lassign $heads a b c
         vias [lindex $a 0] $sourceN 1 2
@@ -686,18 +476,18 @@ proc draw_s3 {} {
         lassign [lindex $a 2] x1 y1 x2 y2
         lassign [lindex $c 2] u1 v1 u2 v2
         rect metal1 [expr {min($x1, $u1)}] $y1 [expr {max($x2, $u2)}] $y2
-        s23_tie $rd $vssN
+        tie $rd $vssN
 
         # Bias current sink, source on the even strips
         place sky130_fd_pr__nfet_01v8 $sink [expr {$s * 14.535}] $rowS w 4 l 1 nf 20 guard 1
         set bars($sink) [strap $sink 4 $vssS $drainS]
-        s23_tie $sink $vssS
+        tie $sink $vssS
 
         # Output spine up to the top edge
         set xs [expr {$s * $spine}]
         foreach y [list $drainP $drainN $drainS] { vias $xs $y 2 3 }
         wire metal3 0.4 [list $xs $drainP $xs [expr {$top - 1}]]
-        dict set ports $output [s23_pad $output [expr {$xs - 1}] [expr {$top - 2}] [expr {$xs + 1}] $top]
+        dict set ports $output [pad $output [expr {$xs - 1}] [expr {$top - 2}] [expr {$xs + 1}] $top]
     }
 
     # Feedforward inputs, crossed: o1p drives XM16 and o1n drives XM15
@@ -706,7 +496,7 @@ proc draw_s3 {} {
         set xin [expr {$s * 3.0}]
         set x [expr {-$s * $column}]
         set y $track($s)
-        dict set ports $input [s23_pad $input [expr {$xin - 1}] 0 [expr {$xin + 1}] 2]
+        dict set ports $input [pad $input [expr {$xin - 1}] 0 [expr {$xin + 1}] 2]
         wire metal3 0.4 [list $xin 1.0 $xin $y]
         vias $xin $y 2 3
         wire metal2 0.4 [list $xin $y $x $y]
@@ -723,16 +513,16 @@ proc draw_s3 {} {
     set y1 [lindex [dict get $bars(XM13) bottom] 1]
     set y2 [lindex [dict get $bars(XM13) top] 3]
     rect metal1 -0.15 $y1 0.15 $y2
-    set y [s23_gate [list 0 $y1 0 $y2] top 0 3]
+    set y [gate_vias [list 0 $y1 0 $y2] top 0 3]
     wire metal3 0.4 [list 0 $y 0 [expr {$top - 1}]]
-    dict set ports cmc [s23_pad cmc -1 [expr {$top - 2}] 1 $top]
+    dict set ports cmc [pad cmc -1 [expr {$top - 2}] 1 $top]
 
     # Join the upper gate bars of XM11 and XM12 (nb)
     lassign [dict get $bars(XM11) top] x1 y1 x2 y2
     rect metal1 $x1 $y1 [lindex [dict get $bars(XM12) top] 2] $y2
-    set y [s23_gate [list 4.5 $y1 4.5 $y2] top 4.5 3]
+    set y [gate_vias [list 4.5 $y1 4.5 $y2] top 4.5 3]
     wire metal3 0.4 [list 4.5 $y 4.5 [expr {$top - 1}]]
-    dict set ports nb [s23_pad nb 3.5 [expr {$top - 2}] 5.5 $top]
+    dict set ports nb [pad nb 3.5 [expr {$top - 2}] 5.5 $top]
 
     # Supply rails and pads
     puts "s3: drawing the rails"
@@ -809,6 +599,5 @@ foreach net {vdd vss} {
 foreach net {inp inn pb} { pin $net metal3 {*}[at $ports1 $net $y1] }
 foreach net {outp outn cmc nb} { pin $net metal3 {*}[at $ports3 $net $y3] }
 
-save ota
-gds write ota.gds
+finish ota
 quit -noprompt
