@@ -69,7 +69,7 @@ build/model/stitia_model.osdi: model/stitia_model.va
 	openvaf $< -o $@
 
 model-sweeps: netlists rtl layout model
-	tclsh benches/model_sweeps.tcl
+	tclsh model/model_sweeps.tcl
 
 # Calibration logic
 .PHONY: logic flow flow-picture
@@ -82,12 +82,17 @@ flow:
 # Route the block again into build/flow, then draw it for the datasheet
 flow-picture:
 	tclsh benches/flow.tcl
-	$(PYTHON_EXE) layout/picture.py build/flow/results/sky130hd/stitia_cal/base/6_final.gds doc/figures/stitia_cal_layout.png 640 640
+	$(PYTHON_EXE) figures/picture.py doc/figures/stitia_cal_layout.png 640 640 build/flow/results/sky130hd/stitia_cal/base/6_final.gds
 
-# Datasheet curves (doc/figures), each from its own signoff sim
-.PHONY: datasheet
-datasheet: netlists rtl layout
-	tclsh benches/datasheet_figures.tcl
+# Datasheet curves (doc/figures), each from its own signoff sim, and the layout pictures
+.PHONY: datasheet pictures
+datasheet: netlists rtl layout pictures
+	tclsh figures/datasheet_figures.tcl
+
+pictures: layout
+	$(PYTHON_EXE) figures/picture.py doc/figures/ota_layout.png 560 900 build/layout/ota.gds
+	$(PYTHON_EXE) figures/picture.py doc/figures/blocks_layout.png 960 560 \
+	  $(addprefix build/layout/,ota.gds cmfb_dda.gds bias.gds offset_dac.gds offset_comp.gds)
 
 clean:
 	rm -rf build

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed three times by readers who had no part in it: before any circuit (R1-R11),
 a second time on the plan and the specification (cases 1 and 2), and after the first landing, on
-the drawn core, the model and the flow (R12-R20). Each line below gives the failing case that was
+the drawn core, the model and the flow (R12-R20), and on the plan for every block drawn and the wide
+mode, a third-order current filter ahead of the TIA (R21-R25). Each line below gives the failing case that was
 shown, its severity, the fix or the reason for none, and the test or run that covers it with its
 state now. Figures come from the run named under the table.
 
@@ -126,6 +127,31 @@ state now. Figures come from the run named under the table.
      - medium
      - signoff/ota.limits.toml copied and included by signoff/ota.toml in the same change
      - the lock check of ``signoff run`` on both configurations (signoff lock passes against ../shared/lock)
+   * - R21
+     - A feedback network scaled for the wide mode takes the OTA's output load away: the loop gain rises about 17 dB near 40 MHz and both loops oscillate
+     - high
+     - in wide mode Cf_w about 8 pF, Cin_w 33 pF, Rin_w 200 Ohm, and a switched series 20 pF + 70 Ohm from each output to vss keeps the output node's load; stb_wide writes its own phase budget
+     - not yet: wide mode (rows wide_phase_margin and wide_cm_phase_margin on stb_wide)
+   * - R22
+     - The rgc's input common mode has no loop: at ss, low passives, -40 C the input error draws 250-300 uA and the virtual grounds fall to 0.34 V
+     - high
+     - a CMFB on the boosting amplifier's loads holds the input pins at vcm, and the virtual-ground sinks are servoed to the mirrored bias current
+     - not yet: wide mode (row wide_common_mode, and the crossings run in wide mode)
+   * - R23
+     - A -3 dB window of 8-12.5 MHz is narrower than the kit's spread (7.6 to 14.4 MHz)
+     - medium
+     - 9-11 MHz at tt and 7-15 MHz at every corner; rejection taken at 3 times the measured -3 dB frequency
+     - not yet: wide mode (rows wide_bandwidth and wide_rejection)
+   * - R24
+     - Schematic wide-mode cells in ``stitia`` reopen the drawn configuration's rows
+     - high
+     - the wide mode is built in its own SPICE level, ``stitia_wide``, with its own benches, and joins ``stitia`` when rgc and mode_sw are drawn
+     - not yet: wide mode (the layout configuration's rows in every landing)
+   * - R25
+     - The rgc's high output impedance puts a pole-zero pair (2 and 10.5 MHz) into the feedback factor: 34 deg at ff, 1.62 V, 85 C
+     - high
+     - in wide mode a shunt of about 460 Ohm from each virtual ground to vcm flattens the feedback factor, with the output R-C at 20 pF and about 140 Ohm; its noise is in the wide noise budget
+     - not yet: wide mode (rows wide_phase_margin and wide_noise on stb_wide and noise_wide)
 
 Figures in the table come from `.ci/run` on a clean clone of commit 01e1e86 (``signoff run``
 on signoff/stitia.toml and signoff/ota.toml, with the model, logic and flow benches, and the op

@@ -1,6 +1,6 @@
 * stitia model: the OTA and cmfb_dda as polynomial devices
 
-* The model bench (benches/model.tcl) writes the device cards (s1_m1 to dda_ms), the resistor
+* The model bench (model/model.tcl) writes the device cards (s1_m1 to dda_ms), the resistor
 * values, the capacitance matrices (s1_cap to dda_cap), ota_wiring, the loads and the passives
 * at each corner. fet_poly and transcap come from model/stitia_model.va.
 

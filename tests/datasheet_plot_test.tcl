@@ -1,6 +1,6 @@
 # Tests of the datasheet's frequency plots
 
-source [file join $root benches curve_plot.tcl]
+source [file join $root figures curve_plot.tcl]
 set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] datasheet_plot_test.[pid]]
 file mkdir $tmp
 

@@ -1,6 +1,6 @@
 # Tests of the IM3 against offset plot
 
-source [file join $root benches im3_offset_plot.tcl]
+source [file join $root figures im3_offset_plot.tcl]
 set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] im3_offset_plot_test.[pid]]
 file mkdir $tmp
 
@@ -95,7 +95,7 @@ check "a PNG is written" [expr {[file size $tmp/plot.png] > 1000}] 1
 check "its size" [exec identify -format %wx%h $tmp/plot.png] 640x411
 
 # Run the script
-set script [file join $root benches im3_offset_plot.tcl]
+set script [file join $root figures im3_offset_plot.tcl]
 check "script on a good file" [catch {exec tclsh $script $tmp/good.csv $tmp/script.png}] 0
 check "script exit code on a missing file" [catch {exec tclsh $script $tmp/none.csv $tmp/none.png}] 1
 check "script exit code on a garbled file" [catch {exec tclsh $script $tmp/nan.csv $tmp/nan.png}] 1

@@ -1,6 +1,6 @@
 # Tests of the model's device fits
 
-source [file join $root benches model_fit.tcl]
+source [file join $root model model_fit.tcl]
 
 # Build a synthetic device sweep
 # Gate and drain offsets on an 11 x 11 grid of +-ru and +-rv, the current from the given Taylor

@@ -1,6 +1,6 @@
 # Tests of the model deck around a linear stand-in
 
-source [file join $root benches model.tcl]
+source [file join $root model model.tcl]
 
 # Set up a run folder with the compiled model
 set dir [file join [pwd] build tests model_floor]

@@ -1,6 +1,6 @@
 # Tests of the model bench's readers
 
-source [file join $root benches model.tcl]
+source [file join $root model model.tcl]
 
 # Wiring: renamed nets kept, nets inside a modelled device dropped, other cells ignored
 set saved [array get env SIGNOFF_NETLIST]

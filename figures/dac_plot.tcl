@@ -1,6 +1,6 @@
 # Offset DAC plot
 
-source [file join [file dirname [info script]] dac_dnl.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches dac_dnl.tcl]
 lassign $argv inpath outpath caption
 set rows [dacdnl::read_codes $inpath]
 set d [dacdnl::figures $rows]

@@ -1,6 +1,6 @@
 # Datasheet figures
 
-source [file join [file dirname [file normalize [info script]]] record.tcl]
+source [file join [file join [file dirname [file dirname [file normalize [info script]]]] benches] record.tcl]
 source [file join [file dirname [file normalize [info script]]] curve_plot.tcl]
 set root $record::root
 cd $root
@@ -42,7 +42,7 @@ foreach corner {tt slow fast fast_high_passives} {
     set run [lindex [sim signoff/stitia.toml stb $corner $out/stb_$corner --samples 0 -j 1 --at temp=27] 0]
     lappend loops $corner [file join $run stb_loops.txt]
 }
-exec tclsh benches/stb_plot.tcl $figures/stb_loop_gain.png "extracted OTA, 27 C" {*}$loops >@stdout
+exec tclsh figures/stb_plot.tcl $figures/stb_loop_gain.png "extracted OTA, 27 C" {*}$loops >@stdout
 
 # Plot transimpedance and noise density
 set impedances {}
@@ -71,9 +71,6 @@ set run [lsearch -inline -glob $runs *sample_2]
 if {$run eq ""} { error "datasheet: no run folder of cal sample 2" }
 set caption [format "tt, 27 C, sample 2: %.2f mV before, code %d, %.2f mV after" \
     [figure $run offset_before_mv] [figure $run code] [figure $run offset_after_mv]]
-exec tclsh benches/cal_plot.tcl [file join $run cal_wave.txt] $figures/cal_transient.png $caption >@stdout
-
-# Draw the layout
-exec $::env(PYTHON_EXE) layout/picture.py build/layout/ota.gds $figures/ota_layout.png >@stdout
+exec tclsh figures/cal_plot.tcl [file join $run cal_wave.txt] $figures/cal_transient.png $caption >@stdout
 
 puts "datasheet: figures from [record::provenance {make datasheet}]"

@@ -1,6 +1,6 @@
 # Frequency plots in ImageMagick's MVG
 
-source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+source [file join [file join [file dirname [file dirname [file normalize [info script]]]] benches] wrdata.tcl]
 
 namespace eval curveplot {
     variable colours {#1f4e9a #b03020 #2a8a3a #8a5a00 #6a3a9a}

@@ -2,7 +2,7 @@
 # model: the Verilog-A model of stitia against the extracted transistors
 
 source [file join [file dirname [file normalize [info script]]] model_fit.tcl]
-source [file join [file dirname [file normalize [info script]]] im3.tcl]
+source [file join [file join [file dirname [file dirname [file normalize [info script]]]] benches] im3.tcl]
 
 namespace eval model {
     variable root
@@ -238,7 +238,7 @@ proc model::transistor_deck {title control} {
     append deck ".include $root/spice/stitia.spice\n"
     append deck ".subckt tia_under_test vdd vss ibias vcm inp inn oap oan outp outn clk cmp_en d5 d4 d3 d2 d1 d0 cmp\n"
     append deck "x1 vdd vss ibias vcm inp inn oap oan outp outn clk cmp_en d5 d4 d3 d2 d1 d0 cmp stitia_open\n"
-    append deck ".ends\n.param amp = $amp fa = $f1 fb = $f2\n.include $root/benches/model_tia.sp\n"
+    append deck ".ends\n.param amp = $amp fa = $f1 fb = $f2\n.include $root/model/model_tia.sp\n"
     append deck ".options reltol=1e-6 vntol=1e-9 abstol=1e-12 method=trap\n"
     append deck "$control.endc\n.end\n"
     return $deck
@@ -592,7 +592,7 @@ proc model::model_deck {title coeffs amp control} {
     append deck ".model transcap_c transcap\n"
     append deck ".subckt tia_under_test vdd vss ibias vcm inp inn oap oan outp outn clk cmp_en d5 d4 d3 d2 d1 d0 cmp\n"
     append deck "x1 vdd vss ibias vcm inp inn oap oan outp outn clk cmp_en d5 d4 d3 d2 d1 d0 cmp stitia_model_open\n"
-    append deck ".ends\n.include $root/benches/model_tia.sp\n"
+    append deck ".ends\n.include $root/model/model_tia.sp\n"
     variable op
     set ns {}
     foreach {n v} $mnet { lappend ns "v($v)=[dict get $op $n]" }
@@ -716,9 +716,7 @@ proc model::paths {coeffs nets} {
 # ---- The bench ----
 
 proc model::main {} {
-    variable root; variable dir; variable tnet; variable stages; variable amp
-    variable range_min; variable range_max; variable f1; variable f2; variable fim
-    variable tstart; variable twin; variable pi
+    variable root; variable dir
     foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
         if {![info exists ::env($v)]} { error "model: $v is not set (run through signoff)" }
     }
@@ -738,18 +736,25 @@ proc model::main {} {
     # Transistor TIA first: its operating point sets every stage bench
     say "extracted transistor TIA: operating point, loops, Zt, two tones at 1x"
     set e [run_transistor_tia]
-    model_steps $e
+    lassign [fit $e] coeffs tones full
+    close_loops $coeffs
+    lassign [im3_both] t_im3 m_im3 slope
+    set inplace [close_stages $coeffs $tones $full]
+    contributions $coeffs $inplace
+    puts [format "im3_transistor_dbc = %.3f" $t_im3]
+    puts [format "im3_model_dbc = %.3f" $m_im3]
+    puts [format "im3_error_db = %.3f" [expr {abs($m_im3 - $t_im3)}]]
+    puts [format "im3_slope = %.3f" $slope]
     cd $here
 }
 
-proc model::model_steps {e} {
-    variable root; variable dir; variable tnet; variable stages; variable amp
-    variable range_min; variable range_max; variable range_factor; variable f1; variable f2; variable fim
-    variable tstart; variable twin; variable pi
-    variable op
+# Fit the model at the transistor TIA's operating point and swings; returns the coefficients
+# file and the tones (and the tones with their second-order products) on every net
+proc model::fit {e} {
+    variable dir; variable tnet; variable range_min; variable range_max; variable range_factor
+    variable f1; variable f2; variable products; variable op
     set op [dict create vdd $::env(SIGNOFF_VDD) vss 0.0]
     foreach {n v} $tnet { dict set op $n [need $e op_$n "the transistor TIA's operating point"] }
-    variable products
     set tones [net_tones [list $f1 $f2] nets_transistor.txt $tnet]
     set full [net_tones [concat $f1 $f2 $products] nets_transistor.txt $tnet]
 
@@ -763,7 +768,7 @@ proc model::model_steps {e} {
 
     # Stage benches, loads, passives, wiring
     say "stage benches: device sweeps and admittance matrices"
-    set coeffs "* model coefficients at corner $::env(SIGNOFF_CORNER), written by benches/model.tcl\n"
+    set coeffs "* model coefficients at corner $::env(SIGNOFF_CORNER), written by model/model.tcl\n"
     append coeffs [run_stages $op $ranges]
     say "loads and passives"
     append coeffs [run_loads $op]
@@ -771,20 +776,21 @@ proc model::model_steps {e} {
     append coeffs $wtext
     foreach n {nb pb pr} { append coeffs ".param bias_$n = [dict get $op $n]\n" }
     write coefficients.spice $coeffs
-    set coeffs [file join $dir coefficients.spice]
     puts [format "wiring_kept_ff = %.1f" [expr {$kept * 1e15}]]
     puts [format "wiring_dropped_ff = %.1f" [expr {$dropped * 1e15}]]
+    return [list [file join $dir coefficients.spice] $tones $full]
+}
 
-    # Linear closure: the model's loops against the transistor's
+# Run the model TIA and close its operating point and both loops against the transistor's
+proc model::close_loops {coeffs} {
+    variable dir; variable mnet; variable amp; variable op
     say "model TIA: operating point, loops, Zt, two tones at 1x and 3x"
-    variable mnet
     set save {}
     foreach {n v} $mnet { lappend save "v($v)" }
     set control [tia_control $mnet [join $save] _1x]
     append control "alterparam amp = [expr {3 * $amp}]\nreset\ntran 0.1n 6u 0 0.1n\n"
     append control "linearize\nlet vod = v(outp) - v(outn)\nwrdata tone_3x.txt vod\n"
-    set deck [model_deck "model bench: the model TIA" $coeffs $amp $control]
-    write model_tia.sp $deck
+    write model_tia.sp [model_deck "model bench: the model TIA" $coeffs $amp $control]
     set e [echoed [ngspice model_tia.sp]]
     set worst 0.0
     set wnet none
@@ -818,8 +824,12 @@ proc model::model_steps {e} {
         puts [format "lin_cm%d_transistor_db = %.3f" $f $cdb]
         puts [format "lin_cm%d_err_db = %.3f" $f $dcm]
     }
+}
 
-    # IM3 of both; im3.tcl reads the model's run as zt.txt, tone_1x.txt and tone_3x.txt
+# Read IM3 of the transistor and model runs; im3.tcl reads the model's run as zt.txt,
+# tone_1x.txt and tone_3x.txt. Returns the transistor's and the model's IM3 and the slope.
+proc model::im3_both {} {
+    variable dir; variable f1; variable f2; variable fim; variable tstart; variable twin
     file copy -force [file join $dir zt_1x.txt] [file join $dir zt.txt]
     set rm [im3::analyse $dir]
     lassign [wrdata::columns [file join $dir zt_transistor.txt]] fs zs
@@ -828,10 +838,13 @@ proc model::model_steps {e} {
     set v1 [im3::mag [im3::bin $ts $xs $f1 $tstart $twin]]
     set v2 [im3::mag [im3::bin $ts $xs $f2 $tstart $twin]]
     lassign [im3::im3_dbc $vim $v1 $v2 [im3::zt_at $fs $zs $fim] [im3::zt_at $fs $zs $f1] [im3::zt_at $fs $zs $f2]] a b t_im3
-    set m_im3 [dict get $rm im3_dbc]
+    return [list $t_im3 [dict get $rm im3_dbc] [dict get $rm im3_slope]]
+}
 
-    # In-place closure of each stage: driven with the tones (the closure) and then with the
-    # tones and their second-order products (the contributions)
+# Close each stage in place: driven with the tones (the closure) and then with the tones and
+# their second-order products (the contributions). Returns both runs' currents by stage.
+proc model::close_stages {coeffs tones full} {
+    variable stages; variable op
     set inplace [dict create]
     say "stages in place: transistor and model driven with the TIA's swings"
     foreach stage [dict keys $stages] {
@@ -858,8 +871,12 @@ proc model::model_steps {e} {
             dict set inplace $tag $stage [list $it $im]
         }
     }
+    return $inplace
+}
 
-    # Each stage's contribution to the output, referred to the input like im3_dbc
+# Print each stage's contribution to the output, referred to the input like im3_dbc
+proc model::contributions {coeffs inplace} {
+    variable dir; variable stages; variable f1; variable f2; variable fim; variable tstart; variable twin
     say "stage contributions through the model's closed loop"
     set nets {}
     foreach stage [dict keys $stages] {
@@ -892,11 +909,6 @@ proc model::model_steps {e} {
         puts [format "contrib_%s_deg = %.1f" $stage [lindex [modelfit::compare $v $total] 1]]
     }
     puts [format "contrib_sum_dbc = %.3f" [expr {20 * log10([cmag $total] / $zim / $ref)}]]
-
-    puts [format "im3_transistor_dbc = %.3f" $t_im3]
-    puts [format "im3_model_dbc = %.3f" $m_im3]
-    puts [format "im3_error_db = %.3f" [expr {abs($m_im3 - $t_im3)}]]
-    puts [format "im3_slope = %.3f" [dict get $rm im3_slope]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {

@@ -1,6 +1,6 @@
 # Model fits: device polynomials and bins
 
-source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+source [file join [file join [file dirname [file dirname [file normalize [info script]]]] benches] wrdata.tcl]
 
 namespace eval modelfit {
     variable pi [expr {acos(-1)}]
