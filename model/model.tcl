@@ -279,6 +279,39 @@ proc model::force_lines {nets inst inner op {tones {}}} {
     return $lines
 }
 
+# Find a device's units in a cell of the netlist: the instance of that name in a schematic
+# cell, or, in a drawn cell, every kit MOSFET of that kind with the same gate, drain and source,
+# either way round, because extraction renumbers the devices and splits their fingers. The
+# units' currents simply add: the kit's MOSFET reports id in the direction it conducts, so a
+# unit drawn with drain and source swapped reads the same as one drawn the other way.
+proc model::units {cell dev kit dn gn sn} {
+    variable netlist_text
+    if {![info exists netlist_text]} {
+        set f [open $::env(SIGNOFF_NETLIST) r]
+        set netlist_text [string map {"\n+" " "} [read $f]]
+        close $f
+    }
+    if {![regexp "(?s)\\.subckt $cell (.*?)\\.ends" $netlist_text -> body]} {
+        error "model: $::env(SIGNOFF_NETLIST) holds no $cell subcircuit"
+    }
+    set out {}
+    foreach line [lrange [split $body "\n"] 1 end] {
+        if {![regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> name d g s b model]} continue
+        set name [string tolower $name]
+        if {[string tolower $model] ne "sky130_fd_pr__$kit"} continue
+        if {$name eq $dev} { return [list $name] }
+        if {$g eq $gn && (($d eq $dn && $s eq $sn) || ($d eq $sn && $s eq $dn))} { lappend out $name }
+    }
+    if {![llength $out]} { error "model: no $kit $dev in $cell, nor one with drain $dn, gate $gn and source $sn" }
+    return $out
+}
+
+# Sum the drain currents of a device's units
+proc model::probe_sum {units inst kit} {
+    set terms [lmap name $units {set x "@m.$inst.$name.msky130_fd_pr__$kit\[id\]"}]
+    return [expr {[llength $terms] == 1 ? [lindex $terms 0] : "([join $terms { + }])"}]
+}
+
 proc model::stage_deck {stage op ranges} {
     variable stages; variable devices
     set s [dict get $stages $stage]
@@ -298,7 +331,8 @@ proc model::stage_deck {stage op ranges} {
     foreach {name d} $devices {
         lassign $d st dev kit type dn gn sn swept
         if {$st ne $stage} continue
-        set probe "@m.$inst.$dev.msky130_fd_pr__$kit\[id\]"
+        set units [units $cell $dev $kit $dn $gn $sn]
+        set probe [probe_sum $units $inst $kit]
         set sweep ""
         foreach n $swept {
             set v0 [dict get $op $n]
@@ -307,7 +341,7 @@ proc model::stage_deck {stage op ranges} {
             append sweep [format " vf_%s %.9g %.9g %.9g" $n [expr {$v0 - $r}] [expr {$v0 + 1.02 * $r}] [expr {$r / 5.0}]]
         }
         set nodes [lmap n [list $dn $gn $sn] {expr {$n eq "vss" ? [continue] : [node_v $n $inst $inner]}}]
-        append deck "save $probe [join $nodes]\n"
+        append deck "save [join [lmap u $units {probe_sum [list $u] $inst $kit}]] [join $nodes]\n"
         append deck "dc$sweep\n"
         append deck "let vg_$name = [node_v $gn $inst $inner] - [node_v $sn $inst $inner]\n"
         append deck "let vd_$name = [node_v $dn $inst $inner] - [node_v $sn $inst $inner]\n"

@@ -106,14 +106,6 @@ C {lab_pin.sym} 1700 670 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 640 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {sink of 20 uA, half the vcm-side current, so cmc
 sits near 0.63 V at zero CM error on 64 kOhm} 1740 680 0 0 0.2 0.2 {}
-C {capa.sym} 0 960 0 0 {name=Cw_cmc m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 930 0 0 {name=l39 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 0 990 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {estimated wire load} 60 1000 0 0 0.2 0.2 {}
-C {capa.sym} 560 960 0 0 {name=Cw_mid m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 560 930 0 0 {name=l41 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 560 990 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {estimated wire load} 620 1000 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=outp}

@@ -379,14 +379,24 @@ C {lab_pin.sym} 920 830 0 1 {name=l174 lab=vss}
 C {lab_pin.sym} 880 800 0 0 {name=l175 lab=ndac}
 C {lab_pin.sym} 920 800 0 1 {name=l176 lab=vss}
 T {sink on vgn, matched to MKP: sigma(Vt) 0.5 mV, a few tenths of an LSB between them} 960 780 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 800 0 0 {name=Cw_vgp m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 770 0 1 {name=l177 lab=vgp}
-C {lab_pin.sym} 1800 830 0 1 {name=l178 lab=vss}
-T {estimated wire load: the DAC's run to the virtual ground} 1820 790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 800 0 0 {name=Cw_vgn m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 770 0 1 {name=l179 lab=vgn}
-C {lab_pin.sym} 2100 830 0 1 {name=l180 lab=vss}
-T {estimated wire load} 2120 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 0 0 0 {name=MPD L=14 W=2 nf=1 mult=24 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5420 -30 0 1 {name=l181 lab=vdd}
+C {lab_pin.sym} 5420 30 0 1 {name=l182 lab=pdac}
+C {lab_pin.sym} 5380 0 0 0 {name=l183 lab=pdac}
+C {lab_pin.sym} 5420 0 0 1 {name=l184 lab=vdd}
+T {pdac diode: 24 DAC units (W=2 L=14 each): 10 uA / 24 = 0.417 uA, 0.40-0.41 uA in the DAC after MPDF's lower Vds (about -2%); long and narrow for a low gm/I (6.6/V at tt), so a unit's sigma is about 0.8% and its noise low} 5460 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MND L=8 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 770 0 1 {name=l185 lab=ndac}
+C {lab_pin.sym} 1820 830 0 1 {name=l186 lab=vss}
+C {lab_pin.sym} 1780 800 0 0 {name=l187 lab=ndac}
+C {lab_pin.sym} 1820 800 0 1 {name=l188 lab=vss}
+T {ndac diode: W=5 L=8 at 25 units; each DAC sink is W=6.3 L=8 (x1.26: 31.5 units, half the 63-unit full scale); Vdsat 0.31 V under the sinks' 0.5 V} 1860 780 0 0 0.2 0.2 {}
 C {iopin.sym} 5600 800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 5600 840 0 0 {name=p2 lab=vss}
 C {iopin.sym} 5600 880 0 0 {name=p3 lab=vgp}

@@ -128,7 +128,7 @@ The tests (what .ci/run calls; the project's own tests, then the runs and sign-o
     make test
 
 `make layout` draws the OTA (layout/ota.tcl in Magic, into build/layout/ota.gds), and
-`$PYTHON_EXE layout/picture.py` draws its picture. `make model` compiles the Verilog-A model
+`$PYTHON_EXE figures/picture.py` draws its picture. `make model` compiles the Verilog-A model
 with OpenVAF, `make logic` runs the calibration logic's bench in Icarus, `make flow` runs the
 stock OpenROAD flow on stitia_cal and times it, and `make datasheet` redraws the datasheet's
 curves. `make signoff` runs `signoff run` on each configuration in signoff/, and

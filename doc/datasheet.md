@@ -257,12 +257,12 @@ Only the OTA is drawn. Its area and wiring capacitance are in [ota.md](ota.md).
 ![routed stitia_cal](figures/stitia_cal_layout.png)
 
 The calibration logic is placed and routed by the stock OpenROAD flow on sky130hd. The picture
-is drawn by layout/picture.py from the flow's GDS of `.ci/run` on commit 01e1e86 (`make
+is drawn by figures/picture.py from the flow's GDS of `.ci/run` on commit 01e1e86 (`make
 flow-picture` routes the block again and draws it). Its timing at four Liberty corners is in
 [offset_calibration.md](offset_calibration.md).
 
 All the curves and the calibration figure come from one run of `tclsh
-benches/datasheet_figures.tcl` on a clean clone of commit 7aa5c55, with the datasheet's scripts
+figures/datasheet_figures.tcl` on a clean clone of commit 7aa5c55, with the datasheet's scripts
 and benches/curves.sp added and the circuit unchanged (2026-12-21). The transimpedance and noise
 curves come from benches/curves.sp, a plot-only testbench with the noise testbench's circuit.
 Its transimpedance at 1 kHz and its density at 100 kHz agree with the cal and noise testbenches
@@ -284,24 +284,24 @@ within 0.2%.
 
 ## Making the figures and the table
 
-`make datasheet` runs benches/datasheet_figures.tcl, which needs the netlists, the logic and the
+`make datasheet` runs figures/datasheet_figures.tcl, which needs the netlists, the logic and the
 layout (`make netlists rtl layout`). It runs each bench through `signoff sim` into
 build/datasheet and draws:
 
 | figure | runs | script |
 |---|---|---|
-| figures/stb_loop_gain.png | stb at the four corners, 27 C | benches/stb_plot.tcl |
-| figures/zt_corners.png, figures/noise_density.png | curves at four places | benches/curve_plot.tcl |
-| figures/cal_transient.png | cal at tt, 27 C, samples 1 and 2 | benches/cal_plot.tcl |
-| figures/ota_layout.png | build/layout/ota.gds | layout/picture.py |
-| figures/stitia_cal_layout.png | the flow's 6_final.gds (`make flow-picture`) | layout/picture.py |
+| figures/stb_loop_gain.png | stb at the four corners, 27 C | figures/stb_plot.tcl |
+| figures/zt_corners.png, figures/noise_density.png | curves at four places | figures/curve_plot.tcl |
+| figures/cal_transient.png | cal at tt, 27 C, samples 1 and 2 | figures/cal_plot.tcl |
+| figures/ota_layout.png | build/layout/ota.gds | figures/picture.py |
+| figures/stitia_cal_layout.png | the flow's 6_final.gds (`make flow-picture`) | figures/picture.py |
 
 The curves testbench is not in signoff/stitia.toml, so the script adds it to a scratch copy of
 that configuration (build/datasheet/stitia.toml).
 
 figures/im3_offset.png is drawn apart, after `make model-sweeps`, by
 
-    tclsh benches/im3_offset_plot.tcl doc/model_sweeps.csv doc/figures/im3_offset.png "model and extracted OTA"
+    tclsh figures/im3_offset_plot.tcl doc/model_sweeps.csv doc/figures/im3_offset.png "model and extracted OTA"
 
 which also prints the worst IM3 of each view and the largest gap between the model and the
 extracted points.
@@ -317,7 +317,7 @@ that holds the values file. You can give another values file and document as arg
 
 Each plot script can also run alone:
 
-    tclsh benches/stb_plot.tcl OUT.png caption LABEL stb_loops.txt [LABEL stb_loops.txt ...]
-    tclsh benches/cal_plot.tcl cal_wave.txt OUT.png caption
-    $PYTHON_EXE layout/picture.py build/layout/ota.gds OUT.png
-    tclsh benches/im3_offset_plot.tcl SWEEPS.csv OUT.png caption
+    tclsh figures/stb_plot.tcl OUT.png caption LABEL stb_loops.txt [LABEL stb_loops.txt ...]
+    tclsh figures/cal_plot.tcl cal_wave.txt OUT.png caption
+    $PYTHON_EXE figures/picture.py OUT.png WIDTH HEIGHT LAYOUT.gds [LAYOUT.gds ...]
+    tclsh figures/im3_offset_plot.tcl SWEEPS.csv OUT.png caption

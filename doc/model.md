@@ -42,11 +42,11 @@ model's nets (2537 fF). The 127 fF that sit on nets inside a degenerated device 
 segments of Rb1 are left out. offset_dac (at mid code) and offset_comp (held off) are linear
 loads with their operating-point currents, conductances and capacitances, and Rf, Cf, Rin and
 Cin are each a series element with a shunt capacitor at each end. Source, next-stage load and
-supply are the im3 testbench's own (benches/model_tia.sp).
+supply are the im3 testbench's own (model/model_tia.sp).
 
 ## Fitting
 
-The `model` bench (benches/model.tcl, a command bench of signoff/stitia.toml) fits the model
+The `model` bench (model/model.tcl, a command bench of signoff/stitia.toml) fits the model
 at each corner in this order:
 
 1. The extracted transistor TIA runs first: its operating point, Tian's loop gains from 9 to

@@ -226,8 +226,8 @@ with its later load (doc/ota.md). 8 fixed-seed samples at each corner, at its ow
 The figure shows tt, 27 C, mismatch sample 2 (8.22 mV before, code 27, 0.21 mV after), with
 V(outp)-V(outn) in mV on top and the code and cmp_en below. It comes from the cal_wave.txt of
 `signoff sim signoff/stitia.toml cal --corner tt --samples 2 --at temp=27`, run by
-benches/datasheet_figures.tcl on a clean clone of commit 7aa5c55 with the datasheet's scripts
-added, and is drawn by `tclsh benches/cal_plot.tcl cal_wave.txt OUT.png caption`.
+figures/datasheet_figures.tcl on a clean clone of commit 7aa5c55 with the datasheet's scripts
+added, and is drawn by `tclsh figures/cal_plot.tcl cal_wave.txt OUT.png caption`.
 
 ## Not done
 

@@ -68,7 +68,7 @@ as a rectangle. `make layout` writes build/layout/ota.gds; nothing drawn is comm
 
 ![drawn OTA](figures/ota_layout.png)
 
-The picture is drawn by `$PYTHON_EXE layout/picture.py` (KLayout's Python module) from
+The picture is drawn by `$PYTHON_EXE figures/picture.py` (KLayout's Python module) from
 build/layout/ota.gds.
 
 s1 fills the lower part of the cell and s2 and s3 are stacked above it, all three on one
@@ -180,9 +180,9 @@ crossing, not 5 times as the plan asked (design-review R11); the CM margin is 78
 
 ![loop gain](figures/stb_loop_gain.png)
 
-The figure is drawn by benches/stb_plot.tcl from the stb_loops.txt of `signoff sim
+The figure is drawn by figures/stb_plot.tcl from the stb_loops.txt of `signoff sim
 signoff/stitia.toml stb --corner CORNER --at temp=27` at each corner, run by
-benches/datasheet_figures.tcl on a clean clone of commit 7aa5c55 with the datasheet's scripts
+figures/datasheet_figures.tcl on a clean clone of commit 7aa5c55 with the datasheet's scripts
 added. Its figures equal those of the table above.
 
 ### Operating point (op, schematic, comparator held in reset)
