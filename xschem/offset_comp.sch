@@ -446,27 +446,3 @@ C {lab_pin.sym} 4180 1200 0 0 {name=l192 lab=q}
 C {lab_pin.sym} 4220 1230 0 0 {name=l193 lab=vss}
 C {lab_pin.sym} 4220 1200 0 0 {name=l194 lab=vss}
 T {dummy inverter on q, N side} 4240 1140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 1000 0 0 {name=Cw_inp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 970 0 0 {name=l195 lab=inp}
-C {lab_pin.sym} 1500 1030 0 0 {name=l196 lab=vss}
-T {estimated wire load} 1540 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 1000 0 0 {name=Cw_inn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1700 970 0 0 {name=l197 lab=inn}
-C {lab_pin.sym} 1700 1030 0 0 {name=l198 lab=vss}
-T {estimated wire load} 1740 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1900 1000 0 0 {name=Cw_xa m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1900 970 0 0 {name=l199 lab=xa}
-C {lab_pin.sym} 1900 1030 0 0 {name=l200 lab=vss}
-T {estimated wire load} 1940 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 1000 0 0 {name=Cw_xb m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 970 0 0 {name=l201 lab=xb}
-C {lab_pin.sym} 2100 1030 0 0 {name=l202 lab=vss}
-T {estimated wire load} 2140 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2300 1100 0 0 {name=Cw_clkl m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2300 1070 0 0 {name=l203 lab=clkl}
-C {lab_pin.sym} 2300 1130 0 0 {name=l204 lab=vss}
-T {estimated wire load} 2340 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3800 1300 0 0 {name=Cw_cmp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3800 1270 0 0 {name=l205 lab=cmp}
-C {lab_pin.sym} 3800 1330 0 0 {name=l206 lab=vss}
-T {estimated wire load} 3840 1240 0 0 0.2 0.2 {}

@@ -195,3 +195,32 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
   swing, s3 read 0.56 dB and -2.9 deg against the transistor stage, because the terms above the
   fifth folded into the cubic ones over that range. Fix: seventh-order fits over four times the
   swing (still past the 3x run's peak); s3 reads 0.06 dB and -0.5 deg at slow.
+- **The model bench stopped on the drawn cmfb_dda (model, tt).** It fitted each DDA device through
+  its probe by schematic name (@m.xdda.xma1...), and the extracted cell numbers its devices
+  (x0 to x21) and splits every nf=2 pair and every mult=4 tail into units. Fix: model/model.tcl
+  takes a schematic cell's device by its name and a drawn cell's by its nets (the same kind, gate,
+  drain and source, either way round) and sums the units' currents. A first cut negated the units
+  drawn with drain and source swapped, and the fingers cancelled (in-place DDA closure off by
+  114 dB): the kit's MOSFET reports id in the direction it conducts, whichever terminal is named
+  drain. The sum now takes every unit as it reads; the model closes within 0.35 dB at tt on the
+  drawn DDA.
+
+## The drawn blocks
+
+- **The DAC's sinks lost 6.5% of their current when split (dac, tt).** MKP and MKN (W=6.3) were
+  first drawn as two W=3.15 fingers each, placed ABBA about the ndac diode MND. The kit's models
+  depend on finger width, so the halves sank 12.14 uA where one W=6.3 finger sinks 12.98 uA from
+  the W=5 diode, and the DAC's common-mode current (icm_ua) moved from -0.26 to +1.45 uA. Fix: each
+  sink is one W=6.3 finger, placed dummy, MKP, MND, MKN, dummy, mirrored about the cell's axis.
+  The sinks then share no centroid; a mismatch between them is a differential offset, which the
+  calibration removes, while a common-mode current would not be. The bias mirrors keep the
+  schematic's finger widths for the same reason.
+- **The comparator's preamp outputs carried unequal wiring (offset_comp, extracted).** The first
+  drawing put about 2.4 fF more on xa than on xb: metal4 straps on the right stood beside the xa
+  riser, and the load pattern put only one output on an outer segment. Fix: mirrored straps, a
+  mirrored load pattern (dummy, B A A B A B B A, dummy) and symmetric rail ends; xa and xb read
+  68.1 and 67.8 fF. The latch had the same fault in its crossing (ob nearer q than oa was to qb);
+  da and db tracks now run on both sides of the crossing and q and qb cross over in the channel
+  (oa 12.00 fF, ob 11.95 fF).
+- **Two metal1 drain pads of the ia and ib inverters 0.065 um apart (offset_comp).** Found on
+  reading the script before DRC ran; the pads are merged.
