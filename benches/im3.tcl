@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 namespace eval im3 {
     # Window and tones of benches/im3.sp
-    variable tstart 4e-6
+    variable tstart 2e-6
     variable twin   2e-6
     variable f1     10e6
     variable f2     19e6

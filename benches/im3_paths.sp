@@ -82,14 +82,14 @@ let zt_1meg_kohm = zt_1meg / 1000
 print zt_1meg_kohm
 
 * Run both tones at 1x and 3x
-tran 0.1n 6u 0 0.1n
+tran 0.1n 4u 0 0.1n
 let vod = v(outp) - v(outn)
 linearize vod
 wrdata tone_1x.txt vod
 
 alterparam amp = 150u
 reset
-tran 0.1n 6u 0 0.1n
+tran 0.1n 4u 0 0.1n
 let vod = v(outp) - v(outn)
 linearize vod
 wrdata tone_3x.txt vod

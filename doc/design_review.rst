@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed three times by readers who had no part in it: before any circuit (R1-R11),
-a second time on the plan and the specification (cases 1 and 2), and after the first landing, on
-the drawn core, the model and the flow (R12-R20), and on the plan for every block drawn and the wide
-mode, a third-order current filter ahead of the TIA (R21-R25). Each line below gives the failing case that was
-shown, its severity, the fix or the reason for none, and the test or run that covers it with its
-state now. Figures come from the run named under the table.
+The plan was reviewed four times by readers who had no part in it: before any circuit (R1-R11),
+a second time on the plan and the specification (cases 1 and 2), after the first landing, on the
+drawn core, the model and the flow (R12-R20), and on the plan for every block drawn and for the
+wide mode, a third-order current filter ahead of the TIA (R21-R25). Each line below gives the
+failing case that was shown, its severity, the fix or the reason for none, and the test or run
+that covers it with its state now. Figures come from the run named under the table.
 
 .. list-table::
    :header-rows: 1

@@ -33,38 +33,6 @@ set lane 42.0
 # Metal3 trunk of each net over an array column, about the column's centre
 set trunk {vdd -6.2 pdac -4.6 ndac 3.4}
 
-# Return the units of a column instance, bottom up, as {yc xleft xright ygate}
-# A unit's gate pad sits 1.32 um above the centre of its strips.
-proc units {inst} {
-    set strips {}
-    set gates {}
-    foreach r [shapes $inst viali] {
-        lassign $r x1 y1 x2 y2
-        if {$y2 - $y1 > 1.0} {
-            lappend strips [list [expr {($y1 + $y2) / 2.0}] [expr {($x1 + $x2) / 2.0}]]
-        } elseif {$x2 - $x1 > 5.0} {
-            lappend gates [expr {($y1 + $y2) / 2.0}]
-        }
-    }
-    set gates [lsort -real $gates]
-    set out {}
-    foreach yg $gates {
-        set pair {}
-        foreach s $strips {
-            if {abs([lindex $s 0] - ($yg - 1.32)) < 0.3} { lappend pair [lindex $s 1] }
-        }
-        lassign [lsort -real $pair] xl xr
-        lappend out [list [expr {$yg - 1.32}] $xl $xr $yg]
-    }
-    return $out
-}
-
-# Join a metal2 rail to a supply lane on metal4
-proc lane_via {x y} {
-    vias $x $y 2 4
-    rect metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-}
-
 # Draw one row of single-finger devices, each in its own diffusion, in one guard ring
 # fingers lists each finger's drain and gate; a finger with both on the supply is a dummy.
 # Sources and dummies go to the supply track, gates of one net share a metal1 bar, and a diode's
@@ -113,8 +81,7 @@ proc mirror_row {type inst x y w fingers supply supply_y drain_y} {
 # Wire every unit of a column: source to vdd, drain and gate to their trunks
 proc wire_units {inst xc marks} {
     set r 0
-    foreach u [units $inst] {
-        lassign $u yc xl xr yg
+    foreach u [column_units $inst] {
         if {[string index $marks $r] eq "U"} {
             set drain ndac
             set gate pdac
@@ -122,18 +89,7 @@ proc wire_units {inst xc marks} {
             set drain vdd
             set gate vdd
         }
-        set xs [expr {$xc + [dict get $::trunk vdd]}]
-        set xd [expr {$xc + [dict get $::trunk $drain]}]
-        set xg [expr {$xc + [dict get $::trunk $gate]}]
-        set ys [expr {$yc - 0.5}]
-        set yd [expr {$yc + 0.5}]
-        vias $xl $ys 1 2
-        vias $xs $ys 2 3
-        wire metal2 0.3 [list $xl $ys $xs $ys]
-        vias $xr $yd 1 2
-        vias $xd $yd 2 3
-        wire metal2 0.3 [list $xr $yd $xd $yd]
-        vias $xg $yg 1 3
+        wire_unit $xc $::trunk $u $drain $gate
         incr r
     }
 }
@@ -184,11 +140,11 @@ for {set c 0} {$c < $columns} {incr c} {
     vias $xv $ring_bottom 0 3
     vias $xv $ring_top 0 3
     vias $xv $top_vdd 2 3
-    set yg [lindex [units A$c] end 3]
+    set yg [lindex [column_units A$c] end 3]
     rect metal2 [expr {$xv - 0.14}] $yg [expr {$xv + 0.14}] $ring_top
     rect metal1 [expr {$xv - 0.18}] $yg [expr {$xv + 0.18}] $ring_top
     if {$c == 0 || $c == $columns - 1} continue
-    set units [units A$c]
+    set units [column_units A$c]
     foreach net {pdac ndac} bus [list $bus_pdac $bus_ndac] {
         set x [expr {$xc + [dict get $trunk $net]}]
         wire metal3 0.4 [list $x [lindex $units end-1 3] $x $bus]
@@ -248,10 +204,7 @@ wire metal2 0.3 [list [expr {-$lane}] [expr {$row_p - 3.0}] $x_p [expr {$row_p -
 wire metal2 0.3 [list $x_n [expr {$row_n - 1.4}] $lane [expr {$row_n - 1.4}]]
 lane_via [expr {-$lane}] [expr {$row_p - 3.0}]
 lane_via $lane [expr {$row_n - 1.4}]
-rect metal4 [expr {-$lane - 1.5}] 0 [expr {-$lane + 1.5}] $cell_top
-rect metal4 [expr {$lane - 1.5}] 0 [expr {$lane + 1.5}] $cell_top
-pin vdd metal4 [expr {-$lane - 1.5}] 0 [expr {-$lane + 1.5}] 3.0
-pin vss metal4 [expr {$lane - 1.5}] 0 [expr {$lane + 1.5}] 3.0
+supply_lanes $lane $cell_top
 
 finish bias
 quit -noprompt

@@ -212,6 +212,98 @@ proc gate_vias {bar side x to} {
     return $y
 }
 
+# Name the gates of a row of nf fingers: two dummies at each end on net dummy, and between them
+# segments of the given length on the nets of gates in turn
+proc finger_gates {nf dummy gates segment} {
+    set fingers {}
+    for {set f 0} {$f < $nf} {incr f} {
+        if {$f < 2 || $f >= $nf - 2} {
+            lappend fingers $dummy
+        } else {
+            lappend fingers [lindex $gates [expr {($f - 2) / $segment}]]
+        }
+    }
+    return $fingers
+}
+
+# Join the gate pads of each run of fingers on one net with metal1; returns {net xc y1 y2} a run
+proc gate_runs {fingers pads} {
+    set nf [llength $fingers]
+    set runs {}
+    set start 0
+    for {set f 1} {$f <= $nf} {incr f} {
+        if {$f == $nf || [lindex $fingers $f] ne [lindex $fingers $start]} {
+            set a [lindex $pads $start]
+            set b [lindex $pads [expr {$f - 1}]]
+            rect metal1 [lindex $a 0] [lindex $a 1] [lindex $b 2] [lindex $b 3]
+            lappend runs [list [lindex $fingers $start] \
+                [expr {round(([lindex $a 0] + [lindex $b 2]) * 50) / 100.0}] [lindex $a 1] [lindex $a 3]]
+            set start $f
+        }
+    }
+    return $runs
+}
+
+# Return the units of a column instance (nf 1, m rows), bottom up, as {yc xleft xright ygate}
+# A unit's gate pad sits 1.32 um above the centre of its strips.
+proc column_units {inst} {
+    set strips {}
+    set gates {}
+    foreach r [shapes $inst viali] {
+        lassign $r x1 y1 x2 y2
+        if {$y2 - $y1 > 1.0} {
+            lappend strips [list [expr {($y1 + $y2) / 2.0}] [expr {($x1 + $x2) / 2.0}]]
+        } elseif {$x2 - $x1 > 5.0} {
+            lappend gates [expr {($y1 + $y2) / 2.0}]
+        }
+    }
+    set gates [lsort -real $gates]
+    set out {}
+    foreach yg $gates {
+        set pair {}
+        foreach s $strips {
+            if {abs([lindex $s 0] - ($yg - 1.32)) < 0.3} { lappend pair [lindex $s 1] }
+        }
+        lassign [lsort -real $pair] xl xr
+        lappend out [list [expr {$yg - 1.32}] $xl $xr $yg]
+    }
+    return $out
+}
+
+# Wire one unit of a column to the column's metal3 trunks (net -> x about the column's centre
+# xc): source to vdd, drain and gate to their nets. Returns the height of the drain's wire.
+proc wire_unit {xc trunk unit drain gate} {
+    lassign $unit yc xl xr yg
+    set xs [expr {$xc + [dict get $trunk vdd]}]
+    set xd [expr {$xc + [dict get $trunk $drain]}]
+    set xg [expr {$xc + [dict get $trunk $gate]}]
+    set ys [expr {$yc - 0.5}]
+    set yd [expr {$yc + 0.5}]
+    vias $xl $ys 1 2
+    vias $xs $ys 2 3
+    wire metal2 0.3 [list $xl $ys $xs $ys]
+    vias $xr $yd 1 2
+    vias $xd $yd 2 3
+    wire metal2 0.3 [list $xr $yd $xd $yd]
+    vias $xg $yg 1 3
+    return $yd
+}
+
+# Join a metal2 rail to a supply lane on metal4
+proc lane_via {x y} {
+    vias $x $y 2 4
+    rect metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+}
+
+# Draw the supply lanes on metal4, vdd at -x and vss at +x, from the bottom edge to the top,
+# with their pins at the bottom
+proc supply_lanes {x top} {
+    rect metal4 [expr {-$x - 1.5}] 0 [expr {-$x + 1.5}] $top
+    rect metal4 [expr {$x - 1.5}] 0 [expr {$x + 1.5}] $top
+    pin vdd metal4 [expr {-$x - 1.5}] 0 [expr {-$x + 1.5}] 3.0
+    pin vss metal4 [expr {$x - 1.5}] 0 [expr {$x + 1.5}] 3.0
+}
+
 # Save the top cell and write its GDS and LEF abstract beside the block's work folder
 proc finish {cell} {
     load $cell

@@ -131,14 +131,7 @@ proc pair_row {inst y gates side} {
     set sign [expr {$side eq "bottom" ? -1 : 1}]
 
     # Name the finger gates
-    set fingers {}
-    for {set f 0} {$f < $nf} {incr f} {
-        if {$f < 2 || $f >= $nf - 2} {
-            lappend fingers tail
-        } else {
-            lappend fingers [lindex $gates [expr {($f - 2) / 8}]]
-        }
-    }
+    set fingers [finger_gates $nf tail $gates 8]
     set drain {inp xa inn xb tail tail}
 
     # Strap sources and drains: xb above the sources, out to the left riser; xa below, to the right
@@ -156,18 +149,7 @@ proc pair_row {inst y gates side} {
     }
 
     # Join the gate runs
-    set runs {}
-    set start 0
-    for {set f 1} {$f <= $nf} {incr f} {
-        if {$f == $nf || [lindex $fingers $f] ne [lindex $fingers $start]} {
-            set a [lindex $pads $start]
-            set b [lindex $pads [expr {$f - 1}]]
-            rect metal1 [lindex $a 0] [lindex $a 1] [lindex $b 2] [lindex $b 3]
-            lappend runs [list [lindex $fingers $start] \
-                [expr {round(([lindex $a 0] + [lindex $b 2]) * 50) / 100.0}] [lindex $a 1] [lindex $a 3]]
-            set start $f
-        }
-    }
+    set runs [gate_runs $fingers $pads]
 
     # Tie dummy gates to their middle drain strip, outer runs to a line, inner runs to a riser
     set outer [lindex $gates 0]

@@ -64,12 +64,6 @@ proc via1 {x y {m1 ns} {m2 ns}} {
     }
 }
 
-# Join a metal2 rail to a supply lane on metal4
-proc lane_via {x y} {
-    vias $x $y 2 4
-    rect metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-}
-
 # Widen a small device's gate pads outward, to the metal1 minimum area
 proc pads {inst w} {
     set t [mos_terms $inst $w]
@@ -79,33 +73,6 @@ proc pads {inst w} {
             if {$dy > 0} { rect metal1 $x1 $y1 $x2 [expr {$y2 + $dy}] } else { rect metal1 $x1 [expr {$y1 + $dy}] $x2 $y2 }
         }
     }
-}
-
-# Return the units of a column instance, bottom up, as {yc xleft xright ygate}
-# A unit's gate pad sits 1.32 um above the centre of its strips.
-proc units {inst} {
-    set strips {}
-    set gates {}
-    foreach r [shapes $inst viali] {
-        lassign $r x1 y1 x2 y2
-        if {$y2 - $y1 > 1.0} {
-            lappend strips [list [expr {($y1 + $y2) / 2.0}] [expr {($x1 + $x2) / 2.0}]]
-        } elseif {$x2 - $x1 > 5.0} {
-            lappend gates [expr {($y1 + $y2) / 2.0}]
-        }
-    }
-    set strips [lsort -real -index 1 [lsort -real -index 0 $strips]]
-    set gates [lsort -real $gates]
-    set out {}
-    foreach yg $gates {
-        set pair {}
-        foreach s $strips {
-            if {abs([lindex $s 0] - ($yg - 1.32)) < 0.3} { lappend pair [lindex $s 1] }
-        }
-        lassign [lsort -real $pair] xl xr
-        lappend out [list [expr {$yg - 1.32}] $xl $xr $yg]
-    }
-    return $out
 }
 
 # Rows of the full grid, bottom up, with the dummy ring
@@ -139,27 +106,15 @@ array set reach {}
 for {set c 0} {$c < $columns} {incr c} {
     set xc $column_x($c)
     set r 0
-    foreach u [units A$c] {
-        lassign $u yc xl xr yg
+    foreach u [column_units A$c] {
         set mark [string index [lindex $grid $r] $c]
         switch -- $mark {
             - { set drain vdd; set gate vdd }
             D { set drain pdac; set gate pdac }
             default { set drain x$mark; set gate pdac }
         }
-        set xs [expr {$xc + [dict get $trunk vdd]}]
-        set xd [expr {$xc + [dict get $trunk $drain]}]
-        set xg [expr {$xc + [dict get $trunk $gate]}]
-        set ys [expr {$yc - 0.5}]
-        set yd [expr {$yc + 0.5}]
-        vias $xl $ys 1 2
-        vias $xs $ys 2 3
-        wire metal2 0.3 [list $xl $ys $xs $ys]
-        vias $xr $yd 1 2
-        vias $xd $yd 2 3
-        wire metal2 0.3 [list $xr $yd $xd $yd]
-        vias $xg $yg 1 3
-        foreach {net y} [list $drain $yd $gate $yg] {
+        set yd [wire_unit $xc $trunk $u $drain $gate]
+        foreach {net y} [list $drain $yd $gate [lindex $u 3]] {
             lappend reach($c,$net) $y
         }
         incr r
@@ -188,7 +143,7 @@ for {set c 0} {$c < $columns} {incr c} {
     wire metal3 0.4 [list $xv $ring_bottom $xv $top_vdd]
     vias $xv $ring_bottom 0 3
     vias $xv $ring_top 0 3
-    set yg [lindex [units A$c] end 3]
+    set yg [lindex [column_units A$c] end 3]
     rect metal2 [expr {$xv - 0.14}] $yg [expr {$xv + 0.14}] $ring_top
     rect metal1 [expr {$xv - 0.18}] $yg [expr {$xv + 0.18}] $ring_top
     vias $xv $top_vdd 2 3
@@ -386,10 +341,7 @@ vias [expr {-$far}] $rail_vgn 2 3
 vias $far $rail_vgp 2 3
 pad vgn [expr {-$far - 1}] [expr {$rail_vgn - 1}] [expr {-$far + 1}] [expr {$rail_vgn + 1}]
 pad vgp [expr {$far - 1}] [expr {$rail_vgp - 1}] [expr {$far + 1}] [expr {$rail_vgp + 1}]
-rect metal4 [expr {-$lane - 1.5}] 0 [expr {-$lane + 1.5}] $cell_top
-rect metal4 [expr {$lane - 1.5}] 0 [expr {$lane + 1.5}] $cell_top
-pin vdd metal4 [expr {-$lane - 1.5}] 0 [expr {-$lane + 1.5}] 3.0
-pin vss metal4 [expr {$lane - 1.5}] 0 [expr {$lane + 1.5}] 3.0
+supply_lanes $lane $cell_top
 
 finish offset_dac
 quit -noprompt

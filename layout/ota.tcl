@@ -27,14 +27,7 @@ proc s1_pair_row {inst y gates side} {
     set ring_y [expr {$side eq "bottom" ? $ry1 + 0.085 : $ry2 - 0.085}]
 
     # Name the finger gates
-    set fingers {}
-    for {set f 0} {$f < $nf} {incr f} {
-        if {$f < 2 || $f >= $nf - 2} {
-            lappend fingers cs
-        } else {
-            lappend fingers [lindex $gates [expr {($f - 2) / 12}]]
-        }
-    }
+    set fingers [finger_gates $nf cs $gates 12]
     set drain {inp o1p inn o1n cs cs}
 
     # Strap sources and drains
@@ -52,18 +45,7 @@ proc s1_pair_row {inst y gates side} {
     }
 
     # Join the gate runs
-    set runs {}
-    set start 0
-    for {set f 1} {$f <= $nf} {incr f} {
-        if {$f == $nf || [lindex $fingers $f] ne [lindex $fingers $start]} {
-            set a [lindex $pads $start]
-            set b [lindex $pads [expr {$f - 1}]]
-            rect metal1 [lindex $a 0] [lindex $a 1] [lindex $b 2] [lindex $b 3]
-            lappend runs [list [lindex $fingers $start] \
-                [expr {round(([lindex $a 0] + [lindex $b 2]) * 50) / 100.0}] [lindex $a 1] [lindex $a 3]]
-            set start $f
-        }
-    }
+    set runs [gate_runs $fingers $pads]
 
     # Tie dummies to the ring, outer runs to a line, inner runs to a riser
     set outer [lindex $gates 0]

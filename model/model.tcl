@@ -11,7 +11,7 @@ namespace eval model {
     variable f1 10e6
     variable f2 19e6
     variable fim 1e6
-    variable tstart 4e-6
+    variable tstart 2e-6
     variable twin 2e-6
     # In-place stage runs: no loop to settle, one 2 us window after 1 us
     variable stage_tstart 1e-6
@@ -222,7 +222,7 @@ wrdata zt@TAG.txt ztmag
 alter @iac[acmag] = 0
 
 * Two tones at 1x on a uniform grid
-tran 0.1n 6u 0 0.1n
+tran 0.1n 4u 0 0.1n
 linearize
 let vod = v(outp) - v(outn)
 wrdata tone@TAG.txt vod
@@ -822,7 +822,7 @@ proc model::close_loops {coeffs} {
     set save {}
     foreach {n v} $mnet { lappend save "v($v)" }
     set control [tia_control $mnet [join $save] _1x]
-    append control "alterparam amp = [expr {3 * $amp}]\nreset\ntran 0.1n 6u 0 0.1n\n"
+    append control "alterparam amp = [expr {3 * $amp}]\nreset\ntran 0.1n 4u 0 0.1n\n"
     append control "linearize\nlet vod = v(outp) - v(outn)\nwrdata tone_3x.txt vod\n"
     write model_tia.sp [model_deck "model bench: the model TIA" $coeffs $amp $control]
     set e [echoed [ngspice model_tia.sp]]

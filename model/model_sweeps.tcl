@@ -37,7 +37,7 @@ proc sweep_point {folder which f} {
     foreach {name freq} [list zim 1e6 za $fa zb $fb] {
         append control "ac lin 1 $freq $freq\nlet z = mag(v(outp) - v(outn))\necho @$name \$&z\n"
     }
-    append control "alter @iac\[acmag\] = 0\ntran 0.1n 6u 0 0.1n\nlinearize\n"
+    append control "alter @iac\[acmag\] = 0\ntran 0.1n 4u 0 0.1n\nlinearize\n"
     append control "let vod = v(outp) - v(outn)\nwrdata sweep_${which}_$f.txt vod\n"
     set deck sweep_${which}_$f.sp
     if {$which eq "model"} {

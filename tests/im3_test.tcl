@@ -5,7 +5,7 @@ source [file join $root benches im3.tcl]
 # Write a synthetic run folder
 # a1 and a2 are the tone peaks at 10 and 19 MHz, aim the 1 MHz product's peak in the 1x run and
 # zs the |Zt| at 1, 10 and 19 MHz. The 3x run has 3x the tones and 27x the product.
-proc synth {dir a1 a2 aim zs {dt 0.2e-9} {tend 6e-6} {garble ""}} {
+proc synth {dir a1 a2 aim zs {dt 0.2e-9} {tend 4e-6} {garble ""}} {
     file mkdir $dir
     lassign $zs z1 z10 z19
     set f [open [file join $dir zt.txt] w]
@@ -25,7 +25,7 @@ proc synth {dir a1 a2 aim zs {dt 0.2e-9} {tend 6e-6} {garble ""}} {
             # Add an offset and a start-up transient that dies before the window
             set x [expr {$k*$a1*sin(2*$pi*10e6*$t + 0.3) + $k*$a2*cos(2*$pi*19e6*$t - 1.1)
                          + $k*$k*$k*$aim*sin(2*$pi*1e6*$t + 2.0) + 0.003
-                         + 0.05*exp(-$t/0.2e-6)}]
+                         + 0.05*exp(-$t/0.1e-6)}]
             if {$garble ne "" && $i == 100} {
                 puts $f $garble
             } else {
@@ -72,12 +72,12 @@ case "im3: a missing file fails" {
 }
 
 case "im3: a garbled line fails" {
-    synth $tmp/e 0.040 0.020 20e-6 $::zs 0.2e-9 6e-6 "2.0e-08 nan?x"
+    synth $tmp/e 0.040 0.020 20e-6 $::zs 0.2e-9 4e-6 "2.0e-08 nan?x"
     expect_error {im3::analyse $tmp/e} {not numeric} "garbled sample"
 }
 
 case "im3: a record too short for the window fails" {
-    synth $tmp/f 0.040 0.020 20e-6 $::zs 0.2e-9 5e-6
+    synth $tmp/f 0.040 0.020 20e-6 $::zs 0.2e-9 3e-6
     expect_error {im3::analyse $tmp/f} {not inside the run} "short record"
 }
 

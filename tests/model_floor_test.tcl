@@ -45,9 +45,9 @@ case "the linear stand-in keeps the loop gain at 10 MHz" {
 case "the model deck's IM3 floor lies 30 dB below the figures" {
     lassign [wrdata::columns [file join $dir zt_1x.txt]] fs zs
     lassign [wrdata::columns [file join $dir tone_1x.txt]] ts xs
-    set vim [im3::mag [im3::bin $ts $xs 1e6 4e-6 2e-6]]
-    set v1 [im3::mag [im3::bin $ts $xs 10e6 4e-6 2e-6]]
-    set v2 [im3::mag [im3::bin $ts $xs 19e6 4e-6 2e-6]]
+    set vim [im3::mag [im3::bin $ts $xs 1e6 2e-6 2e-6]]
+    set v1 [im3::mag [im3::bin $ts $xs 10e6 2e-6 2e-6]]
+    set v2 [im3::mag [im3::bin $ts $xs 19e6 2e-6 2e-6]]
     set floor [lindex [im3::im3_dbc $vim $v1 $v2 [im3::zt_at $fs $zs 1e6] \
                            [im3::zt_at $fs $zs 10e6] [im3::zt_at $fs $zs 19e6]] 2]
     puts "      floor [format %.1f $floor] dBc"

@@ -224,3 +224,12 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
   (oa 12.00 fF, ob 11.95 fF).
 - **Two metal1 drain pads of the ia and ib inverters 0.065 um apart (offset_comp).** Found on
   reading the script before DRC ran; the pads are merged.
+- **signoff/stitia.toml took 31 minutes with every block extracted (CI past 30 minutes).** The
+  drawn bias, offset_dac and offset_comp bring their dummies, units and fingers as separate
+  devices (711 MOSFETs in the TIA against about 415), and the im3 bench's two transients at a
+  0.1 ns step grew to about 12.7 CPU-minutes a point (153 of 231 CPU-minutes). The tones need far
+  less than the 4 us of settling that the deck allowed: on the records of that run (commit
+  0acfb9f), the [2, 4] us window reads the same IM3 as the [4, 6] us one within 0.01 dB and the
+  same slope at all 12 points, and the model bench's transistor and model runs agree to 0.001 dB
+  at all four corners; a 1 us start moved IM3 by up to 0.15 dB. Fix: the im3, im3_paths and
+  model decks run 4 us and read the 2 us after 2 us of settling.
