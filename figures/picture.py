@@ -35,8 +35,8 @@ else:
         cell.copy_tree(source_top)
         box = cell.dbbox()
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-        label = db.DText(source_top.name, db.DTrans(x + box.width() / 2, -8.0))
-        label.size = 6.0
+        label = db.DText(source_top.name, db.DTrans(x + box.width() / 2, -16.0))
+        label.size = 10.0
         label.halign = db.HAlign.HAlignCenter
         top.shapes(text_layer).insert(label)
         print(f"picture: {source_top.name} {box.width():.1f} x {box.height():.1f} um from {gds}")
@@ -51,6 +51,8 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
+view.set_config("apply-text-trans", "true")
+view.set_config("text-font", "1")
 view.zoom_fit()
 view.save_image(png, width, height)
 print("picture: written")

@@ -280,11 +280,12 @@ proc model::force_lines {nets inst inner op {tones {}}} {
 }
 
 # Find a device's units in a cell of the netlist: the instance of that name in a schematic
-# cell, or, in a drawn cell, every kit MOSFET of that kind with the same gate, drain and source,
-# either way round, because extraction renumbers the devices and splits their fingers. The
-# units' currents simply add: the kit's MOSFET reports id in the direction it conducts, so a
-# unit drawn with drain and source swapped reads the same as one drawn the other way.
-proc model::units {cell dev kit dn gn sn} {
+# cell, or, in a drawn cell, every kit MOSFET of that kind between the same drain and source,
+# either way round, because extraction renumbers the devices and splits their fingers. The gate
+# is not matched, so that a gate wired to the wrong net shows as a model that misses, as it does
+# by name. The units' currents simply add: the kit's MOSFET reports id in the direction it
+# conducts, so a unit drawn with drain and source swapped reads the same as one drawn the other way.
+proc model::units {cell dev kit dn sn} {
     variable netlist_text
     if {![info exists netlist_text]} {
         set f [open $::env(SIGNOFF_NETLIST) r]
@@ -295,14 +296,19 @@ proc model::units {cell dev kit dn gn sn} {
         error "model: $::env(SIGNOFF_NETLIST) holds no $cell subcircuit"
     }
     set out {}
+    set gates {}
     foreach line [lrange [split $body "\n"] 1 end] {
         if {![regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> name d g s b model]} continue
         set name [string tolower $name]
         if {[string tolower $model] ne "sky130_fd_pr__$kit"} continue
         if {$name eq $dev} { return [list $name] }
-        if {$g eq $gn && (($d eq $dn && $s eq $sn) || ($d eq $sn && $s eq $dn))} { lappend out $name }
+        if {($d eq $dn && $s eq $sn) || ($d eq $sn && $s eq $dn)} {
+            lappend out $name
+            if {$g ni $gates} { lappend gates $g }
+        }
     }
-    if {![llength $out]} { error "model: no $kit $dev in $cell, nor one with drain $dn, gate $gn and source $sn" }
+    if {![llength $out]} { error "model: no $kit $dev in $cell, nor one between $dn and $sn" }
+    if {[llength $gates] > 1} { error "model: the $kit units between $dn and $sn in $cell have gates [join $gates {, }]" }
     return $out
 }
 
@@ -331,7 +337,7 @@ proc model::stage_deck {stage op ranges} {
     foreach {name d} $devices {
         lassign $d st dev kit type dn gn sn swept
         if {$st ne $stage} continue
-        set units [units $cell $dev $kit $dn $gn $sn]
+        set units [units $cell $dev $kit $dn $sn]
         set probe [probe_sum $units $inst $kit]
         set sweep ""
         foreach n $swept {
@@ -825,7 +831,14 @@ proc model::close_loops {coeffs} {
     append control "alterparam amp = [expr {3 * $amp}]\nreset\ntran 0.1n 4u 0 0.1n\n"
     append control "linearize\nlet vod = v(outp) - v(outn)\nwrdata tone_3x.txt vod\n"
     write model_tia.sp [model_deck "model bench: the model TIA" $coeffs $amp $control]
-    set e [echoed [ngspice model_tia.sp]]
+    file delete [file join $dir loops_1x.txt]
+    set failed [catch {echoed [ngspice model_tia.sp]} e]
+
+    # Close the loops first, because their .ac runs come before the two-tone transients: a model
+    # whose transient fails still prints how far its loops lie from the transistors', and the
+    # bench then fails.
+    if {[file exists [file join $dir loops_1x.txt]]} { print_loops }
+    if {$failed} { error $e }
     set worst 0.0
     set wnet none
     foreach {n v} $mnet {
@@ -834,7 +847,11 @@ proc model::close_loops {coeffs} {
     }
     puts [format "op_err_mv = %.3f" [expr {abs($worst) * 1e3}]]
     say "model operating point: largest difference [format %.2f [expr {$worst * 1e3}]] mV at $wnet"
+}
 
+# Print the model's loop gains against the transistor TIA's (loops_transistor.txt, loops_1x.txt)
+proc model::print_loops {} {
+    variable dir
     set lt [wrdata::rows [file join $dir loops_transistor.txt] 5 12]
     set lm [wrdata::rows [file join $dir loops_1x.txt] 5 12]
     set lin [dict create]

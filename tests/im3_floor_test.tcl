@@ -3,10 +3,10 @@
 source [file join $root benches im3.tcl]
 
 # Deepest transistor IM3 of the im3 row
-# It is -113.85 dBc at fast_high_passives, -40 C, from `signoff run signoff/stitia.toml` in
-# .ci/run on a clean clone of commit 6d64170 (extracted OTA, 12 points from -113.85 to
-# -92.85 dBc). Follow the row when the design moves.
-set deepest_transistor_dbc -113.85
+# It is -113.70 dBc at fast_high_passives, -40 C, from `signoff run signoff/stitia.toml
+# --release` on a clean clone of commit daca962 (every block extracted, 12 points from -113.70
+# to -92.81 dBc). Follow the row when the design moves.
+set deepest_transistor_dbc -113.70
 set floor_max [expr {$deepest_transistor_dbc - 30.0}]
 
 # Run benches/im3.sp around the linear stand-in

@@ -22,23 +22,26 @@ set env(SIGNOFF_NETLIST) [file join $root tests cases none.spice]
 check_error "wiring fails on a missing netlist" { model::wiring }
 if {[llength $saved]} { set env(SIGNOFF_NETLIST) [lindex $saved 1] } else { unset env(SIGNOFF_NETLIST) }
 
-# Units: a schematic device by its name, a drawn one by its nets with its fingers summed
+# Units: a schematic device by its name, a drawn one by its drain and source with its fingers
+# summed, whatever its gate
 set saved [array get env SIGNOFF_NETLIST]
 set env(SIGNOFF_NETLIST) [file join $root tests cases model_units.spice]
 unset -nocomplain model::netlist_text
-check "units finds both fingers of a drawn device" [model::units drawn_pair xma1 pfet_01v8_lvt vss outp ta] {x0 x1}
-check "units reads a device on a continued line" [model::units drawn_pair xma2 pfet_01v8_lvt cmc vcm ta] x2
-check "units finds a schematic device by its name" [model::units schematic_pair xma1 pfet_01v8_lvt vss outp vss] xma1
-check "units finds a schematic device by its nets" [model::units schematic_pair xmb2 pfet_01v8_lvt cmc vcm ta] xma2
-check "units takes the drain and source either way" [model::units schematic_pair xmb1 pfet_01v8_lvt ta outp vss] xma1
+check "units finds both fingers of a drawn device" [model::units drawn_pair xma1 pfet_01v8_lvt vss ta] {x0 x1}
+check "units takes the drain and source either way" [model::units drawn_pair xma1 pfet_01v8_lvt ta vss] {x0 x1}
+check "units reads a device on a continued line" [model::units drawn_pair xma2 pfet_01v8_lvt cmc ta] x2
+check "units finds a drawn device whose gate is on another net" [model::units drawn_gate xma1 pfet_01v8_lvt vss ta] x0
+check "units finds a schematic device by its name" [model::units schematic_pair xma1 pfet_01v8_lvt cmc vss] xma1
+check "units finds a schematic device by its nets" [model::units schematic_pair xmb2 pfet_01v8_lvt cmc ta] xma2
 check "units sums the probes" [model::probe_sum {x0 x1} xdda pfet_01v8_lvt] \
     "(@m.xdda.x0.msky130_fd_pr__pfet_01v8_lvt\[id\] + @m.xdda.x1.msky130_fd_pr__pfet_01v8_lvt\[id\])"
-check_error "units fails on a device of another kind" { model::units drawn_pair xms nfet_01v8 cmc vcm vss }
-check_error "units fails on a device that is not there" { model::units drawn_pair xma1 pfet_01v8_lvt cmc outp ta }
-check_error "units fails on a cell that is not there" { model::units cmfb_dda xma1 pfet_01v8_lvt cmc vcm ta }
+check_error "units fails on a device of another kind" { model::units drawn_pair xms nfet_01v8 cmc ta }
+check_error "units fails on a device that is not there" { model::units drawn_pair xma1 pfet_01v8_lvt cmc vss }
+check_error "units fails on units with two gates" { model::units drawn_gate xma2 pfet_01v8_lvt cmc ta }
+check_error "units fails on a cell that is not there" { model::units cmfb_dda xma1 pfet_01v8_lvt cmc ta }
 unset -nocomplain model::netlist_text
 set env(SIGNOFF_NETLIST) [file join $root tests cases none.spice]
-check_error "units fails on a missing netlist" { model::units drawn_pair xma2 pfet_01v8_lvt cmc vcm ta }
+check_error "units fails on a missing netlist" { model::units drawn_pair xma2 pfet_01v8_lvt cmc ta }
 unset -nocomplain model::netlist_text
 if {[llength $saved]} { set env(SIGNOFF_NETLIST) [lindex $saved 1] } else { unset env(SIGNOFF_NETLIST) }
 

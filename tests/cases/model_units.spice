@@ -11,3 +11,8 @@ X4 cmc ta vss sky130_fd_pr__res_high_po_0p35 l=15
 XMA1 vss outp ta ta sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=2 m=1
 XMA2 cmc vcm ta ta sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=2 m=1
 .ends schematic_pair
+.subckt drawn_gate vdd vss outp vcm cmc ta
+X0 vss vcm ta ta sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5
+X1 cmc outp ta ta sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5
+X2 ta vcm cmc ta sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5
+.ends drawn_gate

@@ -33,13 +33,17 @@ offset at power-up.
 | cell | view | what it does |
 |---|---|---|
 | `ota_s1`, `ota_s2`, `ota_s3` | xschem (xschem/) | the OTA's stages: lvt PMOS input pair with self-biased, degenerated loads and the Rc-Cc zero; NMOS common source mirroring s1's loads; class-A output with the feedforward transconductor |
-| `ota` | SPICE (spice/ota.spice), drawn (layout/ota.tcl) | s1 -> s2 -> s3 and the feedforward path; no Miller capacitor; the drawn and extracted cell |
-| `cmfb_dda` | xschem | differential-difference amplifier for the output common mode |
-| `bias` | xschem | mirrors of the 10 uA bench current |
-| `offset_dac` | xschem | 6-bit current steering into the virtual grounds, +-50 mV at the output |
-| `offset_comp` | xschem | preamplifier, StrongARM latch, SR latch; its own bias leg, off after calibration |
+| `ota` | SPICE (spice/ota.spice), drawn (layout/ota.tcl) | s1 -> s2 -> s3 and the feedforward path; no Miller capacitor |
+| `cmfb_dda` | xschem, drawn (layout/cmfb_dda.tcl) | differential-difference amplifier for the output common mode |
+| `bias` | xschem, drawn (layout/bias.tcl) | mirrors of the 10 uA bench current |
+| `offset_dac` | xschem, drawn (layout/offset_dac.tcl) | 6-bit current steering into the virtual grounds, +-50 mV at the output, with the pdac and ndac diodes of its mirrors |
+| `offset_comp` | xschem, drawn (layout/offset_comp.tcl) | preamplifier, StrongARM latch, SR latch; its own bias leg, off after calibration |
 | `stitia` | SPICE (spice/stitia.spice) | the whole TIA: the blocks with Rf, Cf, Cin, Rin (kit devices) |
 | `stitia_cal` | SystemVerilog (rtl/) | power-up SAR offset calibration |
+
+Every analog block is drawn in Magic by its own script, with the kit's device generators and
+the drawing procedures of layout/draw.tcl, and is signed off extracted, with a LEF abstract
+(build/layout/CELL.lef). The OTA's stages are schematic leaf cells inside the drawn `ota`.
 
 The [datasheet](doc/datasheet.md) describes the whole TIA. The blocks have their own pages:
 [doc/ota.md](doc/ota.md) (OTA, CMFB, loop), [doc/offset_calibration.md](doc/offset_calibration.md)
@@ -127,14 +131,17 @@ The tests (what .ci/run calls; the project's own tests, then the runs and sign-o
 
     make test
 
-`make layout` draws the OTA (layout/ota.tcl in Magic, into build/layout/ota.gds), and
-`$PYTHON_EXE figures/picture.py` draws its picture. `make model` compiles the Verilog-A model
-with OpenVAF, `make logic` runs the calibration logic's bench in Icarus, `make flow` runs the
-stock OpenROAD flow on stitia_cal and times it, and `make datasheet` redraws the datasheet's
-curves. `make signoff` runs `signoff run` on each configuration in signoff/, and
+`make layout` draws every block (layout/CELL.tcl in Magic, each in its own work folder
+build/layout/CELL, into build/layout/CELL.gds and its LEF abstract build/layout/CELL.lef), and
+`make pictures` draws the layout pictures (figures/picture.py). `make model` compiles the
+Verilog-A model with OpenVAF, `make logic` runs the calibration logic's bench in Icarus, `make
+flow` runs the stock OpenROAD flow on stitia_cal and times it, and `make datasheet` redraws the
+datasheet's curves. `make signoff` runs `signoff run` on each configuration in signoff/, and
 `signoff sim signoff/stitia.toml BENCH --corner tt` runs one bench at one corner while working
 (benches: stb, im3, noise, cal, model, logic, flow, op, ota_ac, dac, comp, rnoise, im3_paths).
 op, ota_ac and im3_paths read the stage cells, so they run with `--schematic`.
+`signoff extract signoff/layout.toml CELL` extracts one drawn block and matches it to its
+schematic in seconds.
 
 The recorded runs outside CI, each writing its record into doc/:
 
@@ -148,20 +155,25 @@ The recorded runs outside CI, each writing its record into doc/:
 
 The project needs `signoff`, the workplace's sign-off command (on PATH in this machine's image),
 with ngspice 45 (d_cosim, Icarus), xschem, Magic, netgen, KLayout, OpenVAF, Yosys, OpenROAD
-with its flow under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. signoff judges
-the benches against the locked limits (`signoff/stitia.limits.toml`); its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands on the
-pending list, `signoff/pending`, which CI prints: rows not met and parts of the specification
-not built yet, each with its reason.
+with its flow under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. signoff judges two
+configurations against their locked limits: signoff/stitia.toml (`signoff/stitia.limits.toml`,
+every row of the specification on the whole TIA) and signoff/layout.toml
+(`signoff/layout.limits.toml`, DRC, LVS, extraction and LEF of every drawn block, and both loops'
+margins on the fully drawn TIA). Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means every failure stands on the pending list, `signoff/pending`, which CI
+prints: rows not met and parts of the specification not built yet, each with its reason.
+`signoff run CONFIG --release` holds the release bars, where nothing may be open.
 
 ## Layout of the repository
 
 - `xschem/` leaf cells; `spice/` the levels above; `rtl/` the calibration logic
-- `model/` the Verilog-A model and the SPICE level that places its elements
+- `layout/` one Magic script a drawn block and their shared drawing procedures (draw.tcl)
+- `model/` the Verilog-A model, the SPICE level that places its elements, and the model bench
+  with its fits and sweeps
 - `flow/` the OpenROAD flow's configuration, constraints and timing script for stitia_cal
-- `benches/` plain ngspice decks and their Tcl measurement scripts
+- `benches/` plain ngspice decks, their Tcl measurement scripts and the recorded runs' scripts
+- `figures/` the scripts that draw the datasheet's curves and the layout pictures
 - `tests/` the project's own tests (Tcl harness `tests/run.tcl`), test decks and cases
-- `signoff/` the configuration, the locked limits' copy and the pending list
-- `layout/` the drawn OTA (layout/ota.tcl, Magic) and its picture's script
+- `signoff/` the configurations, the locked limits' copies and the pending list
 - `doc/` datasheets, figures and recorded runs; `doc/design_review.rst` the design review table;
   `notes/failures.md` design failures met

@@ -121,9 +121,8 @@ code and cmp_en below. The offset is 8.2 mV at code 32 and 0.21 mV after calibra
 ## Electrical characteristics
 
 Each row covers the corners and temperatures given. Min and max name where they occur, and
-typ is the figure at tt, 27 C. View extracted means that the OTA is the drawn cell, extracted
-with its wiring capacitance, and that the other blocks are schematics with junction areas and
-estimated wire loads. The model row compares the Verilog-A model with the extracted TIA at
+typ is the figure at tt, 27 C. View extracted means that every block is its drawn cell,
+extracted with its wiring capacitance; Rf, Cf, Cin and Rin are the kit's devices. The model row compares the Verilog-A model with the extracted TIA at
 each corner's own temperature ([model.md](model.md)). The logic rows come from the RTL in
 Icarus, and the flow rows from the routed block in OpenSTA. The offsets come from 8 fixed-seed
 mismatch samples at each of tt (27 C), slow (-40 C) and fast (85 C).
@@ -250,9 +249,27 @@ made them.
 
 ### Layout
 
-![drawn OTA](figures/ota_layout.png)
+![drawn blocks](figures/blocks_layout.png)
 
-Only the OTA is drawn. Its area and wiring capacitance are in [ota.md](ota.md).
+Every analog block is drawn in Magic, to the scale of the picture above (left to right: ota,
+cmfb_dda, bias, offset_dac, offset_comp). Each passes the kit's KLayout DRC deck and Magic's
+rules with no error, matches its schematic in netgen, and has a LEF abstract
+(build/layout/CELL.lef, pins on metal3 and metal4, the rest as obstruction). The wiring
+capacitance is what the C-only extraction adds to the devices, and every binding row simulates
+that extraction.
+
+| block | area (um2) | size (um) | wiring capacitance (fF) | matching |
+|---|---|---|---|---|
+| ota | 39,940 | 147 x 272 | 2,665 | input pair ABBA by rows with dummies, Cc units interleaved |
+| cmfb_dda | 4,457 | 82 x 54 | 338 | the two pairs as a cross-coupled quad, tails ABBA |
+| bias | 4,547 | 87 x 52 | 413 | each reference between its copies, MNDF in a dummy ring |
+| offset_dac | 11,357 | 122 x 93 | 1,337 | unit sources and the pdac diode in one common-centroid array with a dummy ring |
+| offset_comp | 11,255 | 88 x 128 | 685 | preamp pair ABBA with dummies, loads interleaved, latches mirrored |
+
+The areas and capacitances are signoff's CELL.area_um2 and CELL.wiring_fF of `signoff run
+signoff/layout.toml --release` on a clean clone of commit daca962. The picture is drawn by
+`make pictures` from the same GDS files. Rf, Cf, Cin and Rin are kit devices in spice/stitia.spice
+and are not drawn yet, so the capacitor area (about 0.16 mm2 of MIM) is not in the table.
 
 ![routed stitia_cal](figures/stitia_cal_layout.png)
 
@@ -277,7 +294,8 @@ within 0.2%.
   32. The clock's own contribution is not simulated.
 - The offsets come from 8 mismatch samples at each corner, which estimate sigma to about 25%.
   They are not a yield figure.
-- Only the OTA is drawn. The other blocks are schematics with estimated wire loads.
+- Every block is drawn and extracted with capacitance only, so wire resistance is not simulated.
+  Rf, Cf, Cin and Rin are the kit's devices, not drawn, so their wiring is not simulated either.
 - The model holds no nonlinear capacitance and no swing on the bias nodes (doc/model.md). Its
   IM3 sweeps are checked against the transistors at 5, 10 and 30 MHz only.
 - Supply rejection, ESD and pad parasitics are not simulated.

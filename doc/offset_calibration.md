@@ -31,8 +31,26 @@ This gives an LSB of 1.6 mV, +-50.4 mV at codes 63 and 0, and +0.8 mV at code 32
 25 uA from vdd, and its inverters draw none when static. A unit (W=2 L=14, 28 um2) has a sigma
 of about 0.8%, so the 31 to 32 step has a sigma of about 6% of an LSB.
 
-The bias cell feeds the DAC's two references. pdac is a diode of 24 units (10 uA / 24), and
-ndac a diode W=5 L=8 at 10 uA that each sink (W=6.3 L=8) copies by 6.3/5.
+The DAC holds the diodes of its own mirrors, and the bias cell feeds them: 10 uA drawn from pdac
+into a diode of 24 units (10 uA / 24 a unit), and about 10 uA pushed into ndac, a diode W=5 L=8 that
+each sink (W=6.3 L=8) copies by 6.3/5. The diodes sit with the devices that copy them, so the
+units and the sinks match their references as drawn.
+
+### Layout
+
+offset_dac (layout/offset_dac.tcl) is one array of 7 by 21 units (W=2 L=14): 63 bit units and
+the 24 pdac diode units in a 5 by 19 core, ringed by dummies. Bit 0 sits at the centre, and every
+other unit has its point-symmetric twin in the same bit, so each bit's centroid and the diode's
+is the array's centre. The map is a table at the top of the script (a digit is a bit, D the
+diode, - a dummy). Dummies have gate, source and drain on vdd. The sinks MKP and MKN sit with the
+diode MND in one row (dummy, MKP, MND, MKN, dummy), mirrored about the cell's axis; each sink
+stays one W=6.3 finger, because two W=3.15 fingers sink 6.5% less in the kit's models
+(notes/failures.md). The switches and the inverters that buffer d[5:0] form six equal slices
+under the array, and vgp and vgn run as two rails of equal length that leave on opposite edges.
+
+bias (layout/bias.tcl) has each reference between its copies: MPB between MNBF and MCMP on pb,
+MREF between MPBF and MPDF on ibias, each row ended by dummies, and MNDF's 25 units in a 3 by 9
+core inside a ring of dummies.
 
 The dac testbench steps codes 0 to 63 in one transient (one code a microsecond, 1 ns edges
 through 50 Ohm) into two 2 kOhm kit resistors (Rf's device) to a 0.5 V node. A current into vgp
@@ -101,6 +119,27 @@ Input load on the TIA outputs: 0.34 pF differential with en high (0.67 pF a side
 differential signal) and 0.24 pF with en low, from a scratch .ac run of the comparator at tt
 (the comp deck's circuit with en held, 500 Ohm a side; not kept as a bench). The TIA's output
 node carries Cf in series with Cin (25.7 pF) and the 1 pF next stage.
+
+### Comparator layout
+
+offset_comp (layout/offset_comp.tcl) is mirrored about one vertical axis, so that kickback
+reaches both preamp outputs and both inputs alike. The preamp pair is two rows of 36 fingers
+(W=10 L=1), A B B A over B A A B in segments of 8, with two dummy fingers at each end tied to the
+tail. The loads are one array of ten 35 um segments, dummy, B A A B A B B A, dummy, four in
+series a load, so both share one centroid and xa and xb both land on outer segments. The joints
+between segments add head resistance, which raises the preamp's output CM by about 2.6% against
+the schematic's single 140 um resistor. The StrongARM and the SR latch mirror their a side onto
+the b side, with the tail switch on the axis; the clock and enable gating and the ncmp leg stand
+in a column on the left. Extracted, xa and xb carry 68.1 and 67.8 fF and the latch's oa and ob
+12.00 and 11.95 fF.
+
+Figures of `comp` on the extracted cell at tt (`signoff sim signoff/stitia.toml comp --corner tt`
+on commit daca962, nominal devices): offset 0.00 mV and hysteresis 0.50 mV (the ramp's step),
+kickback 0.20 mV, decision 3.96 ns, preamp gain 9.1, 59.2 uA on and 0.043 uA off. At fast the
+extracted comparator reads an offset of -0.15 mV and about 0.4 mV of hysteresis on a 0.1 mV ramp
+(a scratch copy of the deck, not kept), against -0.10 and 0.1 mV on the schematic: the previous
+decision biases the next one slightly, most likely through the SR latch's coupling into oa and
+ob. It is small against the 10 mV of offset_after_cal and is not mended.
 
 ## stitia_cal
 

@@ -64,7 +64,9 @@ common mode through Rb2 and set o2's level, and s3's PMOS mirrors them.
 
 The OTA is drawn as one cell, `ota`, by layout/ota.tcl: a Magic script that places the kit's
 device generators (sky130::*, the same generators as Magic's device menu) and draws every wire
-as a rectangle. `make layout` writes build/layout/ota.gds; nothing drawn is committed.
+as a rectangle, with the drawing procedures that every block script shares (layout/draw.tcl).
+`make layout` writes build/layout/ota.gds and its LEF abstract build/layout/ota.lef; nothing
+drawn is committed.
 
 ![drawn OTA](figures/ota_layout.png)
 
@@ -95,10 +97,19 @@ vertical axis with the p side (inp, o1p, o2p, outp) on the left:
 | vss | metal4 | right rail |
 
 The cell measures 39,940 um2 (ota.area_um2; 147 x 272 um with the rails) and carries 2,665 fF
-of extracted wiring capacitance (ota.wiring_fF), from `signoff run signoff/ota.toml` in
-`.ci/run` on a clean clone of commit 6d64170. It passes the kit's KLayout DRC deck and Magic's
+of extracted wiring capacitance (ota.wiring_fF), from `signoff run signoff/layout.toml
+--release` on a clean clone of commit daca962. It passes the kit's KLayout DRC deck and Magic's
 rules with no error, and netgen matches it to spice/ota.spice. signoff extracts capacitance
 only (parasitics = "c"), and every binding row simulates that extraction.
+
+cmfb_dda is drawn by layout/cmfb_dda.tcl. Its two pairs form a cross-coupled quad (MA1 MB2 over
+MB1 MA2), so each pair shares one centroid, and a table at the top of the script names each quad
+device's gate, drain and source. MTA and MTB are one row of fingers, A B B A, with MPR at its
+end as a diode. RL1 (15 um) and RL2 (45 um) are straight single segments joined at mid, and C2
+is one 50 x 50 um MIM unit, because LVS compares a MIM's width and length and smaller units would
+not match the schematic. The cell measures 4,457 um2 (82 x 54 um) and carries 338 fF of wiring,
+224 fF of it from mid to vss (C2's metal4 plate over its own metal3 sheet, as for Cc below), and
+about 15 fF on cmc.
 
 Note that Magic's extraction counts the metal4-over-metal3 overlap across each MIM unit as a
 wiring capacitor in parallel with the device, although the capacitor's own top plate lies

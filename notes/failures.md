@@ -204,6 +204,13 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
   114 dB): the kit's MOSFET reports id in the direction it conducts, whichever terminal is named
   drain. The sum now takes every unit as it reads; the model closes within 0.35 dB at tt on the
   drawn DDA.
+- **The pair-A fault stopped the model bench before it printed anything (model, tt, on the
+  drawn cmfb_dda).** With pair A's gates swapped in both views, the model's DDA units are found
+  by their drain and source and fit with no gain from the nets the model drives, as the
+  schematic fault did by name. The model TIA's .ac loops then lie 27.8 dB under the transistors'
+  at 10 MHz, but its two-tone transient stops at 3.9 ns (timestep too small), and the bench
+  exited on that error before printing the loop figures. Fix: the bench prints the loop closure
+  from the .ac runs, which come first, and then fails on the transient's error.
 
 ## The drawn blocks
 
