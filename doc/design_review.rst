@@ -21,7 +21,7 @@ that covers it with its state now. Figures come from the run named under the tab
      - Zeros placed at the 50-70 MHz crossing give 26-47 deg at tt: the 3.7 MHz output pole was not counted
      - high
      - s1's Rc-Cc zero at 5-40 MHz, s2 wide, the output node as the main pole, loop shape (a) with its phase budget in benches/stb.sp
-     - stb, rows loop_gain_10meg, phase_margin at every corner and temperature: met on the extracted OTA (loop gain 11.8 dB or more, margin 61.0 deg or more, one crossing, gain-reduction margin negative everywhere)
+     - stb, rows loop_gain_10meg, phase_margin at every corner and temperature: met with every block extracted (loop gain 11.7 dB or more, margin 60.8 deg or more, one crossing, gain-reduction margin negative everywhere, -7.9 dB at worst); phase_margin also in signoff/layout.toml
    * - R2
      - OTA with no defined operating point: s1's tail and loads both fixed by mirrors
      - high
@@ -31,7 +31,7 @@ that covers it with its state now. Figures come from the run named under the tab
      - Model without the feedforward transconductor doubles the main device's swing
      - high
      - the feedforward devices M15 and M16 are elements of the model's s3, fitted on the s3 stage bench with o1p and o1n driven apart from o2p and o2n
-     - the model bench: s3 closed in place within 0.06 dB and 0.52 deg at every corner (rows model_agreement, 0.50 dB or less)
+     - the model bench: s3 closed in place within 0.07 dB and 0.54 deg at every corner (row model_agreement, 0.53 dB or less)
    * - R4
      - Feedforward device on its own side's o1: a right-half-plane zero near the crossing
      - high
@@ -41,7 +41,7 @@ that covers it with its state now. Figures come from the run named under the tab
      - Powering the comparator down unbiases the OTA through a shared nb
      - high
      - the comparator's own bias leg ncmp, switched inside offset_comp
-     - cal: power, offset and transimpedance measured after done (power 3.62 mW at tt with the comparator off; offset after calibration 2.85 mV or less)
+     - cal: power, offset and transimpedance measured after done (power 3.61 mW at tt with the comparator off; offset after calibration 2.81 mV or less)
    * - R6
      - Corners missed slow-hot and fast-cold, where Rf and the margins are worst
      - medium
@@ -66,17 +66,17 @@ that covers it with its state now. Figures come from the run named under the tab
      - IM3 near -90 dBc against a -100 dB simulation floor
      - high
      - reltol 1e-6, vntol 1e-9, coherent tones, a 3x run for the slope; the maximum step is 0.1 ns, because 0.2 ns left the floor only 26 dB below the deepest figure
-     - tests/im3_floor_test.tcl (the im3 deck around a linear stand-in) and tests/im3_test.tcl; im3_slope printed (floor -237.6 dBc, 124 dB below the deepest figure, -113.85 dBc; im3_slope 1.98 to 2.12); tests/model_floor_test.tcl (the model deck around its own linear stand-in, floor near -234 dBc)
+     - tests/im3_floor_test.tcl (the im3 deck around a linear stand-in) and tests/im3_test.tcl; im3_slope printed (floor -239.8 dBc, 126 dB below the deepest figure, -113.70 dBc; im3_slope 1.98 to 2.12); tests/model_floor_test.tcl (the model deck around its own linear stand-in)
    * - R11
      - CM loop at 5-15 deg with a 30 dB DDA and a cmc pole at 10-30 MHz
      - high
      - low-gain, resistively loaded DDA with its cmc pole near 100 MHz
-     - row cm_phase_margin at every corner and temperature (78.3 deg or more; the cmc pole is 1.4 to 3.7 times the CM crossing, not 5)
+     - row cm_phase_margin at every corner and temperature, and in signoff/layout.toml (78.6 deg or more; the cmc pole is 1.4 to 3.7 times the CM crossing, not 5)
    * - case 1
      - Extracted rows miss the wiring between the OTA's stages if each stage is extracted alone
      - medium
      - the whole ``ota`` cell is the drawn leaf; its extraction holds o1, o2 and the crossed feedforward nets (below)
-     - every binding row simulates build/extracted/ota.spice through signoff (met at every point, 12 a row)
+     - every binding row simulates the extraction of every drawn block through signoff (met at every point, 12 a row)
    * - case 2
      - The first SAR decision could use a comparison made before the comparator was on
      - high
@@ -91,17 +91,17 @@ that covers it with its state now. Figures come from the run named under the tab
      - The model had no common-mode path, which moves IM3 by up to 6 dB
      - high
      - both sides modelled with their CM nodes (cs, x, y, cmc) and cmfb_dda device by device
-     - the model bench's CM closure: the CM loop gain at 9 and 20 MHz within 0.61 dB of the extracted TIA at every corner
+     - the model bench's CM closure: the CM loop gain at 9 and 20 MHz within 0.60 dB of the extracted TIA at every corner
    * - R14
      - At tt the transistor IM3 is a residue of stage terms that nearly cancel
      - high
      - each stage closed in place, within 0.3 dB and 3 deg, with its contribution printed
-     - the model bench: every stage within 0.06 dB and 0.52 deg at every corner, and IM3 within 0.50 dB of the extracted transistors (row model_agreement). The premise did not hold as stated: at tt and slow, s1 and s3 are of about the same size (-114.7 and -114.0 dBc at tt) and add 35 to 55 deg apart, and the second-order terms acting on the 9, 20, 29 and 38 MHz products raise the IM3 by about 10 dB (doc/model.md)
+     - the model bench: every stage within 0.07 dB and 0.54 deg at every corner, and IM3 within 0.53 dB of the extracted transistors (row model_agreement). The premise did not hold as stated: at tt and slow, s1 and s3 are of about the same size (-114.6 and -113.9 dBc at tt) and add 34 to 56 deg apart, and the second-order terms acting on the 9, 20, 29 and 38 MHz products raise the IM3 by about 10 dB (doc/model.md)
    * - R15
      - An OTA slip planted in a stage schematic never reaches the extracted netlist
      - medium
      - the circuit fault is aimed at cmfb_dda, which stays a schematic; only the layout fault names lvs
-     - faults check: tests/faults/cmfb_bypass_on_cmc.patch (row cm_phase_margin), tests/faults/cmfb_pair_a_swapped.patch (row loop_gain_10meg) and tests/faults/dummy_gate_on_input.patch (lvs of signoff/ota.toml), all caught
+     - faults check: tests/faults/cmfb_bypass_on_cmc.patch (row cm_phase_margin), tests/faults/cmfb_pair_a_swapped.patch (row loop_gain_10meg) and tests/faults/dummy_gate_on_input.patch (lvs of signoff/layout.toml), all caught. Once cmfb_dda was drawn, its two slips became one patch each on its schematic and layout/cmfb_dda.tcl, built with ``make netlists layout``
    * - R16
      - Device probes (@m...[id]) break on the extracted, renumbered OTA
      - medium
@@ -126,7 +126,7 @@ that covers it with its state now. Figures come from the run named under the tab
      - A new locked file fails the lock check until it is copied and included
      - medium
      - signoff/ota.limits.toml copied and included by signoff/ota.toml in the same change
-     - the lock check of ``signoff run`` on both configurations (signoff lock passes against ../shared/lock)
+     - the lock check of ``signoff run`` on both configurations (signoff lock passes against ../shared/lock); ota.limits.toml later became layout.limits.toml, copied and included by signoff/layout.toml in the same change
    * - R21
      - A feedback network scaled for the wide mode takes the OTA's output load away: the loop gain rises about 17 dB near 40 MHz and both loops oscillate
      - high
@@ -153,10 +153,11 @@ that covers it with its state now. Figures come from the run named under the tab
      - in wide mode a shunt of about 460 Ohm from each virtual ground to vcm flattens the feedback factor, with the output R-C at 20 pF and about 140 Ohm; its noise is in the wide noise budget
      - not yet: wide mode (rows wide_phase_margin and wide_noise on stb_wide and noise_wide)
 
-Figures in the table come from `.ci/run` on a clean clone of commit 01e1e86 (``signoff run``
-on signoff/stitia.toml and signoff/ota.toml, with the model, logic and flow benches, and the op
-and ota_ac runs), except the R7 records, which name their own runs. The binding rows read the
-extracted OTA with the other blocks as schematics; op and ota_ac read the stage cells.
+Figures in the table come from ``signoff run --release`` on signoff/stitia.toml and
+signoff/layout.toml on a clean clone of commit 6bc97d6, with every block drawn and extracted,
+except the R7 records, which name their own runs, and the op and ota_ac runs (R2, R4, R16, R18),
+which read the stage cells with ``--schematic``, as ``.ci/run`` runs them, at tt, slow and fast
+on the same clone.
 
 The wiring between the stages
 -----------------------------

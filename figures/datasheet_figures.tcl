@@ -64,8 +64,8 @@ curveplot::draw $figures/noise_density.png "Differential output noise density, e
     {fmin 1e3 fmax 1e8 ymin 1 ymax 1000 ylog 1 yticks {1 10 100 1000} ylabel "nV/rtHz"} \
     $densities {1e4 2.5e6 "10 kHz to 2.5 MHz"}
 
-# Plot the calibration of one mismatch sample
-# signoff runs no fewer than two samples, and sample 2 starts from the larger offset at tt.
+# Plot the calibration of mismatch sample 2
+# signoff runs no fewer than two samples.
 set runs [sim signoff/stitia.toml cal tt $out/cal --samples 2 -j 2 --at temp=27]
 set run [lsearch -inline -glob $runs *sample_2]
 if {$run eq ""} { error "datasheet: no run folder of cal sample 2" }

@@ -65,7 +65,7 @@ proc hook {net x y} {
 }
 
 # Run strip k (0 on the left) on metal1 to the track at height y
-proc sd {inst k net y} {
+proc strip_to_track {inst k net y} {
     lassign [lindex $::strips($inst) $k] x y1 y2
     rect metal1 [expr {$x - 0.115}] [expr {min($y, $y1)}] [expr {$x + 0.115}] [expr {max($y, $y2)}]
     vias $x $y 1 2
@@ -73,12 +73,12 @@ proc sd {inst k net y} {
 }
 
 # Drop strip k onto the supply rail at height y
-proc src {inst k y} {
+proc strip_to_rail {inst k y} {
     vias [lindex $::strips($inst) $k 0] $y 1 2
 }
 
 # Run the gate contact on metal1 to the track at height y
-proc gt {inst net y} {
+proc gate_to_track {inst net y} {
     lassign [lindex $::gate($inst) 0] gx1 gy1 gx2 gy2
     set x [expr {round(($gx1 + $gx2) * 100) / 200.0}]
     rect metal1 [expr {$x - 0.13}] [expr {min($y, $gy1)}] [expr {$x + 0.13}] [expr {max($y, $gy2)}]
@@ -305,27 +305,27 @@ foreach {s input cross pull reset drain_reset pos neg diff gate_net} {
 
     # Row A: input device, source inner on ts, drain outer
     unit nfet_01v8_lvt $input [expr {$s * 4.2}] $line(A) 8 1 bottom
-    sd $input $out $diff $ab($diff)
-    sd $input $in ts $ab(ts)
-    gt $input $gate_net $track(input)
+    strip_to_track $input $out $diff $ab($diff)
+    strip_to_track $input $in ts $ab(ts)
+    gate_to_track $input $gate_net $track(input)
 
     # Row B: cross-coupled NMOS, drain inner on its own output, source outer on the input's drain
     unit nfet_01v8 $cross [expr {$s * 2.5}] $line(B) 2 0.3 bottom
-    sd $cross $in $pos $bc($pos)
-    sd $cross $out $diff $bc(low)
-    gt $cross $neg $ab($neg)
+    strip_to_track $cross $in $pos $bc($pos)
+    strip_to_track $cross $out $diff $bc(low)
+    gate_to_track $cross $neg $ab($neg)
 
     # Row C: reset PMOS on the output, cross-coupled PMOS, reset PMOS on the input's drain
     unit pfet_01v8 $reset [expr {$s * 1.755}] $line(C) 1 0.15 top
     unit pfet_01v8 $pull [expr {$s * 5.34}] $line(C) 2 0.3 top
     unit pfet_01v8 $drain_reset [expr {$s * 8.925}] $line(C) 1 0.15 top
     foreach {inst net} [list $reset $pos $pull $pos $drain_reset $diff] {
-        sd $inst $in $net [expr {$net eq $diff ? $bc(high) : $bc($net)}]
-        src $inst $out [expr {$line(C) - 0.21}]
+        strip_to_track $inst $in $net [expr {$net eq $diff ? $bc(high) : $bc($net)}]
+        strip_to_rail $inst $out [expr {$line(C) - 0.21}]
     }
-    gt $reset clkl $cd(clkl)
-    gt $pull $neg $cd($neg)
-    gt $drain_reset clkl $cd(clkl)
+    gate_to_track $reset clkl $cd(clkl)
+    gate_to_track $pull $neg $cd($neg)
+    gate_to_track $drain_reset clkl $cd(clkl)
 
     # Jumpers: the input's drain from AB to both its BC tracks, and the opposite output through
     # every channel
@@ -338,9 +338,9 @@ foreach {s input cross pull reset drain_reset pos neg diff gate_net} {
 }
 
 # Tail switch, clkl from the gating block and its mirror stub
-sd Mt 0 ts $ab(ts)
-src Mt 1 [expr {$line(A) + 0.21}]
-gt Mt clkl $track(clkl)
+strip_to_track Mt 0 ts $ab(ts)
+strip_to_rail Mt 1 [expr {$line(A) + 0.21}]
+gate_to_track Mt clkl $track(clkl)
 jump clkl 0 $track(clkl) $cd(clkl)
 hook clkl 5.2 $track(clkl)
 
@@ -363,32 +363,32 @@ foreach {s n2 n1 nb no p2 p1 pb po in_net out_net nor opp s_net o_net} {
         set w [expr {$n eq $nb ? 0.42 : ($n eq $no ? 1 : 0.5)}]
         unit nfet_01v8 $n [expr {$s * $x}] $line(D) $w $l bottom
         unit pfet_01v8 $p [expr {$s * $x}] $line(E) 2 0.15 top
-        src $n $in [expr {$line(D) + 0.21}]
+        strip_to_rail $n $in [expr {$line(D) + 0.21}]
     }
 
     # NMOS drains and gates
-    sd $n2 $out $nor $de($nor)
-    sd $n1 $out $nor $de($nor)
-    sd $nb $out $out_net $de($out_net)
-    sd $no $out $o_net $de($o_net)
-    gt $n2 $opp $cd(inner)
-    gt $n1 $out_net $cd($out_net)
-    gt $nb $in_net $cd($in_net)
-    gt $no $nor $cd(outer)
+    strip_to_track $n2 $out $nor $de($nor)
+    strip_to_track $n1 $out $nor $de($nor)
+    strip_to_track $nb $out $out_net $de($out_net)
+    strip_to_track $no $out $o_net $de($o_net)
+    gate_to_track $n2 $opp $cd(inner)
+    gate_to_track $n1 $out_net $cd($out_net)
+    gate_to_track $nb $in_net $cd($in_net)
+    gate_to_track $no $nor $cd(outer)
 
     # PMOS: the series pair from vdd through s to the NOR output, the inverter and the output
-    sd $p2 $in $s_net $de($s_net)
-    sd $p2 $out $nor $de($nor)
-    sd $p1 $in $s_net $de($s_net)
-    src $p1 $out [expr {$line(E) - 0.21}]
-    src $pb $in [expr {$line(E) - 0.21}]
-    sd $pb $out $out_net $de($out_net)
-    src $po $in [expr {$line(E) - 0.21}]
-    sd $po $out $o_net $de($o_net)
-    gt $p2 $opp $et(inner)
-    gt $p1 $out_net $et($out_net)
-    gt $pb $in_net $et($in_net)
-    gt $po $nor $et(outer)
+    strip_to_track $p2 $in $s_net $de($s_net)
+    strip_to_track $p2 $out $nor $de($nor)
+    strip_to_track $p1 $in $s_net $de($s_net)
+    strip_to_rail $p1 $out [expr {$line(E) - 0.21}]
+    strip_to_rail $pb $in [expr {$line(E) - 0.21}]
+    strip_to_track $pb $out $out_net $de($out_net)
+    strip_to_rail $po $in [expr {$line(E) - 0.21}]
+    strip_to_track $po $out $o_net $de($o_net)
+    gate_to_track $p2 $opp $et(inner)
+    gate_to_track $p1 $out_net $et($out_net)
+    gate_to_track $pb $in_net $et($in_net)
+    gate_to_track $po $nor $et(outer)
 
     # Merge the inverter's two drain pads, which lie closer than the metal1 spacing
     set xn [lindex $::strips($nb) $out 0]
@@ -429,13 +429,13 @@ foreach {inst k net y} {
     Mn1 1 pd 13.3  Mnoff 1 nd 12.5  Mpass 0 ncmp 11.7  Mpass 1 nd 12.5
     Msw 0 dsw 10.9  Msw 1 ncmp 11.7  Mdn 1 dsw 10.9
     Mpd 1 pd 13.3  Mpoff 0 pd 13.3
-} { sd $inst $k $net $y }
+} { strip_to_track $inst $k $net $y }
 foreach {inst net y} {
     Mn1 nd 4.0  Mnoff enb 3.2  Mpass enq 2.4  Msw enq 2.4  Mdn ncmp 1.6
     Mpd pd 24.2  Mpoff enq 25.0
-} { gt $inst $net $y }
-foreach {inst k} {Mn1 0 Mnoff 0 Mdn 0} { src $inst $k [expr {$bias_n + 0.21}] }
-foreach {inst k} {Mpd 0 Mpoff 1} { src $inst $k [expr {$bias_p - 0.21}] }
+} { gate_to_track $inst $net $y }
+foreach {inst k} {Mn1 0 Mnoff 0 Mdn 0} { strip_to_rail $inst $k [expr {$bias_n + 0.21}] }
+foreach {inst k} {Mpd 0 Mpoff 1} { strip_to_rail $inst $k [expr {$bias_p - 0.21}] }
 rail [expr {$bias_n + 0.21}] -28.8 $vss_left {Mn1 Mnoff Mpass Msw Mdn}
 rail [expr {$bias_p - 0.21}] -28.8 $vdd_left {Mpd Mpoff}
 
@@ -454,19 +454,19 @@ foreach {col n p wp} {0 Mng1 Mpg2 4  1 Mng2 Mpg1 4  2 Mne2 Mpe2 2  3 Mne1 Mpe1 2
     set x [lindex $column $col]
     unit nfet_01v8 $n $x $gate_n 1 0.15 bottom
     unit pfet_01v8 $p $x $gate_p $wp 0.15 top
-    src $n 0 [expr {$gate_n + 0.21}]
+    strip_to_rail $n 0 [expr {$gate_n + 0.21}]
 }
 # clkl's track runs on into the core, to the tail switch
 set clkl $track(clkl)
 foreach {inst k net y} [list \
     Mng1 1 clkl $clkl  Mng2 1 clkl $clkl  Mne2 1 enq 85.65  Mne1 1 enb 84.05  Mnc1 1 clkb 83.25 \
     Mpg2 0 ng1 86.45  Mpg2 1 clkl $clkl  Mpg1 0 ng1 86.45  Mpe2 1 enq 85.65  Mpe1 1 enb 84.05 \
-    Mpc1 1 clkb 83.25] { sd $inst $k $net $y }
-foreach {inst k} {Mpg1 1 Mpe2 0 Mpe1 0 Mpc1 0} { src $inst $k [expr {$gate_p - 0.21}] }
+    Mpc1 1 clkb 83.25] { strip_to_track $inst $k $net $y }
+foreach {inst k} {Mpg1 1 Mpe2 0 Mpe1 0 Mpc1 0} { strip_to_rail $inst $k [expr {$gate_p - 0.21}] }
 foreach {inst net y} {
     Mng1 clkb 77.0  Mng2 enb 77.8  Mne2 enb 77.8  Mne1 en 78.6  Mnc1 clk 79.4
     Mpg2 enb 94.9  Mpg1 clkb 95.7  Mpe2 enb 94.9  Mpe1 en 94.1  Mpc1 clk 93.3
-} { gt $inst $net $y }
+} { gate_to_track $inst $net $y }
 rail [expr {$gate_n + 0.21}] -28.8 $vss_left {Mng1 Mng2 Mne2 Mne1 Mnc1}
 rail [expr {$gate_p - 0.21}] -28.8 $vdd_left {Mpg2 Mpg1 Mpe2 Mpe1 Mpc1}
 

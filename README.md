@@ -51,74 +51,103 @@ The [datasheet](doc/datasheet.md) describes the whole TIA. The blocks have their
 
 ## Results
 
-All figures below come from one run: `.ci/run` on a clean clone of commit 01e1e86
-(2026-12-22). Its `signoff run signoff/stitia.toml` ended **SIGNOFF PASS**. Its
-`signoff run signoff/ota.toml` ended **SIGNOFF OPEN**, with one row on the pending list for a
-reason in the tool (below). Every transistor figure is **extracted**: the OTA is the drawn cell
-(layout/ota.tcl), extracted with its wiring capacitance, and the other blocks are their
-schematics (xschem leaf cells with junction areas and estimated wire loads). "Worst" is over the
-corners the row runs: tt (1.8 V), slow (ss, 1.62 V, res and cap high), fast (ff, 1.98 V, res
-and cap low) and the project's own fast_high_passives (ff, 1.98 V, res and cap high), each at
--40, 27 and 85 C where the row says so, and over 8 fixed-seed mismatch samples a corner (tt at
-27 C, slow at -40 C, fast at 85 C) for the offset rows. The full table, with min, typical and
-max, is in the [datasheet](doc/datasheet.md).
+All figures below come from one run: `signoff run signoff/layout.toml --release` and `signoff
+run signoff/stitia.toml --release` on a clean clone of commit 6bc97d6 (2026-12-22), with an empty
+HOME and a read-only copy of the shared folder beside it. Both ended **SIGNOFF PASS**, with
+nothing pending. Every transistor figure is **extracted**: every analog block (ota, cmfb_dda,
+bias, offset_dac, offset_comp) is its drawn cell, extracted with its wiring capacitance, and Rf,
+Cf, Cin and Rin are the kit's devices. "Worst" is over the corners the row runs: tt (1.8 V),
+slow (ss, 1.62 V, res and cap high), fast (ff, 1.98 V, res and cap low) and the project's own
+fast_high_passives (ff, 1.98 V, res and cap high), each at -40, 27 and 85 C where the row says
+so, and over 8 fixed-seed mismatch samples a corner (tt at 27 C, slow at -40 C, fast at 85 C)
+for the offset rows. The full table, with min, typical and max, is in the
+[datasheet](doc/datasheet.md).
 
 | row | limit | tt, 27 C | worst | where | state |
 |---|---|---|---|---|---|
-| loop gain at 10 MHz | >= 6 dB | 16.1 dB | 11.8 dB | fast_high_passives, 85 C | met (extracted) |
-| phase margin | >= 50 deg | 72.7 deg | 61.0 deg | fast, 85 C | met (extracted) |
-| phase margin in signoff/ota.toml | >= 50 deg | 72.7 deg | 61.0 deg | fast, 85 C | figure met (extracted); open as a tool row (signoff/pending) |
-| CM loop phase margin | >= 45 deg | 85.6 deg | 78.3 deg | fast, -40 C | met (extracted) |
-| IM3 at 1 MHz, 50 uA tones at 10 and 19 MHz | <= -55 dBc | -108.6 dBc | -92.9 dBc | fast_high_passives, 85 C | met (extracted) |
+| loop gain at 10 MHz | >= 6 dB | 16.1 dB | 11.7 dB | fast_high_passives, 85 C | met (extracted) |
+| phase margin | >= 50 deg | 72.5 deg | 60.8 deg | fast, 85 C | met (extracted) |
+| phase margin, every block drawn (signoff/layout.toml) | >= 50 deg | 72.5 deg | 60.8 deg | fast, 85 C | met (extracted) |
+| gain-reduction margin (printed by stb) | printed | -11.3 dB | -7.9 dB | fast_high_passives, -40 C | printed (extracted) |
+| CM loop phase margin | >= 45 deg | 86.0 deg | 78.6 deg | fast, -40 C | met (extracted) |
+| CM loop phase margin, every block drawn (signoff/layout.toml) | >= 45 deg | 86.0 deg | 78.6 deg | fast, -40 C | met (extracted) |
+| IM3 at 1 MHz, 50 uA tones at 10 and 19 MHz | <= -55 dBc | -108.5 dBc | -92.8 dBc | fast_high_passives, 85 C | met (extracted) |
 | IM3 slope, 3x run (2 +- 0.3) | printed | 2.05 dB/dB | 1.98 / 2.12 | slow -40 C / fast -40 C | printed |
-| model IM3 against the transistors | <= 3 dB | 0.35 dB | 0.50 dB | slow, -40 C | met (model against extracted) |
-| noise, 10 kHz-2.5 MHz | <= 70 uV rms | 43.5 uV | 55.2 uV | fast_high_passives, 85 C | met (extracted) |
-| offset after calibration (8 samples a corner) | <= 10 mV | 2.59 mV (worst of 8) | 2.85 mV | slow, sample 8 | met (extracted) |
-| offset before calibration (beside it) | printed | 8.31 mV (worst of 8) | 8.65 mV | fast, sample 3 | printed |
-| power after calibration | <= 5 mW | 3.62 mW | | tt only | met (extracted) |
+| model IM3 against the transistors | <= 3 dB | 0.36 dB | 0.53 dB | slow, -40 C | met (model against extracted) |
+| noise, 10 kHz-2.5 MHz | <= 70 uV rms | 43.5 uV | 55.3 uV | fast_high_passives, 85 C | met (extracted) |
+| offset after calibration (8 samples a corner) | <= 10 mV | 2.81 mV (worst of 8) | 2.81 mV | tt, sample 1 | met (extracted) |
+| offset before calibration (beside it) | printed | 6.81 mV (worst of 8) | 6.90 mV | fast, sample 7 | printed |
+| power after calibration | <= 5 mW | 3.61 mW | | tt only | met (extracted) |
 | transimpedance, typical | 3.8-4.2 kOhm | 3.981 kOhm | | tt only | met (extracted) |
 | transimpedance, every corner | 3.2-4.9 kOhm | 3.981 kOhm | 3.349 / 4.615 kOhm | fast -40 C / slow 85 C | met (extracted) |
-| output CM (the project's own row) | 0.45-0.55 V | 0.495 V | 0.473 V | fast_high_passives, 85 C | met (extracted) |
+| output CM (the project's own row) | 0.45-0.55 V | 0.495 V | 0.474 V | fast_high_passives, 85 C | met (extracted) |
 | logic bench failures | 0 | 0 | | no SPICE corner | met (RTL, Icarus) |
 | outputs unknown after reset | 0 | 0 | | no SPICE corner | met (RTL, Icarus) |
 | setup slack, 5% derate | >= 0 ns | | 96.25 ns | ss_n40C_1v60 | met (routed, OpenSTA at four corners) |
 | hold slack, 5% derate | >= 0 ns | | 0.169 ns | ff_n40C_1v95 | met (routed, OpenSTA at four corners) |
 | routing, DRC and DRV violations | 0 | | 0 | | met (stock OpenROAD flow) |
-| stretch: IM3 | <= -62 dBc | -108.6 dBc | -92.9 dBc | fast_high_passives, 85 C | met (stretch, gates nothing) |
-| stretch: noise | <= 45 uV rms | 43.5 uV | 55.2 uV | fast_high_passives, 85 C | missed at 6 of 12 points (stretch, gates nothing) |
+| stretch: IM3 | <= -62 dBc | -108.5 dBc | -92.8 dBc | fast_high_passives, 85 C | met (stretch, gates nothing) |
+| stretch: noise | <= 45 uV rms | 43.5 uV | 55.3 uV | fast_high_passives, 85 C | missed at 6 of 12 points (stretch, gates nothing) |
+
+The gain-reduction margin is the loop gain where the phase first passes -180 deg (between 210
+and 300 MHz), so -7.9 dB is a gain margin of 7.9 dB. It is least at fast_high_passives, -40 C,
+where the loop also crosses 0 dB at 80 MHz, against 41 MHz at tt, 27 C. Above about 30 MHz the
+loop is nearly flat (about 4 dB an octave), because s1's Rc-Cc zero, Rin's zero with Cin and the
+feedforward path hold it up there. Cold adds about 2.5 dB to it (at 40 MHz, tt reads 2.8 dB at
+-40 C and 0.3 dB at 27 C), because every stage's gm rises at its fixed current, and the high
+resistor corner adds about 1.3 dB more (fast, -40 C: 2.5 dB; fast_high_passives, -40 C: 3.8 dB)
+through Rc, which sets s1's gain above its zero. On a slope that shallow, 3.5 dB moves the
+crossing by a factor of two, and lifts the loop at the -180 deg point by 3.4 dB
+([doc/ota.md](doc/ota.md)). No row reads this margin.
 
 The model row compares the Verilog-A model (model/, [doc/model.md](doc/model.md)) with the
 extracted transistor TIA at each corner's own temperature (tt 27 C, slow -40 C, fast and
-fast_high_passives 85 C). The same bench closes the model's loop gain against the extracted TIA
-within 0.13 dB and 0.12 deg at 10 and 19 MHz, its common-mode loop gain within 0.61 dB at 9 and
-20 MHz, and every stage in place within 0.06 dB and 0.52 deg.
+fast_high_passives 85 C). Its stage fits use the OTA's stage cells, which are schematics inside
+the drawn `ota`, so signoff prints the row as met on the schematic, and the drawn cmfb_dda,
+whose units the bench finds by their nets. The same bench closes the model's loop gain against
+the extracted TIA within 0.13 dB and 0.12 deg at 10 and 19 MHz, its common-mode loop gain within
+0.60 dB at 9 and 20 MHz, and every stage in place within 0.07 dB and 0.54 deg.
 
-The drawn OTA passes the kit's KLayout DRC deck and Magic's rules with no error, and netgen
-matches it to spice/ota.spice (`signoff run signoff/ota.toml`, same run). It measures
-39,940 um2 (ota.area_um2, 147 x 272 um with its supply rails) and carries 2,665 fF of extracted
-wiring capacitance (ota.wiring_fF). The routed calibration logic is in
-[doc/figures/stitia_cal_layout.png](doc/figures/stitia_cal_layout.png).
+Every block passes the kit's KLayout DRC deck and Magic's rules with no error, matches its
+schematic in netgen, and has a LEF abstract that signoff's lef check passes (same run):
+
+| block | area (um2) | wiring capacitance (fF) |
+|---|---|---|
+| ota | 39,940 | 2,665 |
+| cmfb_dda | 4,457 | 338 |
+| bias | 4,547 | 413 |
+| offset_dac | 11,357 | 1,337 |
+| offset_comp | 11,255 | 685 |
+
+![drawn blocks](doc/figures/blocks_layout.png)
+
+The picture shows the drawn blocks to scale (`make pictures`). The routed calibration logic is
+in [doc/figures/stitia_cal_layout.png](doc/figures/stitia_cal_layout.png).
 
 Five planted faults are caught, each a patch applied to a copy (tests/faults/):
 
 | fault | caught by |
 |---|---|
-| cmfb_dda's bypass capacitor on cmc (schematic) | row cm_phase_margin |
-| cmfb_dda's pair A with its gate labels swapped (schematic; moves the model's loop-gain closure by 19 dB) | row loop_gain_10meg |
-| the input pair's dummy gates on inp (layout/ota.tcl) | LVS of signoff/ota.toml |
+| cmfb_dda's bypass capacitor on cmc (schematic and layout) | row cm_phase_margin |
+| cmfb_dda's pair A with its gates swapped (schematic and layout; moves the model's loop-gain closure from -0.13 to -27.8 dB at tt) | row loop_gain_10meg |
+| the input pair's dummy gates on inp (layout/ota.tcl) | LVS of signoff/layout.toml |
 | stitia_cal keeps the trial bit when cmp is 1 (RTL) | row logic_bench |
 | stitia_cal's done flop left out of reset (RTL) | row logic_reset |
 
-signoff/ota.toml stays open on one row. signoff fails its phase_margin row because bias,
-cmfb_dda, offset_dac and offset_comp have no layout, although the row names the drawn `ota` and
-the plan lists those blocks as schematics. The figure itself is met on the extracted OTA, and
-row phase_margin of signoff/stitia.toml holds it on the same netlist. The row stands in
-signoff/pending with a reason that starts with 'tool:'.
+On the pair-A copy the model bench prints its loop closure and then fails, because the model's
+two-tone transient does not converge with the swapped pair's fits (notes/failures.md); that
+figure comes from `signoff sim signoff/stitia.toml model --corner tt` on a patched copy of the
+same design.
+
+signoff/pending holds no row of either configuration. It lists the parts of the plan that are
+not built yet: the wide mode (rgc, mode_sw, stitia_wide and its benches, the logic's wide input,
+and the review's findings R21-R25 that its rows will cover) and the whole TIA as one drawn macro.
 
 The offsets at tt are the worst of the 8 mismatch samples at tt. The corner crossings
 (doc/crossings.md), stb at low bias (doc/stb_low_bias.md), the blocker recovery
 (doc/blocker_recovery.md) and the model's IM3 against blocker offset (doc/model_sweeps.md) are
-recorded runs outside CI, each naming its run.
+recorded runs outside CI, each naming its run; they were made before the blocks other than the
+OTA were drawn.
 
 ## Commands
 

@@ -52,12 +52,14 @@ at each corner in this order:
 1. The extracted transistor TIA runs first: its operating point, Tian's loop gains from 9 to
    20 MHz, Zt from 1 to 19 MHz and the two-tone transient at 1x. The nets of every stage are
    recorded through the transient.
-2. Each stage cell (ota_s1, ota_s2, ota_s3, cmfb_dda) is placed alone with every net of the
-   table above forced to the TIA's operating point. Each device is swept over an 11 x 11 grid of
+2. Each stage cell (the schematics ota_s1, ota_s2 and ota_s3, and the drawn cmfb_dda) is
+   placed alone with every net of the table above forced to the TIA's operating point. Each device is swept over an 11 x 11 grid of
    the two of its nets that follow the TIA (a device with its gate on a bias reference and its
    source on a supply over its drain alone). Each net spans four times its peak swing in the 1x
-   run, between 10 and 150 mV, so that the 3x run stays inside. Its current is read at the device and fitted to all terms up to seventh order,
-   of which those up to third order are kept.
+   run, between 10 and 150 mV, so that the 3x run stays inside. Its current is read at the device
+   and fitted to all terms up to seventh order, of which those up to third order are kept. In
+   the drawn cmfb_dda the device is the sum of the units that extraction gives it (fingers and
+   mult copies, renumbered), found by their drain and source.
 3. The same bench drives each forced net in turn in .ac at 1 kHz and 10 MHz. The conductance
    matrix gives Rb1, Rc, Rb2, RL1 and RL2, and the capacitance matrix (the imaginary part over
    w at 10 MHz) gives the transcap elements.
@@ -99,26 +101,27 @@ once with those terms set to zero, read -119.2 dBc against -108.9 dBc.
 
 ## Figures
 
-The closure and agreement figures come from the model bench in `.ci/run` on a clean clone of
-commit 01e1e86 (2026-12-22), at each corner of row model_agreement (tt 27 C, slow -40 C, fast
-85 C, fast_high_passives 85 C). `make model-sweeps` on the same commit, which runs the model
-bench at each corner first, printed the same figures, and its record is doc/model_sweeps.md.
+The closure and agreement figures come from the model bench in `signoff run
+signoff/stitia.toml --release` on a clean clone of commit 6bc97d6 (2026-12-22), with every block
+drawn and extracted, at each corner of row model_agreement (tt 27 C, slow -40 C, fast 85 C,
+fast_high_passives 85 C). The sweeps of doc/model_sweeps.md were made earlier, on commit
+01e1e86, with only the OTA drawn.
 
 The linear part against the extracted stb (model minus transistor):
 
 | corner | loop gain at 10 MHz, transistors | error at 10 MHz | error at 19 MHz | CM loop gain error at 9 MHz | at 20 MHz |
 |---|---|---|---|---|---|
-| tt | 16.14 dB | -0.13 dB, -0.02 deg | -0.13 dB, +0.10 deg | +0.54 dB | -0.17 dB |
-| slow | 17.21 dB | -0.13 dB, +0.01 deg | -0.13 dB, +0.09 deg | +0.50 dB | +0.03 dB |
-| fast | 14.92 dB | -0.11 dB, -0.09 deg | -0.12 dB, +0.06 deg | +0.61 dB | -0.18 dB |
-| fast_high_passives | 11.78 dB | -0.10 dB, -0.12 deg | -0.11 dB, +0.04 deg | +0.47 dB | -0.25 dB |
+| tt | 16.08 dB | -0.12 dB, -0.02 deg | -0.13 dB, +0.10 deg | +0.54 dB | -0.17 dB |
+| slow | 17.14 dB | -0.13 dB, 0.00 deg | -0.13 dB, +0.09 deg | +0.50 dB | +0.04 dB |
+| fast | 14.87 dB | -0.11 dB, -0.09 deg | -0.12 dB, +0.05 deg | +0.60 dB | -0.19 dB |
+| fast_high_passives | 11.74 dB | -0.10 dB, -0.12 deg | -0.11 dB, +0.04 deg | +0.47 dB | -0.25 dB |
 
 The in-place closure, driven with both tones (model against transistor stage, 1 MHz current):
 
 | corner | s1 | s2 | s3 | cmfb_dda |
 |---|---|---|---|---|
-| tt | -0.01 dB, +0.12 deg | -0.02 dB, +0.02 deg | +0.01 dB, +0.20 deg | +0.03 dB, -0.01 deg |
-| slow | +0.02 dB, +0.03 deg | -0.01 dB, +0.04 deg | +0.06 dB, -0.52 deg | +0.05 dB, -0.01 deg |
+| tt | -0.01 dB, +0.12 deg | -0.02 dB, +0.02 deg | +0.01 dB, +0.19 deg | +0.03 dB, -0.01 deg |
+| slow | +0.02 dB, +0.03 deg | -0.01 dB, +0.04 deg | +0.07 dB, -0.54 deg | +0.05 dB, -0.01 deg |
 | fast | -0.02 dB, +0.07 deg | -0.06 dB, +0.01 deg | +0.03 dB, +0.28 deg | +0.01 dB, -0.01 deg |
 | fast_high_passives | 0.00 dB, +0.07 deg | -0.05 dB, +0.01 deg | +0.01 dB, -0.16 deg | +0.01 dB, 0.00 deg |
 
@@ -127,26 +130,27 @@ phase against their sum):
 
 | corner | transistors | model | im3_error_db | im3_slope | s1 | s2 | s3 | sum of the stages |
 |---|---|---|---|---|---|---|---|---|
-| tt | -108.63 dBc | -108.98 dBc | 0.35 | 2.05 | -114.7 dBc, +26 deg | -127.8 dBc, +29 deg | -114.0 dBc, -30 deg | -108.6 dBc |
-| slow | -110.27 dBc | -110.77 dBc | 0.50 | 2.00 | -117.2 dBc, +18 deg | -135.0 dBc, +26 deg | -115.2 dBc, -17 deg | -110.1 dBc |
-| fast | -94.11 dBc | -94.02 dBc | 0.09 | 2.02 | -97.5 dBc, +9 deg | -108.9 dBc, +19 deg | -107.1 dBc, -47 deg | -94.1 dBc |
-| fast_high_passives | -92.85 dBc | -92.64 dBc | 0.22 | 2.03 | -95.3 dBc, +9 deg | -107.6 dBc, +16 deg | -107.4 dBc, -65 deg | -92.8 dBc |
+| tt | -108.49 dBc | -108.85 dBc | 0.36 | 2.05 | -114.6 dBc, +26 deg | -127.7 dBc, +29 deg | -113.9 dBc, -30 deg | -108.4 dBc |
+| slow | -110.10 dBc | -110.63 dBc | 0.53 | 2.00 | -117.0 dBc, +17 deg | -134.8 dBc, +26 deg | -115.1 dBc, -16 deg | -109.9 dBc |
+| fast | -94.05 dBc | -93.97 dBc | 0.08 | 2.04 | -97.4 dBc, +9 deg | -108.8 dBc, +19 deg | -107.1 dBc, -47 deg | -94.1 dBc |
+| fast_high_passives | -92.82 dBc | -92.60 dBc | 0.22 | 2.03 | -95.2 dBc, +9 deg | -107.5 dBc, +16 deg | -107.4 dBc, -65 deg | -92.8 dBc |
 
 cmfb_dda contributes below -180 dBc at every corner. At tt and slow, s1 and s3 are of about the
-same size and add 35 to 55 deg apart, so the IM3 there is not a residue of terms that cancel. At
+same size and add 34 to 56 deg apart, so the IM3 there is not a residue of terms that cancel. At
 the fast corners s1 leads by 10 dB. Across tone offsets the model stays within 0.5 dB of the
 transistor TIA at every point where both ran (5, 10 and 30 MHz, doc/model_sweeps.md).
 
 ![IM3 at 1 MHz against blocker offset, model and extracted transistors](figures/im3_offset.png)
 
-The planted fault tests/faults/cmfb_pair_a_swapped.patch (cmfb_dda's pair A with its gate
-labels swapped) is caught by row loop_gain_10meg, which read -0.2 to 4.7 dB at tt and 5.7 dB at
-fast, 27 C, in `signoff sim signoff/stitia.toml stb` on a patched copy. The model bench on the
-same copy at tt found the outputs' common mode at 71 mV. The model, whose DDA keeps the intended
-connections, read a loop gain at 10 MHz of -17.8 dB against the transistors' 1.4 dB
-(lin_lg10_err_db -19.2 dB in place of -0.13 dB, lin_cm9_err_db +18.5 dB in place of +0.54 dB),
-and its two-tone run stopped with a time step too small, so the bench exited with an error and
-printed no IM3.
+The planted fault tests/faults/cmfb_pair_a_swapped.patch (cmfb_dda's pair A with its gates
+swapped, in the schematic and in the drawn cell) is caught by row loop_gain_10meg, which read
+-0.2 to 4.6 dB at tt in `signoff sim signoff/stitia.toml stb` on a patched copy. The model bench on
+a patched copy of the same design at tt finds the swapped pair's units by their drains and
+sources, as before by name, so its fits see no gain from the nets the model drives. The model's
+loop gain at 10 MHz read -26.5 dB against the transistors' 1.3 dB (lin_lg10_err_db -27.8 dB in
+place of -0.13 dB, lin_cm9_err_db +18.8 dB in place of +0.54 dB). Its two-tone run then stopped
+with a time step too small, so the bench printed the loop closure and exited with an error,
+with no IM3.
 
 ## Running it
 
@@ -155,7 +159,7 @@ corner with
 
     signoff sim signoff/stitia.toml model --corner tt
 
-A corner takes 4 to 5 minutes on one core, most of it the transistor two-tone run. The run
+A corner takes 5 to 7 minutes on one core, most of it the transistor two-tone run. The run
 folder keeps coefficients.spice, every deck and its log. `make model-sweeps` runs the bench at
 each corner and then IM3 against tone offset on the model (tones at f and 2f - 1 MHz, f from 3
 to 100 MHz), with transistor points at 5, 10 and 30 MHz, into doc/model_sweeps.md and

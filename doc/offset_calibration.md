@@ -1,11 +1,12 @@
 # stitia: offset comparator and power-up calibration (datasheet)
 
-Blocks: `offset_comp` (xschem/offset_comp.sch), `stitia_cal` (rtl/stitia_cal.sv). Benches:
-`comp` (benches/comp.sp, the comparator alone) and `cal` (benches/cal.sp, the whole TIA with
-the logic in Icarus). The figures of the sections below are from the schematics of the first landing (estimated
-wire loads, junction areas), in ngspice with the kit's models, and name the command that made
-them; the section "With the drawn OTA" gives the cal figures of the current design, with the OTA
-extracted.
+Blocks: `offset_dac` (xschem/offset_dac.sch, layout/offset_dac.tcl), `offset_comp`
+(xschem/offset_comp.sch, layout/offset_comp.tcl), `stitia_cal` (rtl/stitia_cal.sv). Benches:
+`dac` (benches/dac.sp), `comp` (benches/comp.sp, the comparator alone) and `cal` (benches/cal.sp,
+the whole TIA with the logic in Icarus). Most figures of the sections below are from the
+schematics of the first landing (estimated wire loads, junction areas), in ngspice with the
+kit's models, and name the command that made them. The layout sections and the section "With
+every block drawn" give the figures of the current design, every block extracted.
 
 ## Function
 
@@ -28,7 +29,8 @@ which raises V(outp)-V(outn) by Rf times the difference:
     Vod = Rf (I_vgn - I_vgp) = 2 kOhm x (2 code - 63) x 0.40 uA
 
 This gives an LSB of 1.6 mV, +-50.4 mV at codes 63 and 0, and +0.8 mV at code 32. The DAC draws
-25 uA from vdd, and its inverters draw none when static. A unit (W=2 L=14, 28 um2) has a sigma
+25 uA from vdd through its units and 10 uA through the pdac diode, and its inverters draw none
+when static. A unit (W=2 L=14, 28 um2) has a sigma
 of about 0.8%, so the 31 to 32 step has a sigma of about 6% of an LSB.
 
 The DAC holds the diodes of its own mirrors, and the bias cell feeds them: 10 uA drawn from pdac
@@ -57,10 +59,10 @@ through 50 Ohm) into two 2 kOhm kit resistors (Rf's device) to a 0.5 V node. A c
 lifts V(vgp) there and lowers V(outp) in the TIA, so the testbench reads the output offset as
 V(vgn) - V(vgp), 20 ns before each step. benches/dac_dnl.tcl takes the end-point LSB (signed,
 positive when a higher code raises V(outp)-V(outn)), DNL and INL against that line, and the
-net common-mode current at code 32. At tt it reads an LSB of 1.635 mV, a span of 103 mV, 0.82 mV
-at code 32, DNL and INL under 0.001 LSB and -0.26 uA of common-mode current
-(`signoff sim signoff/stitia.toml dac --corner tt` on the netlists of commit 7aa5c55, nominal
-devices).
+net common-mode current at code 32. On the drawn cells at tt it reads an LSB of 1.635 mV, a span
+of 103 mV, 0.82 mV at code 32, DNL and INL under 0.001 LSB and -0.26 uA of common-mode current
+(`signoff sim signoff/stitia.toml dac --corner tt` on a clean clone of commit 6bc97d6, nominal
+devices). Its idac_ua (35.5 uA) now holds the pdac diode's 10 uA, which the DAC cell draws.
 
 ## offset_comp
 
@@ -134,7 +136,7 @@ in a column on the left. Extracted, xa and xb carry 68.1 and 67.8 fF and the lat
 12.00 and 11.95 fF.
 
 Figures of `comp` on the extracted cell at tt (`signoff sim signoff/stitia.toml comp --corner tt`
-on commit daca962, nominal devices): offset 0.00 mV and hysteresis 0.50 mV (the ramp's step),
+on commit 6bc97d6, nominal devices): offset 0.00 mV and hysteresis 0.50 mV (the ramp's step),
 kickback 0.20 mV, decision 3.96 ns, preamp gain 9.1, 59.2 uA on and 0.043 uA off. At fast the
 extracted comparator reads an offset of -0.15 mV and about 0.4 mV of hysteresis on a 0.1 mV ramp
 (a scratch copy of the deck, not kept), against -0.10 and 0.1 mV on the schematic: the previous
@@ -245,32 +247,34 @@ pins, Zt from the settled step, power from the supply current) have known-answer
 synthetic circuit: `tclsh tests/run.tcl cal_meas` (peaks of unequal size in both orders, a run
 that never finishes and a run cut short must fail).
 
-## With the drawn OTA
+## With every block drawn
 
-The cal testbench run by `signoff run signoff/stitia.toml` in `.ci/run` on a clean clone of
-commit 6d64170: the OTA extracted from its layout, the other blocks as schematics, and cmfb_dda
-with its later load (doc/ota.md). 8 fixed-seed samples at each corner, at its own temperature
-(tt 27 C, slow -40 C, fast 85 C).
+The cal testbench run by `signoff run signoff/stitia.toml --release` on a clean clone of commit
+6bc97d6: every block (ota, cmfb_dda, bias, offset_dac, offset_comp) extracted from its layout.
+8 fixed-seed samples at each corner, at its own temperature (tt 27 C, slow -40 C, fast 85 C).
+Each extracted DAC unit and comparator finger draws its own mismatch, where the schematic gave
+one draw to all the units of a device, so these samples are other draws than the earlier runs'.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| offset_before_mv, samples | 0.84 to 8.31 | 1.35 to 8.02 | 0.81 to 8.65 | printed |
-| offset_after_mv, samples | 0.02 to 2.59 | 0.03 to 2.85 | 0.20 to 2.26 | 10 |
+| offset_before_mv, samples | 0.00 to 6.81 | 0.14 to 6.66 | 0.32 to 6.90 | printed |
+| offset_after_mv, samples | 0.00 to 2.81 | 0.12 to 2.67 | 0.05 to 1.86 | 10 |
+| code, samples | 27 to 36 | 28 to 36 | 26 to 36 | |
 | zt_kohm at -40 / 27 / 85 C | 3.889 / 3.981 / 4.076 | 4.389 / 4.496 / 4.615 | 3.349 / 3.423 / 3.484 | 3.8-4.2 (tt), 3.2-4.9 |
 | vocm_v at -40 / 27 / 85 C | 0.507 / 0.495 / 0.485 | 0.511 / 0.499 / 0.488 | 0.506 / 0.495 / 0.487 | 0.45-0.55 |
-| power_mw (comparator off) | 3.62 | | | 5 (tt) |
+| power_mw (comparator off) | 3.61 | | | 5 (tt) |
 
 ![cal run](figures/cal_transient.png)
 
-The figure shows tt, 27 C, mismatch sample 2 (8.22 mV before, code 27, 0.21 mV after), with
-V(outp)-V(outn) in mV on top and the code and cmp_en below. It comes from the cal_wave.txt of
-`signoff sim signoff/stitia.toml cal --corner tt --samples 2 --at temp=27`, run by
-figures/datasheet_figures.tcl on a clean clone of commit 7aa5c55 with the datasheet's scripts
-added, and is drawn by `tclsh figures/cal_plot.tcl cal_wave.txt OUT.png caption`.
+The figure shows tt, 27 C, mismatch sample 2 (0.24 mV before, code 31, 1.48 mV after), with
+V(outp)-V(outn) in mV on top and the code and cmp_en below. The first decision, at code 32,
+found the output above zero, so the search ends one LSB below, within an LSB of zero. It comes
+from the cal_wave.txt of `signoff sim signoff/stitia.toml cal --corner tt --samples 2 --at
+temp=27`, run by `make datasheet` on a clean clone of commit 6bc97d6, and is drawn by `tclsh
+figures/cal_plot.tcl cal_wave.txt OUT.png caption`.
 
 ## Not done
 
-- offset_comp, offset_dac and bias are not drawn: they are schematics with estimated wire loads.
 - The comparator's noise is an estimate from .noise of the preamp alone (above); the latch's
   noise and the decision's dither near the trip point are not simulated.
 - Kickback is shown through 500 Ohm; the TIA's own output impedance at the clock's harmonics is

@@ -8,8 +8,9 @@ feedforward transconductor in s3. Reference: "Analysis and Design of Highly Line
 Filters for SAW-Less FDD Receivers" (doctoral thesis, Pavia, 2019), chapter 2, eq. 2.6-2.9 and
 section 2.3.1.
 
-The OTA is drawn (layout/ota.tcl) and every binding figure below reads its extraction, with the
-other blocks as schematics; figures that need the stage cells say "schematic".
+The OTA and cmfb_dda are drawn (layout/ota.tcl, layout/cmfb_dda.tcl), like every other block of
+the TIA, and every binding figure below reads their extraction; figures that need the stage
+cells say "schematic".
 
 ## Ports and levels
 
@@ -98,7 +99,7 @@ vertical axis with the p side (inp, o1p, o2p, outp) on the left:
 
 The cell measures 39,940 um2 (ota.area_um2; 147 x 272 um with the rails) and carries 2,665 fF
 of extracted wiring capacitance (ota.wiring_fF), from `signoff run signoff/layout.toml
---release` on a clean clone of commit daca962. It passes the kit's KLayout DRC deck and Magic's
+--release` on a clean clone of commit 6bc97d6. It passes the kit's KLayout DRC deck and Magic's
 rules with no error, and netgen matches it to spice/ota.spice. signoff extracts capacitance
 only (parasitics = "c"), and every binding row simulates that extraction.
 
@@ -119,11 +120,11 @@ lowers the Rc-Cc zero from about 38 to 36 MHz. The figures below carry it.
 
 ## Figures at each corner
 
-Figures marked extracted come from the drawn OTA, extracted, with the other blocks as
-schematics, in `signoff run signoff/stitia.toml` of `.ci/run` on a clean clone of commit 6d64170
-(build/signoff/stitia/spec). Figures marked schematic come from the stage cells, run with
-`--schematic` because they read device currents or split the OTA's paths. The corners are tt
-(1.8 V), slow (ss, 1.62 V, res and cap high), fast (ff, 1.98 V, res and cap low) and the
+Figures marked extracted come from every block drawn and extracted (ota, cmfb_dda, bias,
+offset_dac, offset_comp), in `signoff run signoff/stitia.toml --release` on a clean clone of
+commit 6bc97d6 (build/signoff/stitia/spec). Figures marked schematic come from the stage cells,
+run with `--schematic` because they read device currents or split the OTA's paths. The corners
+are tt (1.8 V), slow (ss, 1.62 V, res and cap high), fast (ff, 1.98 V, res and cap low) and the
 project's own fast_high_passives (ff, 1.98 V, res and cap high), where cmfb_dda once latched.
 
 ### Loop (stb, extracted)
@@ -167,34 +168,54 @@ stays above -126 deg at tt (-131 deg at fast).
 
 | corner | temp | lg_10meg_db | lg_1meg_db | lg_dc_db | pm_deg | ugf_mhz | crossings | gain_reduction_margin_db | cm_pm_deg | cm_lg_dc_db | cm_ugf_mhz |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 18.9 | 43.4 | 47.1 | 75.5 | 61.6 | 1 | -10.1 | 83.1 | 29.8 | 53.0 |
-| tt | 27 | 16.1 | 40.4 | 43.7 | 72.7 | 41.8 | 1 | -11.2 | 85.6 | 28.1 | 42.2 |
-| tt | 85 | 14.1 | 36.5 | 38.6 | 70.6 | 33.3 | 1 | -11.9 | 88.0 | 26.4 | 35.7 |
-| slow | -40 | 17.2 | 42.8 | 47.5 | 79.4 | 73.3 | 1 | -9.7 | 90.5 | 27.5 | 33.1 |
-| slow | 27 | 14.6 | 40.2 | 44.7 | 81.6 | 46.5 | 1 | -10.5 | 91.3 | 26.8 | 29.3 |
-| slow | 85 | 12.9 | 37.7 | 41.2 | 80.3 | 36.2 | 1 | -11.0 | 92.0 | 26.1 | 26.7 |
-| fast | -40 | 20.3 | 43.4 | 46.2 | 66.0 | 54.0 | 1 | -10.9 | 78.3 | 30.2 | 68.6 |
-| fast | 27 | 17.5 | 39.8 | 41.9 | 61.8 | 39.6 | 1 | -12.1 | 82.2 | 27.7 | 52.3 |
-| fast | 85 | 14.9 | 33.6 | 34.7 | 61.0 | 31.8 | 1 | -13.0 | 87.3 | 24.6 | 41.1 |
-| fast_high_passives | -40 | 17.8 | 41.8 | 45.6 | 70.4 | 81.2 | 1 | -7.9 | 81.5 | 32.4 | 69.4 |
-| fast_high_passives | 27 | 14.9 | 37.5 | 40.0 | 78.4 | 49.6 | 1 | -9.2 | 84.7 | 29.8 | 52.3 |
-| fast_high_passives | 85 | 11.8 | 29.3 | 30.1 | 81.6 | 32.5 | 1 | -10.5 | 90.0 | 26.3 | 40.1 |
+| tt | -40 | 18.8 | 43.4 | 47.1 | 75.4 | 60.9 | 1 | -10.2 | 83.6 | 29.8 | 53.3 |
+| tt | 27 | 16.1 | 40.4 | 43.7 | 72.5 | 41.4 | 1 | -11.3 | 86.0 | 28.1 | 42.4 |
+| tt | 85 | 14.0 | 36.5 | 38.6 | 70.4 | 33.1 | 1 | -12.0 | 88.3 | 26.4 | 35.8 |
+| slow | -40 | 17.1 | 42.8 | 47.5 | 79.5 | 72.2 | 1 | -9.8 | 91.0 | 27.5 | 33.2 |
+| slow | 27 | 14.6 | 40.2 | 44.7 | 81.5 | 45.9 | 1 | -10.6 | 91.7 | 26.8 | 29.3 |
+| slow | 85 | 12.8 | 37.7 | 41.2 | 80.1 | 35.9 | 1 | -11.1 | 92.4 | 26.1 | 26.7 |
+| fast | -40 | 20.3 | 43.4 | 46.2 | 65.8 | 53.5 | 1 | -10.9 | 78.6 | 30.2 | 69.1 |
+| fast | 27 | 17.4 | 39.7 | 41.9 | 61.6 | 39.3 | 1 | -12.1 | 82.5 | 27.7 | 52.4 |
+| fast | 85 | 14.9 | 33.6 | 34.7 | 60.8 | 31.6 | 1 | -13.1 | 87.5 | 24.6 | 41.1 |
+| fast_high_passives | -40 | 17.8 | 41.7 | 45.6 | 70.6 | 80.2 | 1 | -7.9 | 81.9 | 32.4 | 70.2 |
+| fast_high_passives | 27 | 14.8 | 37.6 | 40.0 | 78.3 | 49.1 | 1 | -9.3 | 85.1 | 29.8 | 52.6 |
+| fast_high_passives | 85 | 11.7 | 29.3 | 30.1 | 81.4 | 32.3 | 1 | -10.5 | 90.2 | 26.3 | 40.2 |
 
 Limits: lg_10meg_db >= 6, pm_deg >= 50, cm_pm_deg >= 45 at every corner and temperature: met.
-gain_reduction_margin_db is negative everywhere, so the phase passes -180 deg only above the
-crossing and the loop is not conditionally stable. Against the first landing's schematic figures (estimated wire
-loads, the earlier cmfb_dda), the extracted OTA has about 0.5 dB less loop gain at 10 MHz and
-0.7 to 2.2 deg less margin. o1 carries 205 fF in the drawn cell where 20 fF was estimated, most
-of it between s1's drain strips and the pair's gate fingers. The plan's 40 dB at 1 MHz is missed at 85 C (29 to 38 dB). The CM loop
-crosses at 27 to 69 MHz, so its cmc pole (near 100 MHz) sits 1.4 to 3.7 times above the
-crossing, not 5 times as the plan asked (design-review R11); the CM margin is 78 deg or more.
+signoff/layout.toml holds pm_deg and cm_pm_deg on the same netlist as a configuration of kind
+analog, which reads drawn cells only. gain_reduction_margin_db is negative everywhere, so the
+phase passes -180 deg only above the crossing (between 210 and 300 MHz) and the loop is not
+conditionally stable. Against the run with only the OTA drawn (commit 6d64170), the drawn
+blocks move the loop gains by 0.1 dB or less and the margins by 0.5 deg or less. The plan's 40 dB at 1 MHz is missed at
+85 C (29 to 38 dB). The CM loop crosses at 27 to 70 MHz, so its cmc pole (near 100 MHz) sits
+1.4 to 3.7 times above the crossing, not 5 times as the plan asked (design-review R11); the CM
+margin is 78 deg or more.
+
+The gain margin is least (7.9 dB) at fast_high_passives, -40 C, where the loop also crosses 0 dB
+at 80 MHz, twice its 41 MHz at tt, 27 C. The loop gain read from the same runs' stb_loops.txt
+shows why:
+
+| place | 10 MHz | 20 MHz | 40 MHz | 80 MHz | 200 MHz | crossing |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 16.1 dB | 6.9 dB | 0.3 dB | -4.0 dB | -9.6 dB | 41 MHz |
+| tt, -40 C | 18.8 dB | 9.6 dB | 2.8 dB | -1.5 dB | -7.4 dB | 61 MHz |
+| fast, -40 C | 20.3 dB | 10.6 dB | 2.5 dB | -2.7 dB | -8.4 dB | 54 MHz |
+| fast_high_passives, -40 C | 17.8 dB | 9.4 dB | 3.8 dB | 0.0 dB | -6.0 dB | 80 MHz |
+| fast_high_passives, 85 C | 11.7 dB | 3.9 dB | -1.3 dB | -4.8 dB | -10.2 dB | 32 MHz |
+
+Above about 30 MHz the loop falls only about 4 dB an octave, because s1's Rc-Cc zero, Rin's
+zero with Cin and the feedforward path hold it up there (the phase rises back to about -100 deg).
+Cold adds about 2.5 dB on that shelf, because every stage's gm rises at its fixed current as the
+mobility rises, and the high resistor corner adds about 1.3 dB more through Rc, which sets s1's
+gain above its zero (gm1 Rc). On a slope that shallow the 3.5 dB move the crossing out by a factor
+of two and lift the loop at the -180 deg point by 3.4 dB. Note that the loop gain at 10 MHz
+hardly shows it (1.7 dB over tt, 27 C), and that no row reads the gain margin.
 
 ![loop gain](figures/stb_loop_gain.png)
 
 The figure is drawn by figures/stb_plot.tcl from the stb_loops.txt of `signoff sim
-signoff/stitia.toml stb --corner CORNER --at temp=27` at each corner, run by
-figures/datasheet_figures.tcl on a clean clone of commit 7aa5c55 with the datasheet's scripts
-added. Its figures equal those of the table above.
+signoff/stitia.toml stb --corner CORNER --at temp=27` at each corner, run by `make datasheet`
+on a clean clone of commit 6bc97d6. Its figures equal those of the table above.
 
 ### Operating point (op, schematic, comparator held in reset)
 
@@ -214,8 +235,8 @@ with `--schematic`.
 | cmc (V) | 0.640 | 0.678 | 0.606 |
 | smallest saturation margin (mV), device | 238, s1 pair | 165, s1 tail | 64, DDA vcm-side device |
 
-From the op runs of the same `.ci/run` (`signoff sim signoff/stitia.toml op --corner
-tt,slow,fast --schematic`). The smallest margin anywhere is the DDA's vcm-side device at fast,
+From `signoff sim signoff/stitia.toml op --corner CORNER --schematic` at tt, slow and fast on a
+clean clone of commit 6bc97d6, as `.ci/run` runs it. The smallest margin anywhere is the DDA's vcm-side device at fast,
 85 C. At the crossing ff, 1.98 V, high passives, 85 C, s1's pair keeps 54 mV
 (doc/crossings.md).
 
@@ -235,8 +256,8 @@ from 1 kHz, where the inverting main path reads 180 deg.
 | slow | 89.3 | 47.7 | 86.3 | 38.6 | 3.3 / -15.8 | 2.3 / 0.58 |
 | fast | 35.2 | 29.3 | 46.8 | 17.5 | 10.5 / -7.7 | 1.6 / 0.82 |
 
-From the ota_ac runs of the same `.ci/run` (`--schematic`: all three copies are built of stage
-cells, so the path split is a schematic figure, design-review R18). The two paths add (within
+From the ota_ac runs at tt, slow and fast on the same clone (`--schematic`: all three copies
+are built of stage cells, so the path split is a schematic figure, design-review R18). The two paths add (within
 90 deg of each other) at the crossing at every corner. The ff path lies 18 to 19 dB below the
 main path there, and what it adds to the whole OTA (ff lift: the whole OTA's phase and gain less
 the main path's alone) is 1.6 to 2.3 deg of phase and 0.6 to 0.8 dB of gain. It matters for its
@@ -260,24 +281,28 @@ partly cancelling the main device's. This run cannot split the two, but it shows
 cancellation is at work in the output stage at these tones. The model must still hold it (design-review R3), because
 each stage's terms are of the same order as the residue that the transistors leave.
 
-## Whole-TIA figures with the drawn OTA (extracted)
+## Whole-TIA figures, every block drawn (extracted)
 
 | bench | corner | -40 C | 27 C | 85 C |
 |---|---|---|---|---|
-| noise (uV rms) | tt / slow / fast / fast_high_passives | 35.6 / 37.7 / 32.9 / 38.7 | 43.5 / 46.0 / 40.3 / 47.1 | 50.4 / 53.1 / 46.9 / 55.2 |
-| im3 (dBc) | tt / slow / fast / fast_high_passives | -112.6 / -110.3 / -112.6 / -113.9 | -108.6 / -108.2 / -106.2 / -106.4 | -101.0 / -104.6 / -94.1 / -92.9 |
+| noise (uV rms) | tt / slow / fast / fast_high_passives | 35.6 / 37.8 / 33.0 / 38.7 | 43.5 / 46.1 / 40.4 / 47.1 | 50.4 / 53.2 / 46.9 / 55.3 |
+| im3 (dBc) | tt / slow / fast / fast_high_passives | -112.4 / -110.1 / -112.4 / -113.7 | -108.5 / -108.0 / -106.1 / -106.3 | -100.9 / -104.4 / -94.0 / -92.8 |
 | im3_slope (dB/dB) | tt / slow / fast / fast_high_passives | 2.06 / 1.98 / 2.12 / 2.06 | 2.05 / 2.00 / 2.09 / 2.04 | 2.05 / 2.02 / 2.05 / 2.02 |
-| transimpedance (kOhm) | tt / slow / fast / fast_high_passives | 3.89 / 4.39 / 3.35 / 4.45 | 3.98 / 4.50 / 3.42 / 4.55 | 4.08 / 4.62 / 3.48 / 4.57 |
-| output CM (V) | tt / slow / fast / fast_high_passives | 0.507 / 0.511 / 0.506 / 0.494 | 0.495 / 0.499 / 0.495 / 0.481 | 0.485 / 0.488 / 0.487 / 0.473 |
+| transimpedance (kOhm) | tt / slow / fast / fast_high_passives | 3.89 / 4.39 / 3.35 / 4.45 | 3.98 / 4.50 / 3.42 / 4.55 | 4.08 / 4.62 / 3.48 / 4.58 |
+| output CM (V) | tt / slow / fast / fast_high_passives | 0.507 / 0.511 / 0.506 / 0.494 | 0.495 / 0.499 / 0.495 / 0.481 | 0.485 / 0.488 / 0.487 / 0.474 |
 
 The cal testbench with 8 mismatch samples a corner (tt at 27 C, slow at -40 C, fast at 85 C)
-reads an offset after calibration of 0.02 to 2.59 mV at tt, 0.03 to 2.85 mV at slow and 0.20 to
-2.26 mV at fast, against 0.81 to 8.65 mV before; power after calibration is 3.62 mW at tt. Same
-run as above.
+reads an offset after calibration of 0.00 to 2.81 mV at tt, 0.12 to 2.67 mV at slow and 0.05 to
+1.86 mV at fast, against 0.00 to 6.90 mV before; power after calibration is 3.61 mW at tt. Same
+run as above. Each extracted unit of the DAC and each finger of the comparator's pair now draws
+its own mismatch, where the schematic gave one draw to all the units of a device, so the samples
+are other draws than the earlier runs'.
 
 The noise is led by s1's input pair, then the source, s1's loads and Rdeg. Every im3 figure
 lies more than 37 dB below the -55 dBc limit; the worst is fast_high_passives at 85 C, where the
-loop gain at 10 MHz is lowest (11.8 dB).
+loop gain at 10 MHz is lowest (11.7 dB). The im3 testbench reads 2 us after 2 us of settling:
+on the records of a run with 4 us of settling, the two windows agree within 0.01 dB at all 12
+points (notes/failures.md).
 
 ## Not met, not built
 
@@ -286,5 +311,5 @@ loop gain at 10 MHz is lowest (11.8 dB).
 - The cmc pole is 1.4 to 3.7 times the CM crossing, not 5 times (R11's rule); the CM margin row
   holds with 78 deg or more.
 - The noise stretch row (45 uV) is missed when hot (6 of 12 points).
-- The other blocks (cmfb_dda, bias, offset_dac, offset_comp) are not drawn: every figure reads
-  them as schematics.
+- Rf, Cf, Cin and Rin are the kit's devices in spice/stitia.spice and are not drawn; the whole
+  TIA as one drawn macro is not built yet.
