@@ -135,14 +135,7 @@ set cell_top [expr {$top_vdd + 1.0}]
 puts "bias: drawing the trunks"
 for {set c 0} {$c < $columns} {incr c} {
     set xc $column_x($c)
-    set xv [expr {$xc + [dict get $trunk vdd]}]
-    wire metal3 0.4 [list $xv $ring_bottom $xv $top_vdd]
-    vias $xv $ring_bottom 0 3
-    vias $xv $ring_top 0 3
-    vias $xv $top_vdd 2 3
-    set yg [lindex [column_units A$c] end 3]
-    rect metal2 [expr {$xv - 0.14}] $yg [expr {$xv + 0.14}] $ring_top
-    rect metal1 [expr {$xv - 0.18}] $yg [expr {$xv + 0.18}] $ring_top
+    vdd_trunk A$c [expr {$xc + [dict get $trunk vdd]}] $ring_bottom $ring_top $top_vdd
     if {$c == 0 || $c == $columns - 1} continue
     set units [column_units A$c]
     foreach net {pdac ndac} bus [list $bus_pdac $bus_ndac] {

@@ -289,6 +289,36 @@ proc wire_unit {xc trunk unit drain gate} {
     return $yd
 }
 
+# Strap a pair row's strips on three metal2 bars: the even strips on the common net at height
+# y, the odd ones by their finger's gate (drain maps gate net to drain net) on net up at
+# y + offset, run out to x = -riser, or on net down at y - offset, run out to x = +riser
+proc pair_straps {strips fingers drain common up down y offset riser} {
+    set bar [dict create $up [expr {$y + $offset}] $common $y $down [expr {$y - $offset}]]
+    set x1 [expr {[lindex $strips 0 0] - 0.2}]
+    set x2 [expr {[lindex $strips end 0] + 0.2}]
+    rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect metal2 [expr {-$riser - 0.4}] [expr {$y + $offset - 0.2}] $x2 [expr {$y + $offset + 0.2}]
+    rect metal2 $x1 [expr {$y - $offset - 0.2}] [expr {$riser + 0.4}] [expr {$y - $offset + 0.2}]
+    set k 0
+    foreach s $strips {
+        set net [expr {$k % 2 ? [dict get $drain [lindex $fingers $k]] : $common}]
+        vias [lindex $s 0] [dict get $bar $net] 1 2
+        incr k
+    }
+}
+
+# Draw a unit column's vdd trunk on metal3 from the guard ring's bottom to height top, tied to
+# the ring at both ends, with the top row's gate strap down to the ring
+proc vdd_trunk {inst xv ring_bottom ring_top top} {
+    wire metal3 0.4 [list $xv $ring_bottom $xv $top]
+    vias $xv $ring_bottom 0 3
+    vias $xv $ring_top 0 3
+    vias $xv $top 2 3
+    set yg [lindex [column_units $inst] end 3]
+    rect metal2 [expr {$xv - 0.14}] $yg [expr {$xv + 0.14}] $ring_top
+    rect metal1 [expr {$xv - 0.18}] $yg [expr {$xv + 0.18}] $ring_top
+}
+
 # Join a metal2 rail to a supply lane on metal4
 proc lane_via {x y} {
     vias $x $y 2 4

@@ -135,18 +135,7 @@ proc pair_row {inst y gates side} {
     set drain {inp xa inn xb tail tail}
 
     # Strap sources and drains: xb above the sources, out to the left riser; xa below, to the right
-    set bar [dict create xb [expr {$y + 3.5}] tail $y xa [expr {$y - 3.5}]]
-    set x1 [expr {[lindex $strips 0 0] - 0.2}]
-    set x2 [expr {[lindex $strips end 0] + 0.2}]
-    rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    rect metal2 [expr {-$::riser - 0.4}] [expr {$y + 3.3}] $x2 [expr {$y + 3.7}]
-    rect metal2 $x1 [expr {$y - 3.7}] [expr {$::riser + 0.4}] [expr {$y - 3.3}]
-    set k 0
-    foreach s $strips {
-        set net [expr {$k % 2 ? [dict get $drain [lindex $fingers $k]] : "tail"}]
-        vias [lindex $s 0] [dict get $bar $net] 1 2
-        incr k
-    }
+    pair_straps $strips $fingers $drain tail xb xa $y 3.5 $::riser
 
     # Join the gate runs
     set runs [gate_runs $fingers $pads]

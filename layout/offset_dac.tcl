@@ -139,14 +139,7 @@ set top_vdd [expr {$ring_top + 1.8}]
 array set span {}
 for {set c 0} {$c < $columns} {incr c} {
     set xc $column_x($c)
-    set xv [expr {$xc + [dict get $trunk vdd]}]
-    wire metal3 0.4 [list $xv $ring_bottom $xv $top_vdd]
-    vias $xv $ring_bottom 0 3
-    vias $xv $ring_top 0 3
-    set yg [lindex [column_units A$c] end 3]
-    rect metal2 [expr {$xv - 0.14}] $yg [expr {$xv + 0.14}] $ring_top
-    rect metal1 [expr {$xv - 0.18}] $yg [expr {$xv + 0.18}] $ring_top
-    vias $xv $top_vdd 2 3
+    vdd_trunk A$c [expr {$xc + [dict get $trunk vdd]}] $ring_bottom $ring_top $top_vdd
     foreach net {pdac x0 x1 x2 x3 x4 x5} {
         if {![info exists reach($c,$net)]} continue
         set x [expr {$xc + [dict get $trunk $net]}]

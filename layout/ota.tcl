@@ -31,18 +31,7 @@ proc s1_pair_row {inst y gates side} {
     set drain {inp o1p inn o1n cs cs}
 
     # Strap sources and drains
-    set bar [dict create o1p [expr {$y + 6}] cs $y o1n [expr {$y - 6}]]
-    set x1 [expr {[lindex $strips 0 0] - 0.2}]
-    set x2 [expr {[lindex $strips end 0] + 0.2}]
-    rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    rect metal2 [expr {-$::s1_out_x - 0.4}] [expr {$y + 5.8}] $x2 [expr {$y + 6.2}]
-    rect metal2 $x1 [expr {$y - 6.2}] [expr {$::s1_out_x + 0.4}] [expr {$y - 5.8}]
-    set k 0
-    foreach s $strips {
-        set net [expr {$k % 2 ? [dict get $drain [lindex $fingers $k]] : "cs"}]
-        vias [lindex $s 0] [dict get $bar $net] 1 2
-        incr k
-    }
+    pair_straps $strips $fingers $drain cs o1p o1n $y 6 $::s1_out_x
 
     # Join the gate runs
     set runs [gate_runs $fingers $pads]
