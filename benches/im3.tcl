@@ -98,6 +98,17 @@ proc im3::analyse {dir} {
 
 # Run as the post script or on a folder
 if {[info exists argv0] && [file tail $argv0] eq "im3.tcl"} {
+    # Take other tones (-tones F1 F2), as the wide mode's bench does
+    if {[lindex $argv 0] eq "-tones"} {
+        lassign [lrange $argv 1 2] im3::f1 im3::f2
+        foreach f [list $im3::f1 $im3::f2] {
+            if {![string is double -strict $f] || $f <= 0} {
+                puts stderr "im3: -tones takes two frequencies in Hz"
+                exit 1
+            }
+        }
+        set argv [lrange $argv 3 end]
+    }
     if {[llength $argv] >= 1} {
         set dir [lindex $argv 0]
     } elseif {[info exists env(SIGNOFF_DIR)]} {

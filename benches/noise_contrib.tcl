@@ -1,7 +1,7 @@
 # Noise contributions of the TIA
 
 namespace eval noisecontrib {
-    variable groups {source load rf rin ota ota_s1 ota_s2 ota_s3 dda dac bias comp other}
+    variable groups {source load rf rin ota ota_s1 ota_s2 ota_s3 dda dac bias comp rgc mode_sw other}
 
     # Read the summary, one name = value a line
     proc read_summary {path} {
@@ -178,7 +178,7 @@ namespace eval noisecontrib {
         if {$p in {rsp rsn}} { return source }
         if {$p in {rlp rln}} { return load }
         if {[regexp {(^|\.)xrf[pn]$} $p]} { return rf }
-        if {[regexp {(^|\.)xrin[pn]$} $p]} { return rin }
+        if {[regexp {(^|\.)xrin[wx]?[pn]$} $p]} { return rin }
         if {[regexp {(^|\.)xota\.xs([123])\.} $p -> _ s]} { return ota_s$s }
         if {[regexp {(^|\.)xota\.([^.]+)} $p -> _ device]} {
             if {![dict exists $stages $device]} {
@@ -186,7 +186,7 @@ namespace eval noisecontrib {
             }
             return ota_s[dict get $stages $device]
         }
-        foreach {g tag} {dda xdda dac xdac bias xbias comp xcomp} {
+        foreach {g tag} {dda xdda dac xdac bias xbias comp xcomp rgc xrgc mode_sw xmode} {
             if {[regexp "(^|\\.)${tag}\\." $p]} { return $g }
         }
         return other
