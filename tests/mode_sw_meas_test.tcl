@@ -1,0 +1,108 @@
+# mode_sw bench known answers
+namespace eval modesw {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    variable dir [file join $root build tests mode_sw_meas]
+    variable channel [open [file join $root benches mode_sw.sp]]
+    variable deck [read $channel]
+    close $channel
+
+    # Stand-in switches: gate line, terminals, on resistance (Ohm), off resistance (GOhm)
+    # Every switch has its own values, so that a swapped or misread source shows.
+    variable switches {
+        narrow_in_p narrow inp vgp  11 1
+        narrow_in_n narrow inn vgn  12 1.25
+        cf_p        narrow cfp vgp  15 4
+        cf_n        narrow cfn vgn  16 5
+        cin_p       narrow cinp vss 7  0.5
+        cin_n       narrow cinn vss 8  0.625
+        wide_in_p   en     inp rinp 13 2
+        wide_in_n   en     inn rinn 14 2.5
+        out_rc_p    en     orp vss  9  0.2
+        out_rc_n    en     orn vss  10 0.25
+        shunt       en     shp shn  17 0.1
+    }
+}
+file mkdir $modesw::dir
+
+# Write the deck with the stand-in after its title line, run it, return its figures
+# The stand-in's gate lines are steps at the pin's mid-rail crossings (3.0005 and 9.0005 us)
+# through RC filters, so their delay is tau ln 2 and their 10-90 % edge tau ln 9. The en line's
+# 1 ns includes the bench's own 50 fF on en.
+proc modesw::run_case {name en_ready} {
+    variable deck
+    variable dir
+    variable switches
+    set standin ".param vdd=1.8\n"
+    append standin ".subckt mode_sw vdd vss wide inp inn vgp vgn rinp rinn cfp cfn cinp cinn orp orn"
+    append standin " shp shn en\n"
+    append standin "vnarrow0 narrow0 vss"
+    append standin " pwl(0 1.8 3.0005u 1.8 3.0005001u 0 9.0005u 0 9.0005001u 1.8)\n"
+    append standin "rnarrow narrow0 narrow 2k\ncnarrow narrow vss 1p\n"
+    if {$en_ready} {
+        append standin "ven0 en0 vss pwl(0 0 3.0005u 0 3.0005001u 1.8 9.0005u 1.8 9.0005001u 0)\n"
+    } else {
+        append standin "ven0 en0 vss 0\n"
+    }
+    append standin "ren en0 en 1k\ncen0 en vss 0.95p\n"
+    append standin "bdd vdd vss i = v(wide) > 0.9 ? 7n : 5n\n"
+    foreach {switch gate a b on off} $switches {
+        set conductance "v($gate) > 0.9 ? [expr {1.0 / $on}] : [expr {1e-9 / $off}]"
+        append standin "b$switch $a $b i = (v($a) - v($b)) * ($conductance)\n"
+    }
+    append standin ".ends\n"
+    set cut [string first "\n" $deck]
+    set text "[string range $deck 0 $cut]$standin[string range $deck [expr {$cut + 1}] end]"
+    set channel [open [file join $dir $name.sp] w]
+    puts $channel $text
+    close $channel
+    return [run_deck $dir $name.sp]
+}
+
+proc modesw::value {figures name} {
+    if {[dict exists $figures $name]} { return [dict get $figures $name] }
+    return "(not printed)"
+}
+
+proc modesw::check {what figures name want tol} {
+    set got [modesw::value $figures $name]
+    uplevel 1 [list case "mode_sw_meas: $what" [list expect_near $got $want $tol $what]]
+}
+
+# Run the known answer
+set figures [modesw::run_case known 1]
+case "mode_sw_meas: the stand-in runs" {
+    if {[dict get $figures rc] != 0} { error "ngspice exited non-zero" }
+}
+
+# Check each on resistance and each leakage
+# Off, a switch to vss has its plate at 0.5 V; the others have 0.5 V across them, except the
+# wide input's, whose pin side carries the narrow input's 1 mV.
+foreach {switch gate a b on off} $modesw::switches {
+    modesw::check "ron_${switch}_ohm = $on" $figures ron_${switch}_ohm $on 0.01
+    set across [expr {$switch in {wide_in_p wide_in_n} ? 0.501 : 0.5}]
+    set leak [expr {$across / $off}]
+    set name [expr {$switch eq "shunt" ? "leak_shunt_na" : "leak_${switch}_na"}]
+    modesw::check "$name = $leak nA" $figures $name $leak [expr {0.002 * $leak}]
+}
+
+# Check the supply current and the gate lines' timing
+modesw::check "idd_narrow_na = 5" $figures idd_narrow_na 5 0.01
+modesw::check "idd_wide_na = 7" $figures idd_wide_na 7 0.01
+set en_tau 1.0
+set narrow_tau 2.0
+foreach {name tau factor} [list en_rise_delay_ns $en_tau 0.6931 en_fall_delay_ns $en_tau 0.6931 \
+        narrow_fall_delay_ns $narrow_tau 0.6931 narrow_rise_delay_ns $narrow_tau 0.6931 \
+        en_rise_ns $en_tau 2.1972 en_fall_ns $en_tau 2.1972 \
+        narrow_fall_ns $narrow_tau 2.1972 narrow_rise_ns $narrow_tau 2.1972] {
+    set want [expr {$tau * $factor}]
+    modesw::check "$name = [format %.3f $want]" $figures $name $want 0.02
+}
+
+# Check that a gate line that never moves makes the deck fail
+set figures [modesw::run_case stuck 0]
+case "mode_sw_meas: an en line that never rises makes the deck fail" {
+    if {[dict get $figures rc] == 0 || [dict exists $figures ron_wide_in_p_ohm]} {
+        error "the deck passed or printed an on resistance"
+    }
+}

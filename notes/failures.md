@@ -240,3 +240,13 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
   same slope at all 12 points, and the model bench's transistor and model runs agree to 0.001 dB
   at all four corners; a 1 us start moved IM3 by up to 0.15 dB. Fix: the im3, im3_paths and
   model decks run 4 us and read the 2 us after 2 us of settling.
+
+## mode_sw and the mode_sw bench
+
+- **The input switch over its 20 Ohm at 70 um (plain ngspice run, tt).** With 1 mV across it at
+  0.5 V, an nfet_01v8 of 70 um at L=0.15 read 20.1 Ohm. Without signoff's start-up settings
+  (ngbehavior=hsa) the same device read 19.7 Ohm, so sizing runs use that start-up file. Fix: the
+  input, Cf and shunt switches are 80 um in 16 fingers, 17.6 Ohm in the mode_sw bench at tt.
+- **Gate edges 1% short (mode_sw known-answer test).** At a 0.2 ns maximum step the bench read a
+  2.197 ns RC edge as 2.177 ns, because the 10 and 90% crossings are interpolated between steps.
+  Fix: a 0.05 ns maximum step, which reads 2.195 ns; the bench takes 15 s at tt.
