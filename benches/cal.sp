@@ -32,11 +32,12 @@ rclk  clks clk 50
 
 * Calibration logic in Icarus
 * Give rst_n a falling edge at 10 ns, because the asynchronous reset only sees an edge. It is
-* released at 9.3 us while clk is low.
+* released at 9.3 us while clk is low. wide is held low, so the logic stays in narrow.
 vrst  rsts 0 pwl(0 {vdd} 10n {vdd} 11n 0 9.3u 0 9.301u {vdd})
-aadc  [clk rsts cmp] [dclk drst dcmp] cal_in
+vwide wides 0 0
+aadc  [clk rsts cmp wides] [dclk drst dcmp dwide] cal_in
 .model cal_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-acal  [dclk drst dcmp] [dd5 dd4 dd3 dd2 dd1 dd0 den ddone] cal_logic
+acal  [dclk drst dcmp dwide] [dd5 dd4 dd3 dd2 dd1 dd0 den ddone] cal_logic
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stitia_cal.vvp"]
 adac  [dd5 dd4 dd3 dd2 dd1 dd0 den ddone] [b5 b4 b3 b2 b1 b0 ben done] cal_out
 .model cal_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n

@@ -55,7 +55,7 @@ foreach run $runs {
         if {[string match "FAIL *" $line]} {
             incr shown
             if {$shown <= 40} { puts "logic: $name: $line" }
-        } elseif {[regexp {^(cal_logic_tb|sweep|ties|random|mid-run resets|clock stops|codes reached):} $line]} {
+        } elseif {[regexp {^(cal_logic_tb|sweep|ties|random|mid-run resets|clock stops|mode changes|codes reached):} $line]} {
             puts "logic: $name: $line"
         }
     }

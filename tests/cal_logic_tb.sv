@@ -17,10 +17,12 @@ module cal_logic_tb #(
   logic       clk_on = 1'b0;
   logic       rst_n = 1'bx;
   logic       cmp = 1'bx;
+  logic       wide = 1'bx;
   logic [5:0] d;
   logic       cmp_en, done;
 
-  integer tia_offset_uv = 0;
+  integer narrow_offset_uv = 0;
+  integer wide_offset_uv = 0;
   logic   cmp_off = 1'bx;
   integer noise_seed = SEED;
   integer offset_seed = SEED + 1000;
@@ -29,8 +31,10 @@ module cal_logic_tb #(
   integer failures = 0;
   integer cases = 0;
   string  tag = "power-up";
+  string  case_name = "power-up";
 
-  stitia_cal dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .d(d), .cmp_en(cmp_en), .done(done));
+  stitia_cal dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .wide(wide), .d(d), .cmp_en(cmp_en),
+                  .done(done));
 
   // Clock
   always begin
@@ -40,8 +44,13 @@ module cal_logic_tb #(
   end
 
   // Behavioural TIA and comparator
+  // The TIA's switches follow the wide pin at once, so its offset is the one of the pin's mode.
+  function automatic integer pin_offset_uv();
+    return wide === 1'b1 ? wide_offset_uv : narrow_offset_uv;
+  endfunction
+
   function automatic integer tia_out_uv(input logic [5:0] code);
-    return tia_offset_uv + (integer'(code) - 32) * LSB_UV;
+    return pin_offset_uv() + (integer'(code) - 32) * LSB_UV;
   endfunction
 
   function automatic logic decide(input logic [5:0] code);
@@ -57,20 +66,38 @@ module cal_logic_tb #(
     else cmp <= #CMP_DELAY cmp_off;
 
   // Reference model
+  // The mode in use takes the pin as it was two falling edges earlier, and a change of it
+  // restarts the calibration of its own code from 32.
   integer     ref_step = 0;   // 0 armed, 1 to 6 deciding bit 6 - ref_step, 7 done
-  logic [5:0] ref_code = 6'd32;
+  logic [5:0] ref_code[2];    // narrow, wide
+  logic [1:0] ref_seen = 2'b00;
+  logic       ref_mode = 1'b0;
 
   always @(negedge clk or negedge rst_n)
     if (rst_n !== 1'b1) begin
       ref_step = 0;
-      ref_code = 6'd32;
-    end else if (ref_step == 0) begin
-      ref_step = 1;
-    end else if (ref_step <= 6) begin
-      ref_code[6 - ref_step] = !cmp;
-      if (ref_step < 6) ref_code[5 - ref_step] = 1'b1;
-      ref_step = ref_step + 1;
+      ref_code[0] = 6'd32;
+      ref_code[1] = 6'd32;
+      ref_seen = 2'b00;
+      ref_mode = 1'b0;
+    end else begin
+      if (ref_seen[1] !== ref_mode) begin
+        ref_mode = ref_seen[1];
+        ref_code[ref_mode] = 6'd32;
+        ref_step = 0;
+      end else if (ref_step == 0) begin
+        ref_step = 1;
+      end else if (ref_step <= 6) begin
+        ref_code[ref_mode][6 - ref_step] = !cmp;
+        if (ref_step < 6) ref_code[ref_mode][5 - ref_step] = 1'b1;
+        ref_step = ref_step + 1;
+      end
+      ref_seen = {ref_seen[0], wide};
     end
+
+  function automatic logic [5:0] ref_d();
+    return ref_code[ref_mode];
+  endfunction
 
   function automatic logic ref_cmp_en();
     return ref_step >= 1 && ref_step <= 6;
@@ -89,9 +116,9 @@ module cal_logic_tb #(
   endtask
 
   task automatic check_outputs(input string when);
-    check(d === ref_code && cmp_en === ref_cmp_en() && done === ref_done(),
+    check(d === ref_d() && cmp_en === ref_cmp_en() && done === ref_done(),
           $sformatf("%s: d=%0d cmp_en=%b done=%b, model d=%0d cmp_en=%b done=%b",
-                    when, d, cmp_en, done, ref_code, ref_cmp_en(), ref_done()));
+                    when, d, cmp_en, done, ref_d(), ref_cmp_en(), ref_done()));
   endtask
 
   // Compare with the model after every falling edge and every reset assertion
@@ -151,7 +178,8 @@ module cal_logic_tb #(
   task automatic start_case(input string name, input integer offset_uv);
     cases = cases + 1;
     tag = name;
-    tia_offset_uv = offset_uv;
+    case_name = name;
+    narrow_offset_uv = offset_uv;
     cmp_off = cases % 2 ? 1'bz : 1'bx;
   endtask
 
@@ -200,7 +228,7 @@ module cal_logic_tb #(
     integer want, bound, error;
     logic [5:0] final_code;
     while (done !== 1'b1 && edges < 12) step();
-    want = ideal_code(tia_offset_uv);
+    want = ideal_code(pin_offset_uv());
     bound = code_bound();
     error = integer'(d) - want;
     final_code = d;
@@ -210,7 +238,8 @@ module cal_logic_tb #(
     check(en_edges == 6, $sformatf("cmp_en high for %0d falling edges, expected 6", en_edges));
     check(cmp_en === 1'b0, "cmp_en still high with done");
     check(!$isunknown(d) && error <= bound && error >= -bound,
-          $sformatf("offset %0d uV: final code %0d, ideal %0d +- %0d", tia_offset_uv, d, want, bound));
+          $sformatf("offset %0d uV: final code %0d, ideal %0d +- %0d", pin_offset_uv(), d, want,
+                    bound));
     repeat (3) step();
     check(d === final_code && done === 1'b1 && cmp_en === 1'b0, "code and done did not hold");
   endtask
@@ -279,6 +308,91 @@ module cal_logic_tb #(
     finish_case();
   endtask
 
+  // Change the mode pin mid-phase once the calibration has seen a given number of falling edges
+  // The new mode must restart its calibration at the third falling edge, with d back at 32.
+  task automatic change_mode(input logic to_wide, input integer edges_into);
+    integer waited;
+    while (edges < edges_into) step();
+    #(edges % 2 ? 118 : 618);
+    wide = to_wide;
+    tag = $sformatf("%s, to %s after edge %0d", case_name, to_wide ? "wide" : "narrow", edges_into);
+    waited = 0;
+    do begin
+      @(negedge clk);
+      #SETTLE;
+      waited = waited + 1;
+    end while (!(d === 6'd32 && cmp_en === 1'b0 && done === 1'b0) && waited < 6);
+    check(waited == 3,
+          $sformatf("calibration restarted at falling edge %0d after the pin, expected 3", waited));
+    restart_count();
+  endtask
+
+  // Calibrate narrow, then change to wide and back, each after a given number of edges
+  // Interrupted calibrations come from changes within the first four edges.
+  task automatic mode_changes(input integer narrow_uv, input integer wide_uv,
+                              input integer edges_into);
+    start_case($sformatf("narrow %0d uV, wide %0d uV", narrow_uv, wide_uv), narrow_uv);
+    wide_offset_uv = wide_uv;
+    wide = 1'b0;
+    hold_reset();
+    release_reset(1'b0, 300);
+    restart_count();
+    finish_case();
+    change_mode(1'b1, 10 + edges_into);
+    change_mode(1'b0, edges_into);
+    finish_case();
+    change_mode(1'b1, edges_into);
+    finish_case();
+    change_mode(1'b0, 10 + edges_into);
+    finish_case();
+  endtask
+
+  // Change the pin to wide for one clock period after a narrow calibration
+  // The mode in use changes twice, so the calibration restarts in wide and then again in narrow.
+  task automatic mode_pulse(input integer narrow_uv, input integer wide_uv);
+    start_case($sformatf("wide for one period, narrow %0d uV, wide %0d uV", narrow_uv, wide_uv),
+               narrow_uv);
+    wide_offset_uv = wide_uv;
+    wide = 1'b0;
+    hold_reset();
+    release_reset(1'b0, 300);
+    restart_count();
+    finish_case();
+    #118;
+    wide = 1'b1;
+    #1000;
+    wide = 1'b0;
+    repeat (2) @(negedge clk);
+    #SETTLE;
+    check(d === 6'd32 && cmp_en === 1'b0 && done === 1'b0,
+          "no wide restart at the third falling edge");
+    @(negedge clk);
+    #SETTLE;
+    check(d === 6'd32 && cmp_en === 1'b0 && done === 1'b0,
+          "no narrow restart at the fourth falling edge");
+    restart_count();
+    finish_case();
+  endtask
+
+  // Release reset with the pin already wide
+  // The synchroniser clears in reset, so narrow starts and wide restarts at the third edge.
+  task automatic release_wide(input integer narrow_uv, input integer wide_uv);
+    start_case($sformatf("released in wide, narrow %0d uV, wide %0d uV", narrow_uv, wide_uv),
+               narrow_uv);
+    wide_offset_uv = wide_uv;
+    wide = 1'b1;
+    hold_reset();
+    release_reset(1'b1, 250);
+    restart_count();
+    repeat (3) step();
+    check(first_en == 1 && d === 6'd32 && cmp_en === 1'b0 && done === 1'b0,
+          $sformatf("no wide restart at the third falling edge: d=%0d cmp_en=%b done=%b",
+                    d, cmp_en, done));
+    restart_count();
+    finish_case();
+    wide = 1'b0;
+  endtask
+
   // Reset test: power-up with every input unknown, reset with no clock, cmp unknown in reset
   task automatic power_up();
     tag = "power-up";
@@ -295,6 +409,7 @@ module cal_logic_tb #(
     #SETTLE;
     check(d === 6'd32 && cmp_en === 1'b0 && done === 1'b0,
           $sformatf("clocked reset, cmp unknown: d=%0h cmp_en=%b done=%b", d, cmp_en, done));
+    wide = 1'b0;
   endtask
 
   integer offsets[$];
@@ -345,6 +460,14 @@ module cal_logic_tb #(
     release_stopped(-12000, 1'b1);
     release_stopped(8000, 1'b0);
     $display("clock stops: %0d cases, %0d failures so far", cases, failures);
+
+    // Mode changes during and after a calibration, both ways
+    for (int k = 0; k <= 8; k++) mode_changes(-20000 + 1000 * k, 13000 + 1000 * k, k);
+    mode_pulse(-20000, 13000);
+    mode_pulse(25000, -30000);
+    release_wide(-20000, 13000);
+    release_wide(25000, -30000);
+    $display("mode changes: %0d cases, %0d failures so far", cases, failures);
 
     // Check that the cases reached both ends of the DAC
     $display("codes reached: %0d of 64", $countones(codes_reached));

@@ -18,6 +18,7 @@ module cal_reset_phase_tb;
   logic       clk = 1'b0;
   logic       rst_n;             // unknown at power-up, driven low at time 0
   logic       cmp = 1'bx;
+  logic       wide = 1'b0;
   logic [5:0] d;
   logic       cmp_en, done;
   integer     vos_uv = 0;        // the TIA's offset before calibration, uV
@@ -26,7 +27,8 @@ module cal_reset_phase_tb;
   logic       watch = 1'b0;      // reset released: outputs must be known
   logic       armed = 1'b0;      // cmp_en has been high through a rising edge
 
-  stitia_cal dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .d(d), .cmp_en(cmp_en), .done(done));
+  stitia_cal dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .wide(wide), .d(d), .cmp_en(cmp_en),
+                  .done(done));
 
   always #500 clk = ~clk;        // 1 MHz
 
