@@ -65,6 +65,11 @@ proc im3::im3_dbc {vim v1 v2 zim z1 z2} {
     return [list $a $b [expr {max($a, $b)}]]
 }
 
+# Name the figure against one tone (im3_10_dbc for 10 MHz)
+proc im3::tone_name {f} {
+    return [format "im3_%d_dbc" [expr {int(round($f / 1e6))}]]
+}
+
 # Analyse one run folder
 proc im3::analyse {dir} {
     variable tstart; variable twin; variable f1; variable f2; variable fim; variable ratio
@@ -89,8 +94,8 @@ proc im3::analyse {dir} {
     set w1 [lindex [dict get $out 1x] 2]
     set w3 [lindex [dict get $out 3x] 2]
     dict set out im3_dbc $w1
-    dict set out im3_10_dbc [lindex [dict get $out 1x] 0]
-    dict set out im3_19_dbc [lindex [dict get $out 1x] 1]
+    dict set out [tone_name $f1] [lindex [dict get $out 1x] 0]
+    dict set out [tone_name $f2] [lindex [dict get $out 1x] 1]
     dict set out im3_3x_dbc $w3
     dict set out im3_slope [expr {($w3 - $w1) / (20 * log10($ratio))}]
     return $out
@@ -98,16 +103,27 @@ proc im3::analyse {dir} {
 
 # Run as the post script or on a folder
 if {[info exists argv0] && [file tail $argv0] eq "im3.tcl"} {
-    # Take other tones (-tones F1 F2), as the wide mode's bench does
-    if {[lindex $argv 0] eq "-tones"} {
-        lassign [lrange $argv 1 2] im3::f1 im3::f2
-        foreach f [list $im3::f1 $im3::f2] {
-            if {![string is double -strict $f] || $f <= 0} {
-                puts stderr "im3: -tones takes two frequencies in Hz"
+    # Take other tones and window start (-tones F1 F2, -start T), as the wide mode's bench does
+    while {[string match -* [lindex $argv 0]]} {
+        set opt [lindex $argv 0]
+        if {$opt eq "-tones"} {
+            set values [lrange $argv 1 2]
+            set argv [lrange $argv 3 end]
+            lassign $values im3::f1 im3::f2
+        } elseif {$opt eq "-start"} {
+            set values [lrange $argv 1 1]
+            set argv [lrange $argv 2 end]
+            set im3::tstart [lindex $values 0]
+        } else {
+            puts stderr "im3: unknown option $opt"
+            exit 1
+        }
+        foreach v $values {
+            if {![string is double -strict $v] || $v <= 0} {
+                puts stderr "im3: $opt takes positive numbers, not '$values'"
                 exit 1
             }
         }
-        set argv [lrange $argv 3 end]
     }
     if {[llength $argv] >= 1} {
         set dir [lindex $argv 0]
@@ -121,7 +137,7 @@ if {[info exists argv0] && [file tail $argv0] eq "im3.tcl"} {
         puts stderr $r
         exit 1
     }
-    foreach k {im3_dbc im3_10_dbc im3_19_dbc im3_3x_dbc im3_slope} {
+    foreach k [list im3_dbc [im3::tone_name $im3::f1] [im3::tone_name $im3::f2] im3_3x_dbc im3_slope] {
         puts [format "%s = %.3f" $k [dict get $r $k]]
     }
 }

@@ -63,15 +63,16 @@ let zt_1meg_kohm = zt_1meg / 1000
 print zt_1meg_kohm
 
 * Run both tones at 1x and 3x
-* The post script reads the 2 us after 2 us of settling.
-tran 0.1n 4u 0 0.1n
+* The post script reads the 2 us after 1 us of settling, 1 us less than the narrow deck,
+* because the filter and the loops settle within 0.3 us and the deck runs at 12 points.
+tran 0.1n 3u 0 0.1n
 let vod = v(outp) - v(outn)
 linearize vod
 wrdata tone_1x.txt vod
 
 alterparam amp = 150u
 reset
-tran 0.1n 4u 0 0.1n
+tran 0.1n 3u 0 0.1n
 let vod = v(outp) - v(outn)
 linearize vod
 wrdata tone_3x.txt vod

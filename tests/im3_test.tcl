@@ -5,13 +5,15 @@ source [file join $root benches im3.tcl]
 # Write a synthetic run folder
 # a1 and a2 are the tone peaks at 10 and 19 MHz, aim the 1 MHz product's peak in the 1x run and
 # zs the |Zt| at 1, 10 and 19 MHz. The 3x run has 3x the tones and 27x the product.
-proc synth {dir a1 a2 aim zs {dt 0.2e-9} {tend 4e-6} {garble ""}} {
+proc synth {dir a1 a2 aim zs {dt 0.2e-9} {tend 4e-6} {garble ""} {f1 10e6} {f2 19e6}} {
     file mkdir $dir
     lassign $zs z1 z10 z19
     set f [open [file join $dir zt.txt] w]
     puts $f "frequency ztmag"
-    for {set m 1} {$m <= 19} {incr m} {
-        set z [expr {$m == 1 ? $z1 : ($m == 10 ? $z10 : ($m == 19 ? $z19 : 1000.0))}]
+    set m1 [expr {int(round($f1 / 1e6))}]
+    set m2 [expr {int(round($f2 / 1e6))}]
+    for {set m 1} {$m <= $m2} {incr m} {
+        set z [expr {$m == 1 ? $z1 : ($m == $m1 ? $z10 : ($m == $m2 ? $z19 : 1000.0))}]
         puts $f [format "%.12e %.12e" [expr {$m * 1e6}] $z]
     }
     close $f
@@ -23,7 +25,7 @@ proc synth {dir a1 a2 aim zs {dt 0.2e-9} {tend 4e-6} {garble ""}} {
         for {set i 0} {$i <= $n} {incr i} {
             set t [expr {$i * $dt}]
             # Add an offset and a start-up transient that dies before the window
-            set x [expr {$k*$a1*sin(2*$pi*10e6*$t + 0.3) + $k*$a2*cos(2*$pi*19e6*$t - 1.1)
+            set x [expr {$k*$a1*sin(2*$pi*$f1*$t + 0.3) + $k*$a2*cos(2*$pi*$f2*$t - 1.1)
                          + $k*$k*$k*$aim*sin(2*$pi*1e6*$t + 2.0) + 0.003
                          + 0.05*exp(-$t/0.1e-6)}]
             if {$garble ne "" && $i == 100} {
@@ -101,4 +103,32 @@ case "im3: the script prints its figures on good input" {
     set out [exec tclsh [file join $root benches im3.tcl] $tmp/a]
     expect_true {[regexp {im3_dbc = (-?[0-9.]+)} $out -> v]} "im3_dbc printed"
     expect_near $v -77.721 0.2 "printed im3_dbc"
+}
+
+case "im3: other tones and window (-tones 30e6 59e6 -start 1e-6), larger tone first at 59 MHz" {
+    synth $tmp/w 0.002 0.004 20e-6 {4000.0 2000.0 500.0} 0.1e-9 3e-6 "" 30e6 59e6
+    set out [exec tclsh [file join $root benches im3.tcl] -tones 30e6 59e6 -start 1e-6 $tmp/w]
+    # IM3_30 = 20 log10((20u/4000)/(2m/2000)) = 20 log10(5e-9/1e-6) = -46.021
+    # IM3_59 = 20 log10((20u/4000)/(4m/500)) = 20 log10(5e-9/8e-6) = -64.082
+    expect_true {[regexp {im3_30_dbc = (-?[0-9.]+)} $out -> a]} "im3_30_dbc printed"
+    expect_true {[regexp {im3_59_dbc = (-?[0-9.]+)} $out -> b]} "im3_59_dbc printed"
+    expect_true {[regexp {im3_dbc = (-?[0-9.]+)} $out -> w]} "im3_dbc printed"
+    expect_near $a -46.021 0.2 "IM3 relative to 30 MHz"
+    expect_near $b -64.082 0.2 "IM3 relative to 59 MHz"
+    expect_near $w -46.021 0.2 "worse of the two"
+}
+
+case "im3: a window past the end of the record fails (-start 2e-6 on a 3 us run)" {
+    set rc [catch {exec tclsh [file join $root benches im3.tcl] -tones 30e6 59e6 -start 2e-6 $tmp/w 2>@1} out]
+    expect_true {$rc != 0} "exit status"
+    expect_true {[string match "*not inside the run*" $out]} "reason given"
+}
+
+case "im3: a garbled or missing tone option fails" {
+    set rc [catch {exec tclsh [file join $root benches im3.tcl] -tones 30e6 x $tmp/w 2>@1} out]
+    expect_true {$rc != 0} "a tone that is not a number"
+    set rc [catch {exec tclsh [file join $root benches im3.tcl] -start $tmp/w 2>@1} out]
+    expect_true {$rc != 0} "-start with no time"
+    set rc [catch {exec tclsh [file join $root benches im3.tcl] -window 1 $tmp/w 2>@1} out]
+    expect_true {$rc != 0} "an unknown option"
 }

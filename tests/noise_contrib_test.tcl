@@ -212,3 +212,10 @@ check "script exit code without the netlist" [catch {exec tclsh $script $tmp/f.t
 check "script exit code on a missing netlist" [catch {exec tclsh $script $tmp/f.txt $tmp/none.spice}] 1
 
 file delete -force $tmp
+
+# The wide mode's cells and its switched shunt branches
+check "group of an rgc device" [noisecontrib::group_of x1.x1.xrgc.xmap] rgc
+check "group of a mode_sw switch" [noisecontrib::group_of x1.x1.xmode.xmiwp] mode_sw
+check "group of the wide shunt resistor" [noisecontrib::group_of x1.x1.xrinwp] rin
+check "group of the narrow extra shunt resistor" [noisecontrib::group_of x1.x1.xrinxn] rin
+check "an rgc name inside another word is not rgc" [noisecontrib::group_of x1.x1.xrgcx.m1] other
