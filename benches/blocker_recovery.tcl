@@ -62,7 +62,7 @@ two tones of 500 uA peak at 10 and 19 MHz, ten times the im3 tones, through the 
 their limits. The testbench then measures the time from the end of the burst until\
 V(outp)-V(outn) stays within 1 mV of its final value (recovery_ns, read by benches/recovery.tcl).\
 The final value is its mean over 7 to 8 us, and the state before the burst is its mean over 0.5\
-to 1 us. The drawn OTA is extracted and the other blocks are schematics.\n"
+to 1 us. Every analog block is drawn and extracted.\n"
 puts $f "A run fails when a figure is missing (the output is not back within 1 mV by 7 us), when\
 V(outp)-V(outn) or the output common mode settles more than 1 mV away from its state before the\
 burst (latch-up), or when V(outp)-V(outn) changes sign twice or more outside its 1 mV band after\

@@ -168,7 +168,7 @@ if ngr > 0
   let gain_reduction_margin_db = grm
   print gain_reduction_margin_db
 else
-  echo "the differential loop phase never passes -180 deg up to 10 GHz: no gain-reduction margin"
+  echo "the differential loop phase never passes -180 deg up to 10 GHz: no gain margin"
 end
 if ncc > 0
   let cm_pm_deg = cpm_min

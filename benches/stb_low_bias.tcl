@@ -52,9 +52,10 @@ puts $f "The stb testbench runs with the bias reference lowered from 10 uA to 5 
 (parameter ibias_ua), at every corner and temperature. Every bias current in the TIA scales\
 with it, so the loop gain falls and the crossing moves down to where the phase of a\
 conditionally stable loop would fall below -180 deg. You should read pm_deg, crossings and\
-gain_reduction_margin_db: a loop that stays stable keeps one crossing and a positive margin.\
-A figure shown as n/a was not printed by the testbench (a loop that never reaches 0 dB has no\
-margin). The drawn OTA is extracted and the other blocks are schematics.\n"
+gain_reduction_margin_db, the loop gain where the phase first passes -180 deg. A loop that\
+stays stable keeps one crossing and reads that figure negative, and its gain margin is the\
+figure's magnitude. A figure shown as n/a was not printed by the testbench (a loop that never\
+reaches 0 dB has no phase margin). Every analog block is drawn and extracted.\n"
 puts $f "## Figures\n"
 record::table $f [list corner temperature ibias {*}$names] $body
 puts $f "## Rows not met at low bias\n"
