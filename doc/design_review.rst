@@ -21,7 +21,7 @@ that covers it with its state now. Figures come from the run named under the tab
      - Zeros placed at the 50-70 MHz crossing give 26-47 deg at tt: the 3.7 MHz output pole was not counted
      - high
      - s1's Rc-Cc zero at 5-40 MHz, s2 wide, the output node as the main pole, loop shape (a) with its phase budget in benches/stb.sp
-     - stb, rows loop_gain_10meg, phase_margin at every corner and temperature: met with every block extracted (loop gain 11.7 dB or more, margin 60.8 deg or more, one crossing, gain-reduction margin negative everywhere, -7.9 dB at worst); phase_margin also in signoff/layout.toml
+     - stb, rows loop_gain_10meg, phase_margin at every corner and temperature: met with every block extracted (loop gain 11.7 dB or more, margin 60.8 deg or more, one crossing, gain margin 7.9 dB or more); phase_margin also in signoff/layout.toml
    * - R2
      - OTA with no defined operating point: s1's tail and loads both fixed by mirrors
      - high
@@ -50,7 +50,7 @@ that covers it with its state now. Figures come from the run named under the tab
    * - R7
      - A start-up or blocker-recovery oscillation would average away in means
      - high
-     - offsets as the largest \|Vod\| over 2 us; ibias ramps with vdd; stb prints the gain-reduction margin
+     - offsets as the largest \|Vod\| over 2 us; ibias ramps with vdd; stb prints the gain margin (as gain_reduction_margin_db)
      - rows offset_after_cal and transimpedance; ``make stb-low-bias`` (doc/stb_low_bias.md) and ``make blocker-recovery`` (doc/blocker_recovery.md) (the differential loop keeps one crossing at 3 and 5 uA, the rows are missed there as recorded; recovery in 314 to 539 ns with no ringing)
    * - R8
      - Transimpedance window 3.3-4.7 kOhm was the kit's own spread

@@ -68,7 +68,7 @@ for the offset rows. The full table, with min, typical and max, is in the
 | loop gain at 10 MHz | >= 6 dB | 16.1 dB | 11.7 dB | fast_high_passives, 85 C | met (extracted) |
 | phase margin | >= 50 deg | 72.5 deg | 60.8 deg | fast, 85 C | met (extracted) |
 | phase margin, every block drawn (signoff/layout.toml) | >= 50 deg | 72.5 deg | 60.8 deg | fast, 85 C | met (extracted) |
-| gain-reduction margin (printed by stb) | printed | -11.3 dB | -7.9 dB | fast_high_passives, -40 C | printed (extracted) |
+| gain margin (from stb's gain_reduction_margin_db) | printed | 11.3 dB | 7.9 dB | fast_high_passives, -40 C | printed (extracted) |
 | CM loop phase margin | >= 45 deg | 86.0 deg | 78.6 deg | fast, -40 C | met (extracted) |
 | CM loop phase margin, every block drawn (signoff/layout.toml) | >= 45 deg | 86.0 deg | 78.6 deg | fast, -40 C | met (extracted) |
 | IM3 at 1 MHz, 50 uA tones at 10 and 19 MHz | <= -55 dBc | -108.5 dBc | -92.8 dBc | fast_high_passives, 85 C | met (extracted) |
@@ -89,16 +89,16 @@ for the offset rows. The full table, with min, typical and max, is in the
 | stretch: IM3 | <= -62 dBc | -108.5 dBc | -92.8 dBc | fast_high_passives, 85 C | met (stretch, gates nothing) |
 | stretch: noise | <= 45 uV rms | 43.5 uV | 55.3 uV | fast_high_passives, 85 C | missed at 6 of 12 points (stretch, gates nothing) |
 
-The gain-reduction margin is the loop gain where the phase first passes -180 deg (between 210
-and 300 MHz), so -7.9 dB is a gain margin of 7.9 dB. It is least at fast_high_passives, -40 C,
-where the loop also crosses 0 dB at 80 MHz, against 41 MHz at tt, 27 C. Above about 30 MHz the
-loop is nearly flat (about 4 dB an octave), because s1's Rc-Cc zero, Rin's zero with Cin and the
-feedforward path hold it up there. Cold adds about 2.5 dB to it (at 40 MHz, tt reads 2.8 dB at
--40 C and 0.3 dB at 27 C), because every stage's gm rises at its fixed current, and the high
-resistor corner adds about 1.3 dB more (fast, -40 C: 2.5 dB; fast_high_passives, -40 C: 3.8 dB)
-through Rc, which sets s1's gain above its zero. On a slope that shallow, 3.5 dB moves the
-crossing by a factor of two, and lifts the loop at the -180 deg point by 3.4 dB
-([doc/ota.md](doc/ota.md)). No row reads this margin.
+The gain margin is how far the loop gain lies below 0 dB where the phase first passes -180 deg
+(between 210 and 300 MHz). stb prints that loop gain as gain_reduction_margin_db, so its -7.9 dB
+is a gain margin of 7.9 dB. The margin is least at fast_high_passives, -40 C, where the loop also
+crosses 0 dB at 80 MHz, against 41 MHz at tt, 27 C. Above about 30 MHz the loop is nearly flat
+(about 4 dB an octave), because s1's Rc-Cc zero, Rin's zero with Cin and the feedforward path
+hold it up there. Cold adds about 2.5 dB to it (at 40 MHz, tt reads 2.8 dB at -40 C and 0.3 dB
+at 27 C), because every stage's gm rises at its fixed current, and the high resistor corner adds
+about 1.3 dB more (fast, -40 C: 2.5 dB; fast_high_passives, -40 C: 3.8 dB) through Rc, which
+sets s1's gain above its zero. On a slope that shallow, 3.5 dB moves the crossing by a factor of
+two and takes 3.4 dB off the gain margin ([doc/ota.md](doc/ota.md)). No row reads this margin.
 
 The model row compares the Verilog-A model (model/, [doc/model.md](doc/model.md)) with the
 extracted transistor TIA at each corner's own temperature (tt 27 C, slow -40 C, fast and

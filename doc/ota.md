@@ -141,7 +141,7 @@ no DC, so the operating point is that of the closed TIA. The figures are defined
 | pm_deg | the smallest phase margin over every 0 dB crossing of the differential loop |
 | ugf_mhz | the highest 0 dB crossing |
 | crossings | the number of 0 dB crossings |
-| gain_reduction_margin_db | the loop gain where the phase first passes -180 deg; negative when that lies above the crossing |
+| gain_reduction_margin_db | the loop gain where the phase first passes -180 deg, negative when that lies above the crossing (the gain margin is its magnitude) |
 | cm_pm_deg, cm_lg_dc_db, cm_ugf_mhz | the common-mode loop's margin, gain at 1 kHz and crossing |
 
 A loop that never reaches 0 dB prints no margin, so the rows read it as missing. The formula is
@@ -166,30 +166,30 @@ phase with the main path within 25 deg at the crossing) and the output node's re
 add the rest. The loop falls at 40 dB/decade only between 2 and about 20 MHz, where its phase
 stays above -126 deg at tt (-131 deg at fast).
 
-| corner | temp | lg_10meg_db | lg_1meg_db | lg_dc_db | pm_deg | ugf_mhz | crossings | gain_reduction_margin_db | cm_pm_deg | cm_lg_dc_db | cm_ugf_mhz |
+| corner | temp | lg_10meg_db | lg_1meg_db | lg_dc_db | pm_deg | ugf_mhz | crossings | gain margin (dB) | cm_pm_deg | cm_lg_dc_db | cm_ugf_mhz |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 18.8 | 43.4 | 47.1 | 75.4 | 60.9 | 1 | -10.2 | 83.6 | 29.8 | 53.3 |
-| tt | 27 | 16.1 | 40.4 | 43.7 | 72.5 | 41.4 | 1 | -11.3 | 86.0 | 28.1 | 42.4 |
-| tt | 85 | 14.0 | 36.5 | 38.6 | 70.4 | 33.1 | 1 | -12.0 | 88.3 | 26.4 | 35.8 |
-| slow | -40 | 17.1 | 42.8 | 47.5 | 79.5 | 72.2 | 1 | -9.8 | 91.0 | 27.5 | 33.2 |
-| slow | 27 | 14.6 | 40.2 | 44.7 | 81.5 | 45.9 | 1 | -10.6 | 91.7 | 26.8 | 29.3 |
-| slow | 85 | 12.8 | 37.7 | 41.2 | 80.1 | 35.9 | 1 | -11.1 | 92.4 | 26.1 | 26.7 |
-| fast | -40 | 20.3 | 43.4 | 46.2 | 65.8 | 53.5 | 1 | -10.9 | 78.6 | 30.2 | 69.1 |
-| fast | 27 | 17.4 | 39.7 | 41.9 | 61.6 | 39.3 | 1 | -12.1 | 82.5 | 27.7 | 52.4 |
-| fast | 85 | 14.9 | 33.6 | 34.7 | 60.8 | 31.6 | 1 | -13.1 | 87.5 | 24.6 | 41.1 |
-| fast_high_passives | -40 | 17.8 | 41.7 | 45.6 | 70.6 | 80.2 | 1 | -7.9 | 81.9 | 32.4 | 70.2 |
-| fast_high_passives | 27 | 14.8 | 37.6 | 40.0 | 78.3 | 49.1 | 1 | -9.3 | 85.1 | 29.8 | 52.6 |
-| fast_high_passives | 85 | 11.7 | 29.3 | 30.1 | 81.4 | 32.3 | 1 | -10.5 | 90.2 | 26.3 | 40.2 |
+| tt | -40 | 18.8 | 43.4 | 47.1 | 75.4 | 60.9 | 1 | 10.2 | 83.6 | 29.8 | 53.3 |
+| tt | 27 | 16.1 | 40.4 | 43.7 | 72.5 | 41.4 | 1 | 11.3 | 86.0 | 28.1 | 42.4 |
+| tt | 85 | 14.0 | 36.5 | 38.6 | 70.4 | 33.1 | 1 | 12.0 | 88.3 | 26.4 | 35.8 |
+| slow | -40 | 17.1 | 42.8 | 47.5 | 79.5 | 72.2 | 1 | 9.8 | 91.0 | 27.5 | 33.2 |
+| slow | 27 | 14.6 | 40.2 | 44.7 | 81.5 | 45.9 | 1 | 10.6 | 91.7 | 26.8 | 29.3 |
+| slow | 85 | 12.8 | 37.7 | 41.2 | 80.1 | 35.9 | 1 | 11.1 | 92.4 | 26.1 | 26.7 |
+| fast | -40 | 20.3 | 43.4 | 46.2 | 65.8 | 53.5 | 1 | 10.9 | 78.6 | 30.2 | 69.1 |
+| fast | 27 | 17.4 | 39.7 | 41.9 | 61.6 | 39.3 | 1 | 12.1 | 82.5 | 27.7 | 52.4 |
+| fast | 85 | 14.9 | 33.6 | 34.7 | 60.8 | 31.6 | 1 | 13.1 | 87.5 | 24.6 | 41.1 |
+| fast_high_passives | -40 | 17.8 | 41.7 | 45.6 | 70.6 | 80.2 | 1 | 7.9 | 81.9 | 32.4 | 70.2 |
+| fast_high_passives | 27 | 14.8 | 37.6 | 40.0 | 78.3 | 49.1 | 1 | 9.3 | 85.1 | 29.8 | 52.6 |
+| fast_high_passives | 85 | 11.7 | 29.3 | 30.1 | 81.4 | 32.3 | 1 | 10.5 | 90.2 | 26.3 | 40.2 |
 
 Limits: lg_10meg_db >= 6, pm_deg >= 50, cm_pm_deg >= 45 at every corner and temperature: met.
 signoff/layout.toml holds pm_deg and cm_pm_deg on the same netlist as a configuration of kind
-analog, which reads drawn cells only. gain_reduction_margin_db is negative everywhere, so the
-phase passes -180 deg only above the crossing (between 210 and 300 MHz) and the loop is not
+analog, which reads drawn cells only. The gain margin is 7.9 dB or more everywhere, because the
+phase passes -180 deg only above the crossing (between 210 and 300 MHz), and the loop is not
 conditionally stable. Against the run with only the OTA drawn (commit 6d64170), the drawn
-blocks move the loop gains by 0.1 dB or less and the margins by 0.5 deg or less. The plan's 40 dB at 1 MHz is missed at
-85 C (29 to 38 dB). The CM loop crosses at 27 to 70 MHz, so its cmc pole (near 100 MHz) sits
-1.4 to 3.7 times above the crossing, not 5 times as the plan asked (design-review R11); the CM
-margin is 78 deg or more.
+blocks move the loop gains by 0.1 dB or less and the margins by 0.5 deg or less. The plan's
+40 dB at 1 MHz is missed at 85 C (29 to 38 dB). The CM loop crosses at 27 to 70 MHz, so its cmc
+pole (near 100 MHz) sits 1.4 to 3.7 times above the crossing, not 5 times as the plan asked
+(design-review R11); the CM margin is 78 deg or more.
 
 The gain margin is least (7.9 dB) at fast_high_passives, -40 C, where the loop also crosses 0 dB
 at 80 MHz, twice its 41 MHz at tt, 27 C. The loop gain read from the same runs' stb_loops.txt
@@ -208,8 +208,8 @@ zero with Cin and the feedforward path hold it up there (the phase rises back to
 Cold adds about 2.5 dB on that shelf, because every stage's gm rises at its fixed current as the
 mobility rises, and the high resistor corner adds about 1.3 dB more through Rc, which sets s1's
 gain above its zero (gm1 Rc). On a slope that shallow the 3.5 dB move the crossing out by a factor
-of two and lift the loop at the -180 deg point by 3.4 dB. Note that the loop gain at 10 MHz
-hardly shows it (1.7 dB over tt, 27 C), and that no row reads the gain margin.
+of two and take 3.4 dB off the gain margin (11.3 dB at tt, 27 C). Note that the loop gain at
+10 MHz hardly shows it (1.7 dB over tt, 27 C), and that no row reads the gain margin.
 
 ![loop gain](figures/stb_loop_gain.png)
 
