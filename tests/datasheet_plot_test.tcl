@@ -1,4 +1,4 @@
-# Tests of the datasheet's frequency plots
+# Tests of the datasheet's plots
 
 source [file join $root figures curve_plot.tcl]
 set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] datasheet_plot_test.[pid]]
@@ -36,4 +36,32 @@ foreach {name text} {
 curveplot::draw $tmp/plot.png "test" {fmin 1e3 fmax 1e6 ymin 1 ymax 10 ylog 1 yticks {1 10} ylabel "y"} \
     [list [list "a" $xs [lmap y $ys {expr {$y / 1e3}}]]]
 check "a PNG is written" [expr {[file size $tmp/plot.png] > 1000}] 1
+file delete -force $tmp
+
+# Read the step and the windows of zt_kohm from the cal deck
+source [file join $root figures cal_plot.tcl]
+set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] cal_plot_test.[pid]]
+file mkdir $tmp
+check "number with a micro suffix" [calplot::number 19.01u] 19.01e-6 1e-15
+check "number with meg" [calplot::number 2meg] 2e6 1e-6
+check "plain number" [calplot::number -0.5] -0.5 1e-12
+check_error "a word is no number" { calplot::number abc }
+set timing [calplot::timing [file join $root benches cal.sp]]
+check "step time of the cal deck" [dict get $timing step_s] 19e-6 1e-12
+check "step current of the cal deck" [dict get $timing step_a] 10e-6 1e-12
+check "window before the step, start" [lindex [dict get $timing pre] 0] 18e-6 1e-12
+check "window before the step, end" [lindex [dict get $timing pre] 1] 18.9e-6 1e-12
+check "window after the step, start" [lindex [dict get $timing post] 0] 21.5e-6 1e-12
+check "window after the step, end" [lindex [dict get $timing post] 1] 22.5e-6 1e-12
+check_error "missing deck" [list calplot::timing $tmp/none.sp]
+foreach {name text} {
+    no_step "meas tran vpre avg vod from=18u to=18.9u\nmeas tran vpost avg vod from=21.5u to=22.5u"
+    no_window "iinp inp 0 pwl(0 0 19u 0 19.01u 10u)\nmeas tran vpre avg vod from=18u to=18.9u"
+    garbled "iinp inp 0 pwl(0 0 19x 0 19.01u 10u)\nmeas tran vpre avg vod from=18u to=18.9u\nmeas tran vpost avg vod from=21.5u to=22.5u"
+} {
+    set f [open $tmp/$name.sp w]; puts $f $text; close $f
+    check_error "bad cal deck: $name" [list calplot::timing $tmp/$name.sp]
+}
+set f [open $tmp/short.txt w]; puts $f " 0 0 32 0\n 1e-9 0 32 0"; close $f
+check_error "a cut-short cal wave" [list calplot::draw $tmp/short.txt $tmp/short.png "test" $timing]
 file delete -force $tmp

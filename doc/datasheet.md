@@ -117,8 +117,8 @@ from step 3. The clock can keep running after done, because the comparator stays
 The figure shows the whole TIA at tt, 27 C (mismatch sample 2): V(outp)-V(outn) on top, the
 code and cmp_en below. The offset is 0.24 mV at code 32 and 1.48 mV after calibration at code
 31. The first decision, at code 32, found the output above zero, so the search ends below 32,
-within one LSB of zero. A 10 uA differential current step at 19 us then moves the output by Zt
-times 10 uA.
+within one LSB of zero. A 10 uA differential current step at 19 us (dashed) then moves the
+output by Zt times 10 uA, and Zt is read from the means over the two shaded windows.
 
 ## Electrical characteristics
 
@@ -271,7 +271,7 @@ that extraction.
 
 The areas and capacitances are signoff's CELL.area_um2 and CELL.wiring_fF of `signoff run
 signoff/layout.toml --release` on a clean clone of commit 6bc97d6. The picture is drawn by
-`make pictures` from the same GDS files. Rf, Cf, Cin and Rin are kit devices in spice/stitia.spice
+`make pictures` on commit 38e5420, with each block's name in a band under the layout. Rf, Cf, Cin and Rin are kit devices in spice/stitia.spice
 and are not drawn yet, so the capacitor area (about 0.16 mm2 of MIM) is not in the table.
 
 ![routed stitia_cal](figures/stitia_cal_layout.png)
@@ -281,11 +281,13 @@ is drawn by figures/picture.py from the flow's GDS of `.ci/run` on commit 01e1e8
 flow-picture` routes the block again and draws it). Its timing at four Liberty corners is in
 [offset_calibration.md](offset_calibration.md).
 
-All the curves and the calibration figure come from one run of `make datasheet` on a clean
-clone of commit 6bc97d6 (2026-12-22), every block extracted. The transimpedance and noise curves
-come from benches/curves.sp, a plot-only testbench with the noise testbench's circuit. Its
-transimpedance at 1 kHz and its density at 100 kHz agree with the cal and noise testbenches
-within 0.2%.
+All the curves come from one run of `make datasheet` on a clean clone of commit 6bc97d6
+(2026-12-22), every block extracted. The calibration figure was drawn again, with its step and
+the windows of Zt marked, from `signoff sim signoff/stitia.toml cal --corner tt --samples 2 --at
+temp=27` on commit 38e5420, whose sample 2 reads the same figures as that run. The
+transimpedance and noise curves come from benches/curves.sp, a plot-only testbench with the noise
+testbench's circuit. Its transimpedance at 1 kHz and its density at 100 kHz agree with the cal
+and noise testbenches within 0.2%.
 
 ## Estimates and limits
 

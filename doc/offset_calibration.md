@@ -270,8 +270,11 @@ The figure shows tt, 27 C, mismatch sample 2 (0.24 mV before, code 31, 1.48 mV a
 V(outp)-V(outn) in mV on top and the code and cmp_en below. The first decision, at code 32,
 found the output above zero, so the search ends one LSB below, within an LSB of zero. It comes
 from the cal_wave.txt of `signoff sim signoff/stitia.toml cal --corner tt --samples 2 --at
-temp=27`, run by `make datasheet` on a clean clone of commit 6bc97d6, and is drawn by `tclsh
-figures/cal_plot.tcl cal_wave.txt OUT.png caption`.
+temp=27` on commit 38e5420 (the same figures as in `make datasheet` on commit 6bc97d6), and is
+drawn by `tclsh figures/cal_plot.tcl cal_wave.txt OUT.png caption`. The dashed line marks the
+10 uA differential step at 19 us, and the shaded bands are the two windows whose means give
+zt_kohm (3.992 kOhm in this sample). The script reads the step and the windows from
+benches/cal.sp.
 
 ## Not done
 

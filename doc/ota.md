@@ -72,7 +72,7 @@ drawn is committed.
 ![drawn OTA](figures/ota_layout.png)
 
 The picture is drawn by `$PYTHON_EXE figures/picture.py` (KLayout's Python module) from
-build/layout/ota.gds.
+build/layout/ota.gds, in `make pictures` on commit 38e5420.
 
 s1 fills the lower part of the cell and s2 and s3 are stacked above it, all three on one
 vertical axis with the p side (inp, o1p, o2p, outp) on the left:
