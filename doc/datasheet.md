@@ -291,9 +291,10 @@ and noise testbenches within 0.2%.
 
 ## Estimates and limits
 
-- The comparator's input noise (59 uV rms at tt on the drawn cell, 75 uV rms on the schematic,
-  a difference whose cause was not found) is an estimate from .noise of the preamplifier held in
-  its reset phase. ngspice has no periodic noise analysis, and its devices are silent in
+- The comparator's input noise is an estimate from .noise of the preamplifier held in its
+  reset phase. It reads 58.7 uV rms at tt on the drawn cell and 77.3 uV rms on the schematic,
+  because the drawn wiring on the preamplifier's outputs lowers its bandwidth
+  ([offset_calibration.md](offset_calibration.md)). ngspice has no periodic noise analysis, and its devices are silent in
   transient, so the latch's noise and the decision's dither are not simulated.
 - The noise row is a .noise run with the comparator held in reset and the DAC static at code
   32. The clock's own contribution is not simulated.

@@ -99,7 +99,7 @@ the minimum-length logic; no bias current flows. The noise figure is an estimate
 devices are silent in transient, so the deck runs .noise on a second comparator held in its
 reset phase (en high, clk low), integrates the preamp's differential output noise from 1 kHz to
 10 GHz (its own pole limits it) and divides by its gain at 1 kHz; the latch's noise, divided by
-that gain, is not in it. At 75 uV rms it is a twentieth of the DAC's 1.6 mV step.
+that gain, is not in it. Even at 75 uV rms it is a twentieth of the DAC's 1.6 mV step.
 
 Offset under mismatch (8 fixed-seed samples a corner):
 `signoff sim signoff/stitia.toml comp --corner tt --samples 8 -j 2` and
@@ -142,6 +142,43 @@ extracted comparator reads an offset of -0.15 mV and about 0.4 mV of hysteresis 
 (a scratch copy of the deck, not kept), against -0.10 and 0.1 mV on the schematic: the previous
 decision biases the next one slightly, most likely through the SR latch's coupling into oa and
 ob. It is small against the 10 mV of offset_after_cal and is not mended.
+
+### Noise estimate on the drawn cell
+
+The noise estimate reads about a quarter lower on the drawn cell than on the schematic, at every
+corner (`signoff sim signoff/stitia.toml comp --corner tt` and `--corner slow,fast -j 2`, each
+with and without `--schematic`, on commit 38e5420, nominal devices):
+
+| figure | tt (1.8 V, 27 C) | slow (1.62 V, -40 C) | fast (1.98 V, 85 C) |
+|---|---|---|---|
+| noise estimate, schematic, uV rms | 77.3 | 57.8 | 98.4 |
+| noise estimate, drawn, uV rms | 58.7 | 44.9 | 73.2 |
+| preamp gain at 1 kHz, schematic / drawn | 8.93 / 9.10 | 10.43 / 10.62 | 7.73 / 7.87 |
+| decision time, schematic / drawn, ns | 3.17 / 3.96 | 4.40 / 5.58 | 2.83 / 3.68 |
+
+The schematic figures sit slightly above those of the first landing (75, 57 and 96 uV in the
+table above). The cause of the fall is the wiring capacitance on the preamplifier's outputs.
+Extracted, xa and xb carry 68 fF each, 25 fF of it to tail and 21 fF to the pair's own gate line
+(inp or inn), where the schematic has only the devices' capacitance. The estimate integrates the
+preamp's differential output noise up to 10 GHz, where only the preamp's own pole limits it, so
+the total behaves like kT/C noise and falls as that capacitance grows. A noise-only scratch copy
+of the tt deck (not kept) shows it:
+
+| netlist | preamp -3 dB frequency, MHz | noise estimate, uV rms |
+|---|---|---|
+| schematic | 59.6 | 77.3 |
+| schematic with 68 fF from xa and from xb to ground | 35.7 | 59.9 |
+| drawn | 34.5 | 58.7 |
+| drawn without the 23 wiring capacitors on xa and xb | 58.2 | 76.4 |
+
+The bench is not in error. It reads xa and xb, which are the input pair's drains in both
+netlists, and the devices match: the pair's 32 fingers (W=10 L=1), the tail's four W=8 units and
+the latch's input devices have the schematic's sizes and junction areas. Only the loads differ
+in form, four 35 um segments (res_high_po_1p41) each against one 140 um resistor, and their
+head resistance raises the gain by 2%. The drawn figure is the better estimate, because the
+latch samples xa and xb after the wiring has filtered their noise. The decision also takes about
+a quarter longer on the drawn cell, which the same wiring and that of the latch's nodes would
+explain; the two were not separated.
 
 ## stitia_cal
 
