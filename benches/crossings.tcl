@@ -93,6 +93,12 @@ the sign-off configuration names (every analog block drawn and extracted). The o
 reads device currents, so it runs on the schematics. The cal testbench runs without\
 mismatch. The crossings are extra corners of a scratch copy of signoff/stitia.toml\
 (build/crossings/stitia.toml).\n"
+puts $f "The comp testbench ramps its input by 0.5 mV a decision, so offset_mv reads 0 or 0.25 mV\
+and hyst_mv 0.5 mV or nearly 0, depending on how near a ramp step the trip point lies. The drawn\
+comparator's segmented loads set its preamplifier's outputs about 2.6% higher than the\
+schematic's single resistor does. That costs preamp_gain where the input pair has the least\
+voltage across it (fast_high_passives_hot). The drawn comparator's decisions also take about a\
+quarter longer than the schematic's at every crossing (doc/offset_calibration.md).\n"
 set header {crossing corner temperature conditions}
 set body {}
 foreach {name corner temp words} $crossings { lappend body [list $name $corner "$temp C" $words] }

@@ -130,7 +130,11 @@ reaches both preamp outputs and both inputs alike. The preamp pair is two rows o
 tail. The loads are one array of ten 35 um segments, dummy, B A A B A B B A, dummy, four in
 series a load, so both share one centroid and xa and xb both land on outer segments. The joints
 between segments add head resistance, which raises the preamp's output CM by about 2.6% against
-the schematic's single 140 um resistor. The StrongARM and the SR latch mirror their a side onto
+the schematic's single 140 um resistor. Where the pair has the least voltage across it (ff,
+1.98 V, high passives, 85 C), that costs a tenth of the preamp's gain. There xa sits at 0.813 V
+drawn against 0.792 V on the schematic, below a tail at 0.966 V, and the gain reads 6.50 against
+7.25 (doc/crossings.md, and `signoff sim signoff/stitia.toml comp --corner fast_high_passives
+--at temp=85 --schematic` on commit f83b55a). The StrongARM and the SR latch mirror their a side onto
 the b side, with the tail switch on the axis; the clock and enable gating and the ncmp leg stand
 in a column on the left. Extracted, xa and xb carry 68.1 and 67.8 fF and the latch's oa and ob
 12.00 and 11.95 fF.
