@@ -146,8 +146,13 @@ and the review's findings R21-R25 that its rows will cover) and the whole TIA as
 The offsets at tt are the worst of the 8 mismatch samples at tt. The corner crossings
 (doc/crossings.md), stb at low bias (doc/stb_low_bias.md), the blocker recovery
 (doc/blocker_recovery.md) and the model's IM3 against blocker offset (doc/model_sweeps.md) are
-recorded runs outside CI, each naming its run; they were made before the blocks other than the
-OTA were drawn.
+recorded runs outside CI, each naming its run. They were made with every block drawn and
+extracted: `make crossings` and `make stb-low-bias` on commit 02e9ef3, `make blocker-recovery`
+and `make model-sweeps` on commit 330078a. Against the earlier records, made with only the OTA
+drawn, the loop figures moved by 0.6 deg and 0.1 dB or less, Zt, noise and power by under 0.4%,
+the recovery times by under 1 ns, and the model's IM3 by 0.7 dB or less except at tt, 70 MHz
+(2.9 dB, a point with no transistor run beside it). The comparator's figures moved most,
+because it is now its drawn cell (doc/crossings.md, doc/offset_calibration.md).
 
 ## Commands
 

@@ -235,20 +235,20 @@ devices are placed in their group by the instance they sit in (xdac, xbias and s
 
 Each line is the model with two 50 uA-peak tones at f and 2f - 1 MHz, so the product falls at
 1 MHz. The dots are the extracted transistor TIA at 5, 10 and 30 MHz with the same tones. The
-model stays within 0.5 dB of the transistors at all 12 dots (largest at slow, -40 C, 10 MHz).
+model stays within 0.53 dB of the transistors at all 12 dots (largest at slow, -40 C, 10 MHz).
 
 | place | worst model IM3 (dBc) | at f (MHz) | model at 10 MHz (dBc) |
 |---|---|---|---|
-| tt, 27 C | -95.1 | 3 | -109.0 |
-| slow, -40 C | -100.3 | 3 | -110.8 |
+| tt, 27 C | -95.0 | 3 | -108.9 |
+| slow, -40 C | -100.2 | 3 | -110.6 |
 | fast, 85 C | -80.1 | 3 | -94.0 |
-| fast_high_passives, 85 C | -75.7 | 3 | -92.6 |
+| fast_high_passives, 85 C | -75.8 | 3 | -92.6 |
 
 IM3 is highest for the closest tones (3 and 5 MHz), which lie just above the 2.5 MHz band edge,
 where the transimpedance and so the output swing have fallen least. It stays at least 20 dB
 below the limit of the im3 row at every offset from 3 to 100 MHz. The data are
-doc/model_sweeps.csv, written by `make model-sweeps`, and doc/model_sweeps.md names the run that
-made them.
+doc/model_sweeps.csv, written by `make model-sweeps` on commit 330078a with every block drawn
+and extracted, and doc/model_sweeps.md names that run.
 
 ### Layout
 
@@ -326,7 +326,7 @@ that configuration (build/datasheet/stitia.toml).
 
 figures/im3_offset.png is drawn apart, after `make model-sweeps`, by
 
-    tclsh figures/im3_offset_plot.tcl doc/model_sweeps.csv doc/figures/im3_offset.png "model and extracted OTA"
+    tclsh figures/im3_offset_plot.tcl doc/model_sweeps.csv doc/figures/im3_offset.png "model and extracted TIA"
 
 which also prints the worst IM3 of each view and the largest gap between the model and the
 extracted points.

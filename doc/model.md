@@ -104,8 +104,9 @@ once with those terms set to zero, read -119.2 dBc against -108.9 dBc.
 The closure and agreement figures come from the model bench in `signoff run
 signoff/stitia.toml --release` on a clean clone of commit 6bc97d6 (2026-12-22), with every block
 drawn and extracted, at each corner of row model_agreement (tt 27 C, slow -40 C, fast 85 C,
-fast_high_passives 85 C). The sweeps of doc/model_sweeps.md were made earlier, on commit
-01e1e86, with only the OTA drawn.
+fast_high_passives 85 C). The sweeps of doc/model_sweeps.md come from `make model-sweeps` on
+commit 330078a, also with every block drawn and extracted. Its model bench reads the same IM3
+as the release run within 0.01 dB at every corner.
 
 The linear part against the extracted stb (model minus transistor):
 
@@ -137,7 +138,7 @@ phase against their sum):
 
 cmfb_dda contributes below -180 dBc at every corner. At tt and slow, s1 and s3 are of about the
 same size and add 34 to 56 deg apart, so the IM3 there is not a residue of terms that cancel. At
-the fast corners s1 leads by 10 dB. Across tone offsets the model stays within 0.5 dB of the
+the fast corners s1 leads by 10 dB. Across tone offsets the model stays within 0.53 dB of the
 transistor TIA at every point where both ran (5, 10 and 30 MHz, doc/model_sweeps.md).
 
 ![IM3 at 1 MHz against blocker offset, model and extracted transistors](figures/im3_offset.png)
