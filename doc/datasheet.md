@@ -117,8 +117,8 @@ from step 3. The clock can keep running after done, because the comparator stays
 The figure shows the whole TIA at tt, 27 C (mismatch sample 2): V(outp)-V(outn) on top, the
 code and cmp_en below. The offset is 0.24 mV at code 32 and 1.48 mV after calibration at code
 31. The first decision, at code 32, found the output above zero, so the search ends below 32,
-within one LSB of zero. A 10 uA differential current step at 19 us then moves the output by Zt
-times 10 uA.
+within one LSB of zero. A 10 uA differential current step at 19 us (dashed) then moves the
+output by Zt times 10 uA, and Zt is read from the means over the two shaded windows.
 
 ## Electrical characteristics
 
@@ -235,20 +235,20 @@ devices are placed in their group by the instance they sit in (xdac, xbias and s
 
 Each line is the model with two 50 uA-peak tones at f and 2f - 1 MHz, so the product falls at
 1 MHz. The dots are the extracted transistor TIA at 5, 10 and 30 MHz with the same tones. The
-model stays within 0.5 dB of the transistors at all 12 dots (largest at slow, -40 C, 10 MHz).
+model stays within 0.53 dB of the transistors at all 12 dots (largest at slow, -40 C, 10 MHz).
 
 | place | worst model IM3 (dBc) | at f (MHz) | model at 10 MHz (dBc) |
 |---|---|---|---|
-| tt, 27 C | -95.1 | 3 | -109.0 |
-| slow, -40 C | -100.3 | 3 | -110.8 |
+| tt, 27 C | -95.0 | 3 | -108.9 |
+| slow, -40 C | -100.2 | 3 | -110.6 |
 | fast, 85 C | -80.1 | 3 | -94.0 |
-| fast_high_passives, 85 C | -75.7 | 3 | -92.6 |
+| fast_high_passives, 85 C | -75.8 | 3 | -92.6 |
 
 IM3 is highest for the closest tones (3 and 5 MHz), which lie just above the 2.5 MHz band edge,
 where the transimpedance and so the output swing have fallen least. It stays at least 20 dB
 below the limit of the im3 row at every offset from 3 to 100 MHz. The data are
-doc/model_sweeps.csv, written by `make model-sweeps`, and doc/model_sweeps.md names the run that
-made them.
+doc/model_sweeps.csv, written by `make model-sweeps` on commit 330078a with every block drawn
+and extracted, and doc/model_sweeps.md names that run.
 
 ### Layout
 
@@ -271,7 +271,7 @@ that extraction.
 
 The areas and capacitances are signoff's CELL.area_um2 and CELL.wiring_fF of `signoff run
 signoff/layout.toml --release` on a clean clone of commit 6bc97d6. The picture is drawn by
-`make pictures` from the same GDS files. Rf, Cf, Cin and Rin are kit devices in spice/stitia.spice
+`make pictures` on commit 38e5420, with each block's name in a band under the layout. Rf, Cf, Cin and Rin are kit devices in spice/stitia.spice
 and are not drawn yet, so the capacitor area (about 0.16 mm2 of MIM) is not in the table.
 
 ![routed stitia_cal](figures/stitia_cal_layout.png)
@@ -281,17 +281,20 @@ is drawn by figures/picture.py from the flow's GDS of `.ci/run` on commit 01e1e8
 flow-picture` routes the block again and draws it). Its timing at four Liberty corners is in
 [offset_calibration.md](offset_calibration.md).
 
-All the curves and the calibration figure come from one run of `make datasheet` on a clean
-clone of commit 6bc97d6 (2026-12-22), every block extracted. The transimpedance and noise curves
-come from benches/curves.sp, a plot-only testbench with the noise testbench's circuit. Its
-transimpedance at 1 kHz and its density at 100 kHz agree with the cal and noise testbenches
-within 0.2%.
+All the curves come from one run of `make datasheet` on a clean clone of commit 6bc97d6
+(2026-12-22), every block extracted. The calibration figure was drawn again, with its step and
+the windows of Zt marked, from `signoff sim signoff/stitia.toml cal --corner tt --samples 2 --at
+temp=27` on commit 38e5420, whose sample 2 reads the same figures as that run. The
+transimpedance and noise curves come from benches/curves.sp, a plot-only testbench with the noise
+testbench's circuit. Its transimpedance at 1 kHz and its density at 100 kHz agree with the cal
+and noise testbenches within 0.2%.
 
 ## Estimates and limits
 
-- The comparator's input noise (59 uV rms at tt on the drawn cell, 75 uV rms on the schematic,
-  a difference whose cause was not found) is an estimate from .noise of the preamplifier held in
-  its reset phase. ngspice has no periodic noise analysis, and its devices are silent in
+- The comparator's input noise is an estimate from .noise of the preamplifier held in its
+  reset phase. It reads 58.7 uV rms at tt on the drawn cell and 77.3 uV rms on the schematic,
+  because the drawn wiring on the preamplifier's outputs lowers its bandwidth
+  ([offset_calibration.md](offset_calibration.md)). ngspice has no periodic noise analysis, and its devices are silent in
   transient, so the latch's noise and the decision's dither are not simulated.
 - The noise row is a .noise run with the comparator held in reset and the DAC static at code
   32. The clock's own contribution is not simulated.
@@ -323,7 +326,7 @@ that configuration (build/datasheet/stitia.toml).
 
 figures/im3_offset.png is drawn apart, after `make model-sweeps`, by
 
-    tclsh figures/im3_offset_plot.tcl doc/model_sweeps.csv doc/figures/im3_offset.png "model and extracted OTA"
+    tclsh figures/im3_offset_plot.tcl doc/model_sweeps.csv doc/figures/im3_offset.png "model and extracted TIA"
 
 which also prints the worst IM3 of each view and the largest gap between the model and the
 extracted points.
