@@ -96,3 +96,8 @@ pictures: layout
 
 clean:
 	rm -rf build
+
+# Mode changes both ways after calibration, at tt, slow and fast (doc/mode_change.md)
+.PHONY: mode-change
+mode-change: netlists rtl layout
+	tclsh benches/mode_change.tcl

@@ -47,12 +47,25 @@ xtia vdd vss ibias vcm inp inn outp outn clk cmp_en d5 d4 d3 d2 d1 d0 cmp wide s
 * Tighten the tolerances well below the defaults, because the product lies about 100 dB under
 * the tones. The floor of these settings is tested around a linear stand-in.
 .options reltol=1e-6 vntol=1e-9 abstol=1e-12 method=trap
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(inp) v(inn)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+
+* Check the operating point
+* At these tolerances Newton's method does not settle the switched capacitors' floating plates
+* (cfp, cinp in wide mode, held only by the off switches' leakage), so ngspice takes its transient
+* operating point. The run goes on only if the outputs and inputs sit near 0.5 V.
+op
+let vocm = (v(outp) + v(outn)) / 2
+let vicm = (v(inp) + v(inn)) / 2
+print vocm vicm
+if abs(vocm - 0.5) > 0.15 | abs(vicm - 0.5) > 0.1
+  echo "ERROR: im3_wide operating point out of range"
+  quit 1
+end
 
 * Transimpedance, 1 to 59 MHz
 ac lin 59 1meg 59meg

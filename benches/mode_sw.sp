@@ -27,10 +27,8 @@ vcinp cinp 0 pwl(0 {dv} 3.5u {dv} 3.501u 0.5)
 vcinn cinn 0 pwl(0 {dv} 3.5u {dv} 3.501u 0.5)
 vorp  orp  0 pwl(0 0.5 3.5u 0.5 3.501u {dv})
 vorn  orn  0 pwl(0 0.5 3.5u 0.5 3.501u {dv})
-vshp  shp  0 pwl(0 0.5 3.5u 0.5 3.501u {0.5+dv})
-vshn  shn  0 pwl(0 0 3.5u 0 3.501u 0.5)
 
-xsw vdd 0 wide inp inn vgp vgn rinp rinn cfp cfn cinp cinn orp orn shp shn en mode_sw
+xsw vdd 0 wide inp inn vgp vgn rinp rinn cfp cfn cinp cinn orp orn en mode_sw
 
 .option method=gear
 .tran 0.05n 10u 0 0.05n
@@ -39,7 +37,7 @@ xsw vdd 0 wide inp inn vgp vgn rinp rinn cfp cfn cinp cinn orp orn shp shn en mo
 set num_threads=1
 save v(wide) v(en) v(xsw.narrow) v(vdd) i(vdd)
 save i(vinp) i(vinn) i(vvgp) i(vvgn) i(vrinp) i(vrinn) i(vcfp) i(vcfn)
-save i(vcinp) i(vcinn) i(vorp) i(vorn) i(vshp) i(vshn)
+save i(vcinp) i(vcinn) i(vorp) i(vorn)
 run
 
 * Read the sources in each phase
@@ -57,7 +55,6 @@ let rinp1 = sentinel
 let rinn1 = sentinel
 let orp1 = sentinel
 let orn1 = sentinel
-let shn1 = sentinel
 let dd1 = sentinel
 meas tran vddm find v(vdd) at=2u
 meas tran inp1 avg i(vinp) from=2u to=2.8u
@@ -70,13 +67,11 @@ meas tran rinp1 avg i(vrinp) from=2u to=2.8u
 meas tran rinn1 avg i(vrinn) from=2u to=2.8u
 meas tran orp1 avg i(vorp) from=2u to=2.8u
 meas tran orn1 avg i(vorn) from=2u to=2.8u
-meas tran shn1 avg i(vshn) from=2u to=2.8u
 meas tran dd1 avg i(vdd) from=2u to=2.8u
 let rinp2 = sentinel
 let rinn2 = sentinel
 let orp2 = sentinel
 let orn2 = sentinel
-let shp2 = sentinel
 let vgp2 = sentinel
 let vgn2 = sentinel
 let cinp2 = sentinel
@@ -86,7 +81,6 @@ meas tran rinp2 avg i(vrinp) from=5u to=5.8u
 meas tran rinn2 avg i(vrinn) from=5u to=5.8u
 meas tran orp2 avg i(vorp) from=5u to=5.8u
 meas tran orn2 avg i(vorn) from=5u to=5.8u
-meas tran shp2 avg i(vshp) from=5u to=5.8u
 meas tran vgp2 avg i(vvgp) from=5u to=5.8u
 meas tran vgn2 avg i(vvgn) from=5u to=5.8u
 meas tran cinp2 avg i(vcinp) from=5u to=5.8u
@@ -131,7 +125,7 @@ meas tran narrow_rise10 when v(xsw.narrow)=$&low rise=1 from=8.9u to=9.1u
 meas tran narrow_rise90 when v(xsw.narrow)=$&high rise=1 from=8.9u to=9.1u
 
 * Check the measures
-let allm = vector(39)
+let allm = vector(37)
 let allm[0] = vddm
 let allm[1] = inp1
 let allm[2] = inn1
@@ -143,34 +137,32 @@ let allm[7] = rinp1
 let allm[8] = rinn1
 let allm[9] = orp1
 let allm[10] = orn1
-let allm[11] = shn1
-let allm[12] = dd1
-let allm[13] = rinp2
-let allm[14] = rinn2
-let allm[15] = orp2
-let allm[16] = orn2
-let allm[17] = shp2
-let allm[18] = vgp2
-let allm[19] = vgn2
-let allm[20] = cinp2
-let allm[21] = cinn2
-let allm[22] = dd2
-let allm[23] = cfp3
-let allm[24] = cfn3
-let allm[25] = wide_rise
-let allm[26] = wide_fall
-let allm[27] = en_rise
-let allm[28] = en_fall
-let allm[29] = narrow_rise
-let allm[30] = narrow_fall
-let allm[31] = en_rise10
-let allm[32] = en_rise90
-let allm[33] = en_fall90
-let allm[34] = en_fall10
-let allm[35] = narrow_fall90
-let allm[36] = narrow_fall10
-let allm[37] = narrow_rise10
-let allm[38] = narrow_rise90
+let allm[11] = dd1
+let allm[12] = rinp2
+let allm[13] = rinn2
+let allm[14] = orp2
+let allm[15] = orn2
+let allm[16] = vgp2
+let allm[17] = vgn2
+let allm[18] = cinp2
+let allm[19] = cinn2
+let allm[20] = dd2
+let allm[21] = cfp3
+let allm[22] = cfn3
+let allm[23] = wide_rise
+let allm[24] = wide_fall
+let allm[25] = en_rise
+let allm[26] = en_fall
+let allm[27] = narrow_rise
+let allm[28] = narrow_fall
+let allm[29] = en_rise10
+let allm[30] = en_rise90
+let allm[31] = en_fall90
+let allm[32] = en_fall10
+let allm[33] = narrow_fall90
+let allm[34] = narrow_fall10
+let allm[35] = narrow_rise10
+let allm[36] = narrow_rise90
 if vecmax(abs(allm)) > 1e98
   echo "mode_sw: a measure failed"
   quit 1
@@ -198,8 +190,6 @@ let r = dv/(-orp2)
 echo "ron_out_rc_p_ohm = $&r"
 let r = dv/(-orn2)
 echo "ron_out_rc_n_ohm = $&r"
-let r = dv/(-shp2)
-echo "ron_shunt_ohm = $&r"
 
 * Print off leakage with 0.5 V across, in nA
 let k = 1e9*vgp2
@@ -222,8 +212,6 @@ let k = -1e9*orp1
 echo "leak_out_rc_p_na = $&k"
 let k = -1e9*orn1
 echo "leak_out_rc_n_na = $&k"
-let k = 1e9*shn1
-echo "leak_shunt_na = $&k"
 
 * Print supply current in each mode, in nA
 let k = -1e9*dd1

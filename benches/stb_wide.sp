@@ -2,14 +2,17 @@
 
 * Phase budget (wide, tt, 27 C)
 * The loop's main pole is the OTA's output node. In wide mode Cf_w (7.6 pF) in series with
-* Cin_w (33 pF) would load it with only 6 pF, so a switched 20 pF + 140 Ohm from each output
-* keeps it near the narrow load, and the crossing near 40 MHz. Above the band beta is
+* Cin_w (33 pF) would load it with only 6 pF, so a switched 30 pF + 175 Ohm from each output
+* keeps it near the narrow load, and the crossing near 35 MHz at tt. Above the band beta is
 * Cf_w/(Cf_w + Cin_w) = 0.19, as in narrow. Below it the rgc drives the virtual ground from
 * about 8 kOhm (its mirror's output resistance in parallel with the 10 kOhm DC sinks), so beta
 * rises toward 0.8 under 1/(2 pi Rf (Cf_w + Cin_w)) = 2 MHz: a pole-zero pair near 2 and
-* 10 MHz that costs about 5 deg at the crossing. Rin_w's zero with Cin_w (24 MHz), s1's Rc-Cc
-* zero and the feedforward path hold the phase above the crossing, as in narrow. The shunt
-* of about 460 Ohm that flattens beta fully is left out: it added 16 uV of noise for 3 deg.
+* 10 MHz whose lag is largest where the crossing comes lowest, hot at fast (25 MHz, 51.5 deg).
+* Rin_w's zero with Cin_w (24 MHz), s1's Rc-Cc zero and the feedforward path hold the phase
+* above the crossing, as in narrow. The series 175 Ohm sets the trade: more lifts the hot fast
+* corner but lets the crossing run to 120 MHz at fast_high_passives, -40 C (gain margin 5.7 dB
+* there with 175 Ohm). The 460 Ohm shunt that flattens beta fully is left out: it added 16 uV
+* of noise for 3 deg at tt.
 
 .include $ROOT/spice/stitia_wide.spice
 

@@ -8,7 +8,7 @@ xota   vdd vss vgp vgn oap oan cmc nb pb ota
 xdda   vdd vss outp outn vcm cmc nb cmfb_dda
 xdac   vdd vss vgp vgn d5 d4 d3 d2 d1 d0 ndac pdac offset_dac
 xcomp  vdd vss outp outn clk cmp_en cmp ncmp offset_comp
-xmode  vdd vss wide inp inn vgp vgn rinp rinn cfp cfn cinp cinn orp orn shp shn en mode_sw
+xmode  vdd vss wide inp inn vgp vgn rinp rinn cfp cfn cinp cinn orp orn en mode_sw
 xrgc   vdd vss en vcm rinp rinn vgp vgn nb rgc
 
 * Feedback network, both modes
@@ -35,12 +35,12 @@ xrinxp vgp cixp sky130_fd_pr__res_generic_po w=2 l=2
 xrinxn vgn cixn sky130_fd_pr__res_generic_po w=2 l=2
 
 * Output load, wide
-* 20 pF and about 140 Ohm from each output keep the OTA's output node loaded as in narrow, where
+* 30 pF and about 175 Ohm from each output keep the OTA's output node loaded as in narrow, where
 * Cf in series with Cin sets the loop's main pole.
-xrop outp orcp sky130_fd_pr__res_generic_po w=2 l=5.6
-xron outn orcn sky130_fd_pr__res_generic_po w=2 l=5.6
-xcop orcp orp sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
-xcon orcn orn sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
+xrop outp orcp sky130_fd_pr__res_generic_po w=2 l=7
+xron outn orcn sky130_fd_pr__res_generic_po w=2 l=7
+xcop orcp orp sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=24
+xcon orcn orn sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=24
 
 .ends stitia_wide_open
 

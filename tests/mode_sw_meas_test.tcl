@@ -20,7 +20,6 @@ namespace eval modesw {
         wide_in_n   en     inn rinn 14 2.5
         out_rc_p    en     orp vss  9  0.2
         out_rc_n    en     orn vss  10 0.25
-        shunt       en     shp shn  17 0.1
     }
 }
 file mkdir $modesw::dir
@@ -35,7 +34,7 @@ proc modesw::run_case {name en_ready} {
     variable switches
     set standin ".param vdd=1.8\n"
     append standin ".subckt mode_sw vdd vss wide inp inn vgp vgn rinp rinn cfp cfn cinp cinn orp orn"
-    append standin " shp shn en\n"
+    append standin " en\n"
     append standin "vnarrow0 narrow0 vss"
     append standin " pwl(0 1.8 3.0005u 1.8 3.0005001u 0 9.0005u 0 9.0005001u 1.8)\n"
     append standin "rnarrow narrow0 narrow 2k\ncnarrow narrow vss 1p\n"
@@ -82,7 +81,7 @@ foreach {switch gate a b on off} $modesw::switches {
     modesw::check "ron_${switch}_ohm = $on" $figures ron_${switch}_ohm $on 0.01
     set across [expr {$switch in {wide_in_p wide_in_n} ? 0.501 : 0.5}]
     set leak [expr {$across / $off}]
-    set name [expr {$switch eq "shunt" ? "leak_shunt_na" : "leak_${switch}_na"}]
+    set name leak_${switch}_na
     modesw::check "$name = $leak nA" $figures $name $leak [expr {0.002 * $leak}]
 }
 

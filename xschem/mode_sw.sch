@@ -20,9 +20,7 @@ C {iopin.sym} -400 440 0 0 {name=p12 lab=cinp}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=cinn}
 C {iopin.sym} -400 520 0 0 {name=p14 lab=orp}
 C {iopin.sym} -400 560 0 0 {name=p15 lab=orn}
-C {iopin.sym} -400 600 0 0 {name=p16 lab=shp}
-C {iopin.sym} -400 640 0 0 {name=p17 lab=shn}
-C {iopin.sym} -400 680 0 0 {name=p18 lab=en}
+C {iopin.sym} -400 600 0 0 {name=p16 lab=en}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPI L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -50,7 +48,7 @@ C {lab_pin.sym} 920 30 0 1 {name=l9 lab=en}
 C {lab_pin.sym} 920 -30 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l11 lab=wideb}
 C {lab_pin.sym} 920 0 0 1 {name=l12 lab=vdd}
-T {en driver: the wide-on gates (2 x 80 + 2 x 60 + 80 um: 0.41 pF
+T {en driver: the wide-on gates (2 x 80 + 2 x 60 um, about 0.35 pF
 from the supply charge of an edge at tt) and the rgc's enable; P
 2.5x N. en rises in 1.24 ns (10-90 %) and falls in 0.84 ns at
 tt, 1.71 and 0.88 ns at slow; 0.51-0.95 ns after the pin} 960 -20 0 0 0.2 0.2 {}
@@ -185,16 +183,6 @@ C {lab_pin.sym} 920 1080 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 880 1050 0 0 {name=l63 lab=en}
 C {lab_pin.sym} 920 1050 0 1 {name=l64 lab=vss}
 T {output R-C switch, outn side} 960 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=MSH L=0.15 W=80 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1820 870 0 1 {name=l65 lab=shp}
-C {lab_pin.sym} 1820 930 0 1 {name=l66 lab=shn}
-C {lab_pin.sym} 1780 900 0 0 {name=l67 lab=en}
-C {lab_pin.sym} 1820 900 0 1 {name=l68 lab=vss}
-T {shunt switch between the two 460 Ohm halves, near 0.5 V: the
-input's device, 17.6 Ohm at tt, 2 % of the 920 Ohm shunt} 1860 880 0 0 0.2 0.2 {}
 T {Every switch is an nfet_01v8 at L=0.15, body on vss, gate at vdd when on. Off, with 0.5 V
 across, each leaks at most 0.016 nA at tt and 0.97 nA at fast. Figures from the mode_sw
 bench at tt, slow and fast} -400 1300 0 0 0.2 0.2 {}

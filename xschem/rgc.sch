@@ -241,12 +241,12 @@ T {Cwin 50 pF: the input shunt of the biquad (eq. 4.3 of the thesis)} 60 1860 0 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1820 0 0 {name=CWN model=cap_mim_m3_1 W=25 L=25 MF=40 spiceprefix=X}
 C {lab_pin.sym} 600 1790 0 0 {name=l106 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 600 1850 0 0 {name=l107 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1820 0 0 {name=CLP model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1820 0 0 {name=CLP model=cap_mim_m3_1 W=40 L=44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1790 0 0 {name=l108 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 1200 1850 0 0 {name=l109 sig_type=std_logic lab=inp}
-T {C' 3.2 pF across the CG's vgs: with R2 it makes the
+T {C' 3.5 pF across the CG's vgs: with R2 it makes the
 input inductive, the second pole of the biquad} 1260 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1820 0 0 {name=CLN model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1820 0 0 {name=CLN model=cap_mim_m3_1 W=40 L=44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1790 0 0 {name=l110 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 1800 1850 0 0 {name=l111 sig_type=std_logic lab=inn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CFP model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
@@ -258,7 +258,7 @@ above 15 pF at every corner} 60 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2080 0 0 {name=CFN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 2050 0 0 {name=l114 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 600 2110 0 0 {name=l115 sig_type=std_logic lab=hp}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2080 0 0 {name=MDP L=1 W=4 nf=1 mult=9 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2080 0 0 {name=MDP L=1 W=4 nf=1 mult=10 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -268,7 +268,7 @@ C {lab_pin.sym} 1220 2110 0 0 {name=l118 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1220 2080 0 0 {name=l119 sig_type=std_logic lab=vdd}
 T {mirror diode, lvt: dp near 1.1 V leaves the CG 0.6 V of Vds
 (a pfet_01v8 diode put it in triode)} 1260 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 2080 0 0 {name=MOP L=1 W=4 nf=1 mult=11 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 2080 0 0 {name=MOP L=1 W=4 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -276,11 +276,11 @@ C {lab_pin.sym} 1820 2050 0 0 {name=l120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 2080 0 0 {name=l121 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1820 2110 0 0 {name=l122 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1820 2080 0 0 {name=l123 sig_type=std_logic lab=vdd}
-T {mirror output, 11:9 with the Vds difference, about 1.26: restores
+T {mirror output, 12:10 with the Vds difference, about 1.24: restores
 the in-band current that the input impedance and the switch take;
 crossed to vgn, because a current drawn from inp raises the CG current,
 and narrow draws it from vgp: both modes keep one sign} 1860 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2340 0 0 {name=MDN L=1 W=4 nf=1 mult=9 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2340 0 0 {name=MDN L=1 W=4 nf=1 mult=10 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -288,7 +288,7 @@ C {lab_pin.sym} 20 2310 0 0 {name=l124 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 2340 0 0 {name=l125 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 20 2370 0 0 {name=l126 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 20 2340 0 0 {name=l127 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2340 0 0 {name=MON L=1 W=4 nf=1 mult=11 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2340 0 0 {name=MON L=1 W=4 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -324,7 +324,7 @@ C {sky130_fd_pr/res_high_po.sym} 600 2600 0 0 {name=RVN W=1 L=31.4 model=res_hig
 C {lab_pin.sym} 600 2570 0 0 {name=l143 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 600 2630 0 0 {name=l144 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 580 2600 0 0 {name=l145 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2600 0 0 {name=MVSW L=0.15 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2600 0 0 {name=MVSW L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -332,7 +332,9 @@ C {lab_pin.sym} 1220 2570 0 0 {name=l146 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 1180 2600 0 0 {name=l147 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1220 2630 0 0 {name=l148 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 2600 0 0 {name=l149 sig_type=std_logic lab=vss}
-T {switches both sinks at their vss end (100 uA, 5 mV)} 1260 2640 0 0 0.2 0.2 {}
+T {switches both sinks at their vss end (100 uA, about 10 mV); at W=20
+its Vds sat so near zero that the kit's model gave its thermal
+noise as nan (fast, -40 C), and the noise groups could not be read} 1260 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2600 0 0 {name=MVTP L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -250,3 +250,51 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
 - **Gate edges 1% short (mode_sw known-answer test).** At a 0.2 ns maximum step the bench read a
   2.197 ns RC edge as 2.177 ns, because the 10 and 90% crossings are interpolated between steps.
   Fix: a 0.05 ns maximum step, which reads 2.195 ns; the bench takes 15 s at tt.
+
+## rgc, stitia_wide and the wide benches
+
+- **CG in triode (rgc unit bench, tt).** The first mirror diode, a pfet_01v8 (Vsg 1.17 V at
+  30 uA), put the CG's drain at 0.63 V with its source at 0.5 V, so the CG ran at 0.13 V of Vds
+  and its gm fell to a third. Fix: lvt mirror devices (Vsg 0.68 V), which leave the CG 0.6 V.
+- **An lvt CG does not fit at 1.8 V (device sweep, every corner).** An nfet_01v8_lvt CG at
+  100 uA with its source at 0.5 V needs 0.56-0.79 V of Vgs, so its gate sits above the boosting
+  pair's 1.0-1.27 V source. Fix: a native CG (nfet_03v3_nvt, Vgs -0.1 to 0.25 V); its model
+  bins stop at L = 0.9 um and W = 4 um a finger.
+- **The regulated loop wired for positive feedback (rgc unit bench, tt).** The boosting pair's
+  inp device first drove the inn side's CG gate, and the input impedance read 14 kOhm. Fix:
+  each side's device drives its own side's chain; only Cpfb crosses to the other side.
+- **Chain resistors at a sixth of their value (rgc unit bench, tt).** The chain was sized at
+  2 kOhm a square, which is res_xhigh_po's; res_high_po is about 325 Ohm a square. Fix: lengths
+  from 325 Ohm a square, as stitia.spice sizes Rf.
+- **Noise 244 uV against 140 uV (noise_wide, tt, schematic blocks).** The boosting amplifier's
+  load sinks made 101 and 66 uV a side (flicker and 4kT gamma gm, referred to the input through
+  A's gm), the input and virtual-ground NMOS sinks 55 and 47 uV a side. Fix: degenerated load
+  sinks (2.2 kOhm, their noise near 4kT/R), resistors for the input and virtual-ground DC
+  sinks, and no virtual-ground shunt (its 460 Ohm added 16 uV and raised the OTA's noise gain
+  from about 1 to 5 in band). Noise read 129 uV at tt after these.
+- **The input CM loop out of range (ff, 1.98 V, 85 C, rgc unit bench).** The CMFB trimmed the
+  tail with a PMOS whose gate could not rise far enough at 1.98 V, so the inputs sat at
+  0.52 V and 46 uA flowed back into the source. Fix: an NMOS that bypasses part of the tail.
+- **The CM loops rang at about 120 kHz (step_wide, tt).** A 10 uA step left the inputs swinging
+  0.47-0.55 V and the virtual grounds 0.41-0.67 V for 10 us. Cause: the boosting amplifier's
+  drains had no common-mode load but current sources, so their CM node made a second pole near
+  100 kHz beside the CMFB's own. A diode-loaded CMFB was stable but had too little gain (the
+  inputs sat at 0.55 V). Fix: an lvt NMOS diode at the chain's midpoint, a differential ground,
+  which gives h a CM impedance of a few kOhm; the 5T CMFB keeps the one dominant pole (5 pF).
+- **The wide mode inverted the transimpedance (step_wide, tt).** A current drawn from inp
+  raises the CG current, so the mirror pushed current into vgp, where narrow draws it: Zt had
+  the opposite sign in wide mode. Fix: each side's mirror output crosses to the other virtual
+  ground.
+- **Phase margin 46 deg at fast, 85 C (stb_wide, CI run on aab4206).** The fast corner's low
+  passives and hot gm leave the loop crossing near 29 MHz, inside the dip that the feedback
+  factor's pole-zero pair makes (review finding R25); 20 pF and 140 Ohm at the outputs were
+  not enough. More series resistance lifts the hot corner but lets the crossing run to 120 MHz
+  at fast_high_passives, -40 C (50 deg at 225 Ohm). Fix: 30 pF and about 175 Ohm, which read
+  51.6 deg at fast, 85 C and 58.4 deg at fast_high_passives, -40 C.
+- **Noise groups not read at fast, -40 C (noise_wide, CI run on aab4206).** The virtual-ground
+  sinks' switch (W=20) sat at about 2 mV of Vds, and the kit's model gave its thermal noise as
+  nan, which the noise-group script refuses. Its noise is common mode. Fix: W=4, about 10 mV.
+- **The im3_wide operating point falls back to a transient one (every corner).** At reltol 1e-6
+  and abstol 1e-12 Newton's method does not settle the switched capacitors' floating plates,
+  which only the off switches' leakage holds. Kept: the deck now checks the input and output
+  common mode before it runs, and its Zt matches ac_wide's.
