@@ -123,6 +123,9 @@ proc dstable::view {entries extracted bench} {
     if {[dict exists $own_views $bench]} { return [lindex [dict get $own_views $bench] 0] }
     set netlist [lindex $entries 0 3]
     if {[string match -nocase *model* $netlist]} { return model }
+    if {[string match *_wide $bench] && ([string match -nocase *extract* $netlist] || $extracted)} {
+        return "extracted, rgc and mode_sw schematics"
+    }
     if {[string match -nocase *extract* $netlist] || $extracted} { return extracted }
     return $netlist
 }

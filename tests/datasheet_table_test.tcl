@@ -130,6 +130,15 @@ check "logic view" [lindex [table_row $tmp/sheet.md logic_bench] 7] "RTL, Icarus
 check "logic conditions" [lindex [table_row $tmp/sheet.md logic_bench] 1] "no SPICE corner"
 check "gain view stays extracted" [lindex [table_row $tmp/sheet.md gain] 7] extracted
 
+# Name the wide mode's schematic cells beside the extracted blocks
+set f [open $tmp/limits.toml a]
+puts $f "\n\[\[spec\]\]\nname = \"wide_gain\"\nfigure = \"ac_wide.gain_db\"\nmin = 10\nunit = \"dB\""
+close $f
+values $tmp/run/spec/values.csv [concat $known {{wide_gain,tt,12.5,dB,schematic}}]
+dstable::generate $tmp/top.toml $tmp/run/spec/values.csv $tmp/sheet.md "the test run"
+check "wide view" [lindex [table_row $tmp/sheet.md wide_gain] 7] "extracted, rgc and mode_sw schematics"
+check "gain view is still extracted beside a wide row" [lindex [table_row $tmp/sheet.md gain] 7] extracted
+
 # Refuse bad input
 check_error "missing values file" { dstable::read_values $tmp/none.csv }
 values $tmp/empty.csv {}
