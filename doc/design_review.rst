@@ -130,34 +130,35 @@ that covers it with its state now. Figures come from the run named under the tab
    * - R21
      - A feedback network scaled for the wide mode takes the OTA's output load away: the loop gain rises about 17 dB near 40 MHz and both loops oscillate
      - high
-     - in wide mode Cf_w about 8 pF, Cin_w 33 pF, Rin_w 200 Ohm, and a switched series 20 pF + 70 Ohm from each output to vss keeps the output node's load; stb_wide writes its own phase budget
-     - not yet: wide mode (rows wide_phase_margin and wide_cm_phase_margin on stb_wide)
+     - in wide mode Cf_w 7.6 pF, Cin_w 33 pF, Rin_w 200 Ohm, and a switched series R-C from each output to vss keeps the output node's load (30 pF and 175 Ohm, after R25); stb_wide writes its own phase budget
+     - stb_wide, rows wide_phase_margin and wide_cm_phase_margin at every corner and temperature: met on the schematic rgc and mode_sw with every other block extracted (phase margin 51.5 deg or more, at fast, 85 C; CM margin 90.2 deg or more; gain margin 5.7 dB or more)
    * - R22
      - The rgc's input common mode has no loop: at ss, low passives, -40 C the input error draws 250-300 uA and the virtual grounds fall to 0.34 V
      - high
-     - a CMFB on the boosting amplifier's loads holds the input pins at vcm, and the virtual-ground sinks are servoed to the mirrored bias current
-     - not yet: wide mode (row wide_common_mode, and the crossings run in wide mode)
+     - a CMFB on the boosting amplifier's tail holds the input pins at vcm (its loads' midpoint diode sets their level), and the virtual-ground sinks are servoed to the mirrored bias current
+     - ac_wide, rows wide_input_cm and wide_virtual_ground_cm at every corner and temperature: met (inputs 0.490-0.496 V, virtual grounds 0.477-0.503 V); the crossings record (doc/crossings.md) runs ac_wide and stb_wide at the crossings
    * - R23
      - A -3 dB window of 8-12.5 MHz is narrower than the kit's spread (7.6 to 14.4 MHz)
      - medium
      - 9-11 MHz at tt and 7-15 MHz at every corner; rejection taken at 3 times the measured -3 dB frequency
-     - not yet: wide mode (rows wide_bandwidth and wide_rejection)
+     - ac_wide, rows wide_bandwidth_typ, wide_bandwidth and wide_rejection: wide_bandwidth_typ met (10.6 MHz) and wide_rejection met (30.2 dB or more); wide_bandwidth missed at 3 of 12 points (6.7-17.0 MHz), pending
    * - R24
      - Schematic wide-mode cells in ``stitia`` reopen the drawn configuration's rows
      - high
      - the wide mode is built in its own SPICE level, ``stitia_wide``, with its own benches, and joins ``stitia`` when rgc and mode_sw are drawn
-     - not yet: wide mode (the layout configuration's rows in every landing)
+     - the layout configuration's rows on the drawn cells, SIGNOFF PASS in every landing: SIGNOFF PASS with stitia_wide in the project; the narrow rows run again with the switches in place in the step that draws rgc and mode_sw (signoff/pending)
    * - R25
      - The rgc's high output impedance puts a pole-zero pair (2 and 10.5 MHz) into the feedback factor: 34 deg at ff, 1.62 V, 85 C
      - high
-     - in wide mode a shunt of about 460 Ohm from each virtual ground to vcm flattens the feedback factor, with the output R-C at 20 pF and about 140 Ohm; its noise is in the wide noise budget
-     - not yet: wide mode (rows wide_phase_margin and wide_noise on stb_wide and noise_wide)
+     - planned: a 460 Ohm shunt from each virtual ground. Built instead: the rgc's 10 kOhm resistive DC sinks hold its drive impedance near 8 kOhm, and the output R-C is 30 pF and 175 Ohm; the shunt added 16 uV of noise for 3 deg at tt and is left out
+     - stb_wide and noise_wide, rows wide_phase_margin and wide_noise: wide_phase_margin met (above); wide_noise missed at 3 of 12 points (up to 143.7 uV at fast_high_passives, 85 C), pending
 
 Figures in the table come from ``signoff run --release`` on signoff/stitia.toml and
 signoff/layout.toml on a clean clone of commit 6bc97d6, with every block drawn and extracted,
 except the R7 records, which name their own runs, and the op and ota_ac runs (R2, R4, R16, R18),
 which read the stage cells with ``--schematic``, as ``.ci/run`` runs them, at tt, slow and fast
-on the same clone.
+on the same clone. The figures of R21-R25 come from ``.ci/run`` on a clean clone of commit
+24d5264, with rgc and mode_sw as schematics and every other block drawn and extracted.
 
 The wiring between the stages
 -----------------------------

@@ -39,7 +39,10 @@ offset at power-up.
 | `offset_dac` | xschem, drawn (layout/offset_dac.tcl) | 6-bit current steering into the virtual grounds, +-50 mV at the output, with the pdac and ndac diodes of its mirrors |
 | `offset_comp` | xschem, drawn (layout/offset_comp.tcl) | preamplifier, StrongARM latch, SR latch; its own bias leg, off after calibration |
 | `stitia` | SPICE (spice/stitia.spice) | the whole TIA: the blocks with Rf, Cf, Cin, Rin (kit devices) |
-| `stitia_cal` | SystemVerilog (rtl/) | power-up SAR offset calibration |
+| `stitia_cal` | SystemVerilog (rtl/) | power-up SAR offset calibration; its `wide` input restarts the calibration, and each mode keeps its own code |
+| `rgc` | xschem, not drawn yet | wide mode: modified regulated-cascode current filter ahead of the TIA, both sides, with its input CM loop, mirrors and servoed virtual-ground sinks |
+| `mode_sw` | xschem, not drawn yet | wide mode: input routing and the switches of the extra Cf, Cin and the output R-C, with their drivers |
+| `stitia_wide` | SPICE (spice/stitia_wide.spice) | the two-mode TIA: the same drawn blocks with rgc, mode_sw and the switched networks, selected by `wide` |
 
 Every analog block is drawn in Magic by its own script, with the kit's device generators and
 the drawing procedures of layout/draw.tcl, and is signed off extracted, with a LEF abstract
@@ -47,7 +50,8 @@ the drawing procedures of layout/draw.tcl, and is signed off extracted, with a L
 
 The [datasheet](doc/datasheet.md) describes the whole TIA. The blocks have their own pages:
 [doc/ota.md](doc/ota.md) (OTA, CMFB, loop), [doc/offset_calibration.md](doc/offset_calibration.md)
-(comparator, logic, calibration) and [doc/model.md](doc/model.md) (the Verilog-A model).
+(comparator, logic, calibration), [doc/model.md](doc/model.md) (the Verilog-A model) and
+[doc/wide_mode.md](doc/wide_mode.md) (the wide mode: its filter, poles and loop).
 
 ## Results
 
@@ -83,8 +87,8 @@ for the offset rows. The full table, with min, typical and max, is in the
 | output CM (the project's own row) | 0.45-0.55 V | 0.495 V | 0.474 V | fast_high_passives, 85 C | met (extracted) |
 | logic bench failures | 0 | 0 | | no SPICE corner | met (RTL, Icarus) |
 | outputs unknown after reset | 0 | 0 | | no SPICE corner | met (RTL, Icarus) |
-| setup slack, 5% derate | >= 0 ns | | 96.25 ns | ss_n40C_1v60 | met (routed, OpenSTA at four corners) |
-| hold slack, 5% derate | >= 0 ns | | 0.169 ns | ff_n40C_1v95 | met (routed, OpenSTA at four corners) |
+| setup slack, 5% derate | >= 0 ns | | 95.14 ns | ss_n40C_1v60 | met (routed, OpenSTA at four corners; `.ci/run` on 24d5264, with the wide input) |
+| hold slack, 5% derate | >= 0 ns | | 0.189 ns | ff_n40C_1v95 | met (routed, OpenSTA at four corners; `.ci/run` on 24d5264, with the wide input) |
 | routing, DRC and DRV violations | 0 | | 0 | | met (stock OpenROAD flow) |
 | stretch: IM3 | <= -62 dBc | -108.5 dBc | -92.8 dBc | fast_high_passives, 85 C | met (stretch, gates nothing) |
 | stretch: noise | <= 45 uV rms | 43.5 uV | 55.3 uV | fast_high_passives, 85 C | missed at 6 of 12 points (stretch, gates nothing) |
@@ -139,9 +143,48 @@ two-tone transient does not converge with the swapped pair's fits (notes/failure
 figure comes from `signoff sim signoff/stitia.toml model --corner tt` on a patched copy of the
 same design.
 
-signoff/pending holds no row of either configuration. It lists the parts of the plan that are
-not built yet: the wide mode (rgc, mode_sw, stitia_wide and its benches, the logic's wide input,
-and the review's findings R21-R25 that its rows will cover) and the whole TIA as one drawn macro.
+### Wide mode
+
+The wide mode (doc/wide_mode.md) is a first cut on the SPICE level `stitia_wide`: the drawn
+blocks extracted, rgc and mode_sw as schematics, so signoff prints its rows "on the schematic".
+Every figure below comes from `.ci/run` on a clean clone of commit 24d5264 (2026-12-22), with
+an empty HOME and a read-only copy of the shared folder beside it: signoff/layout.toml ended
+SIGNOFF PASS and signoff/stitia.toml SIGNOFF OPEN, with the two rows below that are not met at
+every point on its pending list. The narrow rows read the same figures as the table above. Every
+wide row is met at tt, 27 C. Corners and temperatures are as above; IM3 runs at each corner's
+own temperature, and the offsets over 8 mismatch samples at tt, slow and fast.
+
+| row | limit | tt, 27 C | worst | where | state |
+|---|---|---|---|---|---|
+| transimpedance, typical | 3.8-4.2 kOhm | 3.956 kOhm | | tt only | met |
+| transimpedance, every corner | 3.2-4.9 kOhm | 3.956 kOhm | 3.392 / 4.824 kOhm | fast 85 C / fast_high_passives -40 C | met |
+| -3 dB frequency, typical (own row) | 9-11 MHz | 10.61 MHz | | tt only | met |
+| -3 dB frequency, every corner | 7-15 MHz | 10.61 MHz | 6.67 / 17.01 MHz | fast_high_passives 85 C / fast -40 C | missed at 3 of 12 points (pending) |
+| rejection at 3x the -3 dB frequency | >= 25 dB | 34.3 dB | 30.2 dB | slow, 85 C | met |
+| passband peaking (own row) | <= 1.5 dB | 0.33 dB | 1.42 dB | fast, -40 C | met |
+| step overshoot, 10 uA (own row) | <= 20 % | 11.4 % | 18.6 % | fast, -40 C | met |
+| phase margin | >= 50 deg | 77.3 deg | 51.5 deg | fast, 85 C | met |
+| CM loop phase margin | >= 45 deg | 110.3 deg | 90.2 deg | fast_high_passives, -40 C | met |
+| IM3 at 1 MHz, 50 uA tones at 30 and 59 MHz (own row) | <= -55 dBc | -80.9 dBc | -80.3 dBc | fast, 85 C | met (stretch -62 met) |
+| noise, 10 kHz-10 MHz (own row) | <= 140 uV rms | 131.0 uV | 143.7 uV | fast_high_passives, 85 C | missed at 3 of 12 points (pending); stretch 100 uV missed everywhere |
+| input common mode (own row) | 0.45-0.55 V | 0.494 V | 0.490 V | fast, 85 C | met |
+| virtual-ground common mode (own row) | 0.45-0.55 V | 0.501 V | 0.477 V | fast_high_passives, 85 C | met |
+| offset after calibration, 8 samples (own row) | <= 10 mV | 2.79 mV (worst of 8) | 2.79 mV | tt, sample 1 | met |
+| offset before calibration (beside it) | printed | 11.33 mV (worst of 8) | 11.86 mV | slow, sample 6 | printed |
+| power after calibration | <= 5 mW | 4.50 mW | | tt only | met |
+
+The -3 dB frequency spreads 2.5 times over the corners, because the rgc's complex pair follows
+gm (1 + A) of devices at fixed currents, and the noise is within 4 uV of its limit at the hot
+slow and fast_high_passives points, where the rgc's boosting pair leads. Both stand in
+signoff/pending with their figures, as does the spread of the wide Zt over mismatch samples
+(+-3.5 %). The gain margin reads 5.7 dB at worst (fast_high_passives, -40 C).
+
+`.ci/run` on that clone passed in 29.2 minutes: 416 tests, then both configurations.
+
+signoff/pending lists no row of signoff/layout.toml. Besides the two wide rows it lists the
+parts of the plan that are not built yet: rgc and mode_sw are not drawn, the Verilog-A model
+covers narrow mode only, `stitia_wide` in narrow mode has no bench yet (the narrow rows run on
+`stitia` until rgc and mode_sw are drawn), and the whole TIA as one drawn macro.
 
 The offsets at tt are the worst of the 8 mismatch samples at tt. The corner crossings
 (doc/crossings.md), stb at low bias (doc/stb_low_bias.md), the blocker recovery
@@ -172,7 +215,8 @@ Verilog-A model with OpenVAF, `make logic` runs the calibration logic's bench in
 flow` runs the stock OpenROAD flow on stitia_cal and times it, and `make datasheet` redraws the
 datasheet's curves. `make signoff` runs `signoff run` on each configuration in signoff/, and
 `signoff sim signoff/stitia.toml BENCH --corner tt` runs one bench at one corner while working
-(benches: stb, im3, noise, cal, model, logic, flow, op, ota_ac, dac, comp, rnoise, im3_paths).
+(benches: stb, im3, noise, cal, model, logic, flow, op, ota_ac, dac, comp, rnoise, im3_paths,
+and for the wide mode ac_wide, stb_wide, noise_wide, step_wide, im3_wide, cal_wide and mode_sw).
 op, ota_ac and im3_paths read the stage cells, so they run with `--schematic`.
 `signoff extract signoff/layout.toml CELL` extracts one drawn block and matches it to its
 schematic in seconds.
@@ -184,6 +228,7 @@ The recorded runs outside CI, each writing its record into doc/:
     make blocker-recovery   # 500 uA tones at 10 and 19 MHz for 2 us, then the recovery time
     make model-sweeps       # IM3 against blocker offset on the model, with transistor points
     make flow-picture       # the routed stitia_cal's picture
+    make mode-change        # a calibrated TIA changes mode both ways, at tt, slow and fast
 
 ## Sign-off
 

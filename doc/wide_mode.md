@@ -99,7 +99,21 @@ mode keeps its own DAC code register, and d[5:0] shows the code of the mode in u
 
 ## Performance
 
-RESULTS
+The wide mode's rows are in the [datasheet](datasheet.md)'s table, from `.ci/run` on a clean
+clone of commit 24d5264. At tt, 27 C you get 3.96 kOhm, a -3 dB frequency of 10.6 MHz with
+0.33 dB of peaking, 34.3 dB of rejection at three times that frequency, 11 % overshoot on a
+step, 77 deg of phase margin, -80.9 dBc of IM3 for 50 uA tones at 30 and 59 MHz, 131 uV rms of
+noise from 10 kHz to 10 MHz, and 4.50 mW. Every wide row is met at tt, 27 C.
+
+Over the corners you should expect two shortfalls, which signoff/pending lists:
+
+- The -3 dB frequency spreads from 6.7 MHz (fast_high_passives, 85 C) to 17.0 MHz (fast,
+  -40 C) against 7-15 MHz. The complex pair follows gm (1 + A) of devices at fixed currents,
+  and the CG's current is set by a resistor that grows hot, so the pair moves with temperature
+  more than the passives alone would move it. The rejection is read at three times the measured
+  frequency and stays at 30 dB or more, so the order of the filter holds.
+- The noise reaches 142-144 uV rms hot at slow and fast_high_passives against 140 uV. About
+  84 uV of it comes from the rgc, most from its boosting pair, and 43-49 uV from the source.
 
 ## Not built yet
 

@@ -298,3 +298,13 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
   and abstol 1e-12 Newton's method does not settle the switched capacitors' floating plates,
   which only the off switches' leakage holds. Kept: the deck now checks the input and output
   common mode before it runs, and its Zt matches ac_wide's.
+- **The -3 dB frequency outside 7-15 MHz at three corners (ac_wide, `.ci/run` on 24d5264).**
+  17.0 MHz at fast, -40 C, 6.95 MHz at slow, 85 C and 6.67 MHz at fast_high_passives, 85 C.
+  Cause: the rgc's complex pair follows gm (1 + A) of devices at fixed currents, and the input
+  sink resistors, whose value rises hot, lower the CG's current hot, so the frequency spreads
+  2.5 times where the passives alone spread it 1.5 times. Cpfb from 1.6 to 2.8 pF and C' from
+  3.2 to 3.5 pF moved the centre but not the spread. Not fixed: the CG current and A's gain
+  must track temperature. Pending.
+- **Noise 142-144 uV hot against 140 uV (noise_wide, `.ci/run` on 24d5264).** At slow, 85 C and
+  fast_high_passives, 27 and 85 C. The rgc makes about 84 uV, its boosting pair about 41 uV a
+  side. Not fixed: more gm in the pair costs power, and 4.50 mW at tt leaves 0.5 mW. Pending.
