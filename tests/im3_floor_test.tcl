@@ -9,31 +9,37 @@ source [file join $root benches im3.tcl]
 set deepest_transistor_dbc -113.70
 set floor_max [expr {$deepest_transistor_dbc - 30.0}]
 
-# Run benches/im3.sp around the linear stand-in
-# A linear circuit has no IM3, so what is read is the floor of the settings and the measurement.
-case "im3 floor: the deck around a linear stand-in reads at least 30 dB below the deepest figure" {
-    set dir [file join [pwd] build tests im3_floor]
+# Run a two-tone deck around a linear stand-in in a fresh folder
+# The deck's include of the TIA level is replaced by the stand-in, and the header that signoff
+# gives is added.
+proc run_standin {deck level standin dir} {
+    global root
     file delete -force $dir
     file mkdir $dir
-    set f [open [file join $root benches im3.sp]]; set deck [read $f]; close $f
+    set f [open [file join $root benches $deck]]; set text [read $f]; close $f
     set n 0
     set out {}
-    foreach line [split $deck "\n"] {
-        if {[regexp {^\.include \$ROOT/spice/stitia\.spice} $line]} {
+    foreach line [split $text "\n"] {
+        if {[regexp "^\\.include \\\$ROOT/spice/${level}\\.spice" $line]} {
             incr n
-            lappend out ".include [file join $root tests cases linear_stitia.spice]"
+            lappend out ".include [file join $root tests cases $standin]"
             continue
         }
         lappend out $line
     }
     expect_true {$n == 1} "the deck's include of the TIA was found and replaced"
-    # Add the header that signoff gives
     set out [linsert $out 1 ".param vdd=1.8" ".temp 27"]
     set f [open [file join $dir run.sp] w]; puts $f [join $out "\n"]; close $f
     set rc [catch {exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1"} msg]
     expect_true {$rc == 0} "ngspice ran (see $dir/run.log)"
-    set r [im3::analyse $dir]
-    set fl [dict get $r im3_dbc]
+}
+
+# Run benches/im3.sp around the linear stand-in
+# A linear circuit has no IM3, so what is read is the floor of the settings and the measurement.
+case "im3 floor: the deck around a linear stand-in reads at least 30 dB below the deepest figure" {
+    set dir [file join [pwd] build tests im3_floor]
+    run_standin im3.sp stitia linear_stitia.spice $dir
+    set fl [dict get [im3::analyse $dir] im3_dbc]
     puts "      floor: im3_dbc = [format %.1f $fl] dBc (bound [format %.1f $floor_max] dBc)"
     expect_true {$fl <= $floor_max} "floor [format %.1f $fl] dBc not below [format %.1f $floor_max] dBc"
 }
@@ -47,24 +53,7 @@ set floor_wide_max [expr {$deepest_wide_dbc - 30.0}]
 # Run benches/im3_wide.sp around the linear stand-in, with its own tones and window
 case "im3_wide floor: the deck around a linear stand-in reads at least 30 dB below the deepest figure" {
     set dir [file join [pwd] build tests im3_wide_floor]
-    file delete -force $dir
-    file mkdir $dir
-    set f [open [file join $root benches im3_wide.sp]]; set deck [read $f]; close $f
-    set n 0
-    set out {}
-    foreach line [split $deck "\n"] {
-        if {[regexp {^\.include \$ROOT/spice/stitia_wide\.spice} $line]} {
-            incr n
-            lappend out ".include [file join $root tests cases linear_stitia_wide.spice]"
-            continue
-        }
-        lappend out $line
-    }
-    expect_true {$n == 1} "the deck's include of the TIA was found and replaced"
-    set out [linsert $out 1 ".param vdd=1.8" ".temp 27"]
-    set f [open [file join $dir run.sp] w]; puts $f [join $out "\n"]; close $f
-    set rc [catch {exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1"} msg]
-    expect_true {$rc == 0} "ngspice ran (see $dir/run.log)"
+    run_standin im3_wide.sp stitia_wide linear_stitia_wide.spice $dir
     set rc [catch {exec tclsh [file join $root benches im3.tcl] -tones 30e6 59e6 -start 1e-6 $dir} printed]
     expect_true {$rc == 0} "im3.tcl read the run ($printed)"
     expect_true {[regexp {im3_dbc = (-?[0-9.]+)} $printed -> fl]} "im3_dbc printed"
