@@ -190,8 +190,13 @@ The offsets at tt are the worst of the 8 mismatch samples at tt. The corner cros
 (doc/crossings.md), stb at low bias (doc/stb_low_bias.md), the blocker recovery
 (doc/blocker_recovery.md) and the model's IM3 against blocker offset (doc/model_sweeps.md) are
 recorded runs outside CI, each naming its run. They were made with every block drawn and
-extracted: `make crossings` and `make stb-low-bias` on commit 02e9ef3, `make blocker-recovery`
-and `make model-sweeps` on commit 330078a. Against the earlier records, made with only the OTA
+extracted: `make stb-low-bias` on commit 02e9ef3, `make blocker-recovery` and `make
+model-sweeps` on commit 330078a, and `make crossings` on commit 699e7dd, which also runs the
+wide mode's ac_wide and stb_wide at the crossings (its input and virtual-ground common mode held
+0.477-0.504 V at every crossing; three misses there stand in signoff/pending). `make mode-change`
+on commit 699e7dd (doc/mode_change.md) changes mode both ways on a calibrated TIA at tt, slow
+and fast: each new calibration ends with done high and the output within 0.86 mV, and the
+outputs move by 11.3 mV at most (slow, into wide) before the first decision. Against the earlier records, made with only the OTA
 drawn, the loop figures moved by 0.6 deg and 0.1 dB or less, Zt, noise and power by under 0.4%,
 the recovery times by under 1 ns, and the model's IM3 by 0.7 dB or less except at tt, 70 MHz
 (2.9 dB, a point with no transistor run beside it). The comparator's figures moved most,
