@@ -343,7 +343,7 @@ C {lab_pin.sym} 1820 2570 0 0 {name=l150 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 1780 2600 0 0 {name=l151 sig_type=std_logic lab=sv}
 C {lab_pin.sym} 1820 2630 0 0 {name=l152 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 2600 0 0 {name=l153 sig_type=std_logic lab=vss}
-T {servo trim: the rest of the mirrored current, about 10 uA} 1860 2640 0 0 0.2 0.2 {}
+T {servo trim: the rest of the mirrored current, a few uA} 1860 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=MVTN L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

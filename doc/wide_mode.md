@@ -42,7 +42,7 @@ restores the in-band current lost in the input impedance and the input switch, s
 4 kOhm. The mirror of the inp side drives vgn, so a current drawn from inp gives the same output
 sign in both modes.
 
-The CG's bias current (about 58 uA a side) is sunk at each input by an 8.6 kOhm resistor. The
+The CG's bias current (about 45 uA a side at tt) is sunk at each input by an 8.6 kOhm resistor. The
 mirrored bias is removed at the virtual grounds by a 10.2 kOhm resistor a side (90 % of it) and
 an NMOS trim that a slow servo sets, so that the virtual grounds' common mode stays at vcm.
 Resistors are used for both sinks because they make less noise than NMOS current sinks.
