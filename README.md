@@ -180,7 +180,7 @@ signoff/pending with their figures, as does the spread of the wide Zt over misma
 (+-3.5 %). The gain margin reads 5.7 dB at worst (fast_high_passives, -40 C).
 
 `.ci/run` on that clone passed in 29.2 minutes: 416 tests, then both configurations. On a clean
-clone of 094e7ab, with the records above and the shared floor test, it passed in 30.6 minutes
+clone of 094e7ab, with the records above and the two IM3 floor tests on one runner, it passed in 30.6 minutes
 (418 tests) with every figure identical; CI sits at about its 30-minute aim.
 
 signoff/pending lists no row of signoff/layout.toml. Besides the two wide rows it lists the
