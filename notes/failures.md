@@ -308,3 +308,10 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
 - **Noise 142-144 uV hot against 140 uV (noise_wide, `.ci/run` on 24d5264).** At slow, 85 C and
   fast_high_passives, 27 and 85 C. The rgc makes about 84 uV, its boosting pair about 41 uV a
   side. Not fixed: more gm in the pair costs power, and 4.50 mW at tt leaves 0.5 mW. Pending.
+- **The input CMFB's tail near triode, and its offset in the CG's bias (operating-point check,
+  every rgc device at tt, slow and fast, hot and cold; not a bench).** Every rgc transistor but
+  the sinks' switch holds 80 mV or more over its Vdsat, except the CMFB tail MTC at slow, -40 C
+  (23 mV): the W=4 lvt pair needs 0.85 V of Vsg there. A W=16 pair gives 118 mV, but it also
+  moves the CMFB's systematic offset, and the CG's bias follows the inputs' common mode through
+  the 500 Ohm source (2 uA a mV): the CG current rose 7.5 % at tt and the -3 dB frequency 3 %.
+  Not changed in this step, which signs the design as CI ran it. Pending (rgc_cm_bias).
