@@ -47,6 +47,7 @@ xtia vdd vss ibias vcm inp inn outp outn clk cmp_en d5 d4 d3 d2 d1 d0 cmp stitia
 * the tones. The floor of these settings is tested around a linear stand-in.
 .options reltol=1e-6 vntol=1e-9 abstol=1e-12 method=trap
 .save v(outp) v(outn)
+.csparam supply = {vdd}
 
 .control
 set wr_singlescale
@@ -61,18 +62,27 @@ meas ac zt_1meg find ztmag at=1meg
 let zt_1meg_kohm = zt_1meg / 1000
 print zt_1meg_kohm
 
-* Run both tones at 1x and 3x
-* The post script reads the 2 us after 2 us of settling.
-tran 0.1n 4u 0 0.1n
+* Run both tones at 1x
+* The post script reads 1 us after 1.5 us of settling. With 1 us of settling the figure still
+* moves by 0.25 dB at slow, -40 C.
+tran 0.2n 2.5u 0 0.2n
 let vod = v(outp) - v(outn)
 linearize vod
 wrdata tone_1x.txt vod
 
-alterparam amp = 150u
-reset
-tran 0.1n 4u 0 0.1n
-let vod = v(outp) - v(outn)
-linearize vod
-wrdata tone_3x.txt vod
+* Repeat at 3x at tt only
+* The slope is printed and read by no row. It reads 1.98 to 2.12 dB/dB at every corner, so the
+* three temperatures of tt show it.
+if abs(supply - 1.8) < 1e-6
+  alterparam amp = 150u
+  reset
+  tran 0.2n 2.5u 0 0.2n
+  let vod = v(outp) - v(outn)
+  linearize vod
+  wrdata tone_3x.txt vod
+  echo 1x 3x > runs.txt
+else
+  echo 1x > runs.txt
+end
 .endc
 .end

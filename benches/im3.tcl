@@ -5,8 +5,8 @@ source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 namespace eval im3 {
     # Window and tones of benches/im3.sp
-    variable tstart 2e-6
-    variable twin   2e-6
+    variable tstart 1.5e-6
+    variable twin   1e-6
     variable f1     10e6
     variable f2     19e6
     variable fim    1e6
@@ -70,6 +70,16 @@ proc im3::tone_name {f} {
     return [format "im3_%d_dbc" [expr {int(round($f / 1e6))}]]
 }
 
+# Read which tone runs a deck made (runs.txt: "1x" or "1x 3x")
+# A deck that writes no runs.txt made both.
+proc im3::runs {dir} {
+    set path [file join $dir runs.txt]
+    if {![file exists $path]} { return {1x 3x} }
+    set f [open $path]; set runs [regexp -all -inline {\S+} [read $f]]; close $f
+    if {$runs ne "1x" && $runs ne "1x 3x"} { error "im3: $path lists '$runs', not 1x or 1x 3x" }
+    return $runs
+}
+
 # Analyse one run folder
 proc im3::analyse {dir} {
     variable tstart; variable twin; variable f1; variable f2; variable fim; variable ratio
@@ -78,7 +88,8 @@ proc im3::analyse {dir} {
     set z1  [zt_at $fs $zs $f1]
     set z2  [zt_at $fs $zs $f2]
     set out [dict create zt_1meg_ohm $zim]
-    foreach run {1x 3x} {
+    set runs [runs $dir]
+    foreach run $runs {
         lassign [wrdata::columns [file join $dir tone_$run.txt]] ts xs
         set vim [mag [bin $ts $xs $fim $tstart $twin]]
         set v1  [mag [bin $ts $xs $f1 $tstart $twin]]
@@ -86,16 +97,18 @@ proc im3::analyse {dir} {
         dict set out $run [im3_dbc $vim $v1 $v2 $zim $z1 $z2]
         dict set out tone1_$run $v1
     }
+    set w1 [lindex [dict get $out 1x] 2]
+    dict set out im3_dbc $w1
+    dict set out [tone_name $f1] [lindex [dict get $out 1x] 0]
+    dict set out [tone_name $f2] [lindex [dict get $out 1x] 1]
+    if {"3x" ni $runs} { return $out }
+
     # Check the 3x run is 9.5 dB up
     set gain [expr {20 * log10([dict get $out tone1_3x] / [dict get $out tone1_1x])}]
     if {abs($gain - 20 * log10($ratio)) > 1.0} {
         error "im3: the 3x run's tone is [format %.2f $gain] dB above the 1x run's, not 9.54 dB"
     }
-    set w1 [lindex [dict get $out 1x] 2]
     set w3 [lindex [dict get $out 3x] 2]
-    dict set out im3_dbc $w1
-    dict set out [tone_name $f1] [lindex [dict get $out 1x] 0]
-    dict set out [tone_name $f2] [lindex [dict get $out 1x] 1]
     dict set out im3_3x_dbc $w3
     dict set out im3_slope [expr {($w3 - $w1) / (20 * log10($ratio))}]
     return $out
@@ -138,6 +151,6 @@ if {[info exists argv0] && [file tail $argv0] eq "im3.tcl"} {
         exit 1
     }
     foreach k [list im3_dbc [im3::tone_name $im3::f1] [im3::tone_name $im3::f2] im3_3x_dbc im3_slope] {
-        puts [format "%s = %.3f" $k [dict get $r $k]]
+        if {[dict exists $r $k]} { puts [format "%s = %.3f" $k [dict get $r $k]] }
     }
 }

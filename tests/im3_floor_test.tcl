@@ -28,6 +28,7 @@ proc run_standin {deck level standin dir} {
         lappend out $line
     }
     expect_true {$n == 1} "the deck's include of the TIA was found and replaced"
+    foreach line [lsearch -all -inline -regexp $out {^\s*tran }] { puts "      $deck: [string trim $line]" }
     set out [linsert $out 1 ".param vdd=1.8" ".temp 27"]
     set f [open [file join $dir run.sp] w]; puts $f [join $out "\n"]; close $f
     set rc [catch {exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1"} msg]

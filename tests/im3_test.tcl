@@ -27,7 +27,7 @@ proc synth {dir a1 a2 aim zs {dt 0.2e-9} {tend 4e-6} {garble ""} {f1 10e6} {f2 1
             # Add an offset and a start-up transient that dies before the window
             set x [expr {$k*$a1*sin(2*$pi*$f1*$t + 0.3) + $k*$a2*cos(2*$pi*$f2*$t - 1.1)
                          + $k*$k*$k*$aim*sin(2*$pi*1e6*$t + 2.0) + 0.003
-                         + 0.05*exp(-$t/0.1e-6)}]
+                         + 0.05*exp(-$t/0.05e-6)}]
             if {$garble ne "" && $i == 100} {
                 puts $f $garble
             } else {
@@ -79,7 +79,7 @@ case "im3: a garbled line fails" {
 }
 
 case "im3: a record too short for the window fails" {
-    synth $tmp/f 0.040 0.020 20e-6 $::zs 0.2e-9 3e-6
+    synth $tmp/f 0.040 0.020 20e-6 $::zs 0.2e-9 2e-6
     expect_error {im3::analyse $tmp/f} {not inside the run} "short record"
 }
 
@@ -118,8 +118,8 @@ case "im3: other tones and window (-tones 30e6 59e6 -start 1e-6), larger tone fi
     expect_near $w -46.021 0.2 "worse of the two"
 }
 
-case "im3: a window past the end of the record fails (-start 2e-6 on a 3 us run)" {
-    set rc [catch {exec tclsh [file join $root benches im3.tcl] -tones 30e6 59e6 -start 2e-6 $tmp/w 2>@1} out]
+case "im3: a window past the end of the record fails (-start 2.5e-6 on a 3 us run)" {
+    set rc [catch {exec tclsh [file join $root benches im3.tcl] -tones 30e6 59e6 -start 2.5e-6 $tmp/w 2>@1} out]
     expect_true {$rc != 0} "exit status"
     expect_true {[string match "*not inside the run*" $out]} "reason given"
 }
@@ -131,4 +131,49 @@ case "im3: a garbled or missing tone option fails" {
     expect_true {$rc != 0} "-start with no time"
     set rc [catch {exec tclsh [file join $root benches im3.tcl] -window 1 $tmp/w 2>@1} out]
     expect_true {$rc != 0} "an unknown option"
+}
+
+# Write the runs.txt of a deck
+proc write_runs {dir text} {
+    set f [open [file join $dir runs.txt] w]; puts $f $text; close $f
+}
+
+case "im3: a 1x run alone (runs.txt 1x) prints the IM3 and no slope" {
+    synth $tmp/r1 0.040 0.020 20e-6 $::zs
+    file delete $tmp/r1/tone_3x.txt
+    write_runs $tmp/r1 "1x"
+    set out [exec tclsh [file join $root benches im3.tcl] $tmp/r1]
+    expect_true {[regexp {im3_dbc = (-?[0-9.]+)} $out -> v]} "im3_dbc printed"
+    expect_near $v -77.721 0.2 "printed im3_dbc"
+    expect_true {![string match "*im3_slope*" $out] && ![string match "*im3_3x_dbc*" $out]} "no 3x figure printed"
+}
+
+case "im3: runs.txt 1x 3x reads both runs" {
+    synth $tmp/r2 0.040 0.020 20e-6 $::zs
+    write_runs $tmp/r2 "1x 3x"
+    set r [im3::analyse $tmp/r2]
+    expect_near [dict get $r im3_slope] 2.0 0.02 "slope"
+}
+
+case "im3: a 3x run listed in runs.txt and missing fails" {
+    synth $tmp/r3 0.040 0.020 20e-6 $::zs
+    file delete $tmp/r3/tone_3x.txt
+    write_runs $tmp/r3 "1x 3x"
+    expect_error {im3::analyse $tmp/r3} {cannot read} "missing tone_3x.txt"
+}
+
+case "im3: no runs.txt and no 3x run fails" {
+    synth $tmp/r4 0.040 0.020 20e-6 $::zs
+    file delete $tmp/r4/tone_3x.txt
+    expect_error {im3::analyse $tmp/r4} {cannot read} "missing tone_3x.txt"
+}
+
+case "im3: a garbled or empty runs.txt fails" {
+    synth $tmp/r5 0.040 0.020 20e-6 $::zs
+    write_runs $tmp/r5 "1x 9x"
+    expect_error {im3::analyse $tmp/r5} {not 1x or 1x 3x} "runs.txt 1x 9x"
+    write_runs $tmp/r5 ""
+    expect_error {im3::analyse $tmp/r5} {not 1x or 1x 3x} "empty runs.txt"
+    write_runs $tmp/r5 "3x"
+    expect_error {im3::analyse $tmp/r5} {not 1x or 1x 3x} "runs.txt 3x without 1x"
 }
