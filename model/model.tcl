@@ -882,6 +882,10 @@ proc model::print_loops {} {
 proc model::im3_both {} {
     variable dir; variable f1; variable f2; variable fim; variable tstart; variable twin
     file copy -force [file join $dir zt_1x.txt] [file join $dir zt.txt]
+
+    # Read the model's run over the transistor's window, not the im3 bench's shorter one
+    set im3::tstart $tstart
+    set im3::twin $twin
     set rm [im3::analyse $dir]
     lassign [wrdata::columns [file join $dir zt_transistor.txt]] fs zs
     lassign [wrdata::columns [file join $dir tone_transistor.txt]] ts xs
