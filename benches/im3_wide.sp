@@ -48,6 +48,7 @@ xtia vdd vss ibias vcm inp inn outp outn clk cmp_en d5 d4 d3 d2 d1 d0 cmp wide s
 * the tones. The floor of these settings is tested around a linear stand-in.
 .options reltol=1e-6 vntol=1e-9 abstol=1e-12 method=trap
 .save v(outp) v(outn) v(inp) v(inn)
+.csparam supply = {vdd}
 
 .control
 set wr_singlescale
@@ -75,19 +76,28 @@ meas ac zt_1meg find ztmag at=1meg
 let zt_1meg_kohm = zt_1meg / 1000
 print zt_1meg_kohm
 
-* Run both tones at 1x and 3x
-* The post script reads the 2 us after 1 us of settling, 1 us less than the narrow deck,
-* because the filter and the loops settle within 0.3 us and the deck runs at 12 points.
-tran 0.1n 3u 0 0.1n
+* Run both tones at 1x
+* The post script reads 1 us after 1 us of settling (-start 1e-6), 0.5 us less than the narrow
+* deck, because the filter and the loops settle within 0.3 us. Keep the step at 0.1 ns: at
+* 0.2 ns the floor around the linear stand-in rises from -143 to -105 dBc at these tones.
+tran 0.1n 2u 0 0.1n
 let vod = v(outp) - v(outn)
 linearize vod
 wrdata tone_1x.txt vod
 
-alterparam amp = 150u
-reset
-tran 0.1n 3u 0 0.1n
-let vod = v(outp) - v(outn)
-linearize vod
-wrdata tone_3x.txt vod
+* Repeat at 3x at tt only
+* The slope is printed and read by no row, and the narrow deck's reads 1.98 to 2.12 dB/dB at
+* every corner.
+if abs(supply - 1.8) < 1e-6
+  alterparam amp = 150u
+  reset
+  tran 0.1n 2u 0 0.1n
+  let vod = v(outp) - v(outn)
+  linearize vod
+  wrdata tone_3x.txt vod
+  echo 1x 3x > runs.txt
+else
+  echo 1x > runs.txt
+end
 .endc
 .end
