@@ -12,10 +12,10 @@ vsrc  src  0 pwl(0 0 2u 0.5)
 rsp   inp  src 500
 rsn   inn  src 500
 
-* Step 10 uA at 19 us
+* Step 10 uA at 16 us
 * The step draws current out of inp and into inn, so zt_kohm is positive for a working TIA.
-iinp  inp  0 pwl(0 0 19u 0 19.01u 10u)
-iinn  0  inn pwl(0 0 19u 0 19.01u 10u)
+iinp  inp  0 pwl(0 0 16u 0 16.01u 10u)
+iinn  0  inn pwl(0 0 16u 0 16.01u 10u)
 
 * Next stage
 vnl   vnl  0 0.5
@@ -32,8 +32,9 @@ rclk  clks clk 50
 
 * Calibration logic in Icarus
 * Give rst_n a falling edge at 10 ns, because the asynchronous reset only sees an edge. It is
-* released at 9.3 us while clk is low. wide is held low, so the logic stays in narrow.
-vrst  rsts 0 pwl(0 {vdd} 10n {vdd} 11n 0 9.3u 0 9.301u {vdd})
+* released at 6.3 us while clk is low, after the offset window, and done rises at 13 us. wide is
+* held low, so the logic stays in narrow.
+vrst  rsts 0 pwl(0 {vdd} 10n {vdd} 11n 0 6.3u 0 6.301u {vdd})
 vwide wides 0 0
 aadc  [clk rsts cmp wides] [dclk drst dcmp dwide] cal_in
 .model cal_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
@@ -51,7 +52,7 @@ ren ben cmp_en 50
 rdone done 0 1meg
 
 .option method=gear
-.tran 2n 23u 0 4n
+.tran 2n 18.6u 0 4n
 
 .control
 set num_threads=1
@@ -72,29 +73,32 @@ let pavg = sentinel
 let vdone = sentinel
 let ven = sentinel
 let vddf = sentinel
-meas tran bmax max vod from=7u to=9u
-meas tran bmin min vod from=7u to=9u
-meas tran amax max vod from=16.5u to=18.5u
-meas tran amin min vod from=16.5u to=18.5u
-meas tran vpre avg vod from=18u to=18.9u
-meas tran vpost avg vod from=21.5u to=22.5u
-meas tran vcmo avg vocm from=17u to=18.5u
-meas tran pavg avg ptot from=17u to=18.5u
-meas tran vdone find v(done) at=18.5u
-meas tran ven find v(cmp_en) at=18.5u
-meas tran vddf find v(vdd) at=18.5u
+* Read the offset 2 us after the ramp and 0.5 us after done, and Zt 1.5 us after the step
+* At slow, -40 C, the offset settles to 1 uV within 2 us of the ramp's end, and the step to
+* 1 ppm of its size in 1.2 us.
+meas tran bmax max vod from=4u to=6u
+meas tran bmin min vod from=4u to=6u
+meas tran amax max vod from=13.5u to=15.5u
+meas tran amin min vod from=13.5u to=15.5u
+meas tran vpre avg vod from=15u to=15.9u
+meas tran vpost avg vod from=17.5u to=18.5u
+meas tran vcmo avg vocm from=14u to=15.5u
+meas tran pavg avg ptot from=14u to=15.5u
+meas tran vdone find v(done) at=15.5u
+meas tran ven find v(cmp_en) at=15.5u
+meas tran vddf find v(vdd) at=15.5u
 let k5 = sentinel
 let k4 = sentinel
 let k3 = sentinel
 let k2 = sentinel
 let k1 = sentinel
 let k0 = sentinel
-meas tran k5 find v(d5) at=18.5u
-meas tran k4 find v(d4) at=18.5u
-meas tran k3 find v(d3) at=18.5u
-meas tran k2 find v(d2) at=18.5u
-meas tran k1 find v(d1) at=18.5u
-meas tran k0 find v(d0) at=18.5u
+meas tran k5 find v(d5) at=15.5u
+meas tran k4 find v(d4) at=15.5u
+meas tran k3 find v(d3) at=15.5u
+meas tran k2 find v(d2) at=15.5u
+meas tran k1 find v(d1) at=15.5u
+meas tran k0 find v(d0) at=15.5u
 
 * Check the measures and the end of calibration
 let allm = vector(17)
@@ -121,7 +125,7 @@ if vecmax(abs(allm)) > 1e98
 end
 let vh = vddf/2
 if (vdone < vh) or (ven > vh)
-  echo "cal: calibration did not finish (done low or cmp_en high at 18.5 us)"
+  echo "cal: calibration did not finish (done low or cmp_en high at 15.5 us)"
   quit 1
 end
 

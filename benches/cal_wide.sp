@@ -1,8 +1,8 @@
-* cal_wide: power-up calibration of the TIA in wide mode, then its transimpedance
+* cal_wide: calibration of the TIA after a change to wide mode, then its transimpedance
 
 .include $ROOT/spice/stitia_wide.spice
 
-* Ramp supply and references together
+* Ramp supply and references together, in narrow mode
 vdd   vdd  0 pwl(0 0 2u {vdd})
 iib   0 ibias pwl(0 0 2u 10u)
 vvcm  vcm  0 pwl(0 0 2u 0.5)
@@ -12,10 +12,10 @@ vsrc  src  0 pwl(0 0 2u 0.5)
 rsp   inp  src 500
 rsn   inn  src 500
 
-* Step 10 uA at 22 us
+* Step 10 uA at 20 us
 * The step draws current out of inp and into inn, so zt_kohm is positive for a working TIA.
-iinp  inp  0 pwl(0 0 22u 0 22.01u 10u)
-iinn  0  inn pwl(0 0 22u 0 22.01u 10u)
+iinp  inp  0 pwl(0 0 20u 0 20.01u 10u)
+iinn  0  inn pwl(0 0 20u 0 20.01u 10u)
 
 * Next stage
 vnl   vnl  0 0.5
@@ -30,13 +30,18 @@ xtia vdd 0 ibias vcm inp inn outp outn clk cmp_en d5 d4 d3 d2 d1 d0 cmp wide sti
 vclk  clks 0 pulse(0 {vdd} 3.5u 1n 1n 499n 1u)
 rclk  clks clk 50
 
+* Raise wide at 3 us, 1 us after the ramp
+* The wide mode must start at a steady supply, as it does in use after a narrow calibration, so
+* a wide-mode bias that needs a supply edge to start stays dead here and fails the rows.
+vwide wides 0 pwl(0 0 2.999u 0 3u {vdd})
+rwide wides wide 50
+
 * Calibration logic in Icarus
 * Give rst_n a falling edge at 10 ns, because the asynchronous reset only sees an edge. It is
-* released at 9.3 us while clk is low. wide is high from the start, so the logic leaves narrow
-* at its third falling edge and calibrates the wide code, done near 19.5 us.
-vrst  rsts 0 pwl(0 {vdd} 10n {vdd} 11n 0 9.3u 0 9.301u {vdd})
-vwide wides 0 pwl(0 0 2u {vdd})
-rwide wides wide 50
+* released at 7.3 us while clk is low, after the offset window. The logic starts in narrow, takes
+* the wide mode through its synchroniser at its third falling edge (10 us) and calibrates the
+* wide code, done at 17 us.
+vrst  rsts 0 pwl(0 {vdd} 10n {vdd} 11n 0 7.3u 0 7.301u {vdd})
 aadc  [clk rsts cmp wide] [dclk drst dcmp dwide] cal_in
 .model cal_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 acal  [dclk drst dcmp dwide] [dd5 dd4 dd3 dd2 dd1 dd0 den ddone] cal_logic
@@ -53,7 +58,7 @@ ren ben cmp_en 50
 rdone done 0 1meg
 
 .option method=gear
-.tran 2n 26u 0 4n
+.tran 2n 22.6u 0 4n
 
 .control
 set num_threads=1
@@ -74,29 +79,33 @@ let pavg = sentinel
 let vdone = sentinel
 let ven = sentinel
 let vddf = sentinel
-meas tran bmax max vod from=7u to=9u
-meas tran bmin min vod from=7u to=9u
-meas tran amax max vod from=19.8u to=21.8u
-meas tran amin min vod from=19.8u to=21.8u
-meas tran vpre avg vod from=21u to=21.9u
-meas tran vpost avg vod from=24.5u to=25.5u
-meas tran vcmo avg vocm from=20u to=21.8u
-meas tran pavg avg ptot from=20u to=21.8u
-meas tran vdone find v(done) at=21.8u
-meas tran ven find v(cmp_en) at=21.8u
-meas tran vddf find v(vdd) at=21.8u
+* Read the offset 2 us after wide rises and 0.5 us after done, and Zt 1.5 us after the step
+* The first window ends before the logic leaves reset, so the DAC holds code 32. At tt and slow
+* the wide mode settles to 2 uV within 2 us of its start, and the step to 1e-4 of its size in
+* 1.2 us.
+meas tran bmax max vod from=5u to=7u
+meas tran bmin min vod from=5u to=7u
+meas tran amax max vod from=17.5u to=19.5u
+meas tran amin min vod from=17.5u to=19.5u
+meas tran vpre avg vod from=19u to=19.9u
+meas tran vpost avg vod from=21.5u to=22.5u
+meas tran vcmo avg vocm from=18u to=19.5u
+meas tran pavg avg ptot from=18u to=19.5u
+meas tran vdone find v(done) at=19.5u
+meas tran ven find v(cmp_en) at=19.5u
+meas tran vddf find v(vdd) at=19.5u
 let k5 = sentinel
 let k4 = sentinel
 let k3 = sentinel
 let k2 = sentinel
 let k1 = sentinel
 let k0 = sentinel
-meas tran k5 find v(d5) at=21.8u
-meas tran k4 find v(d4) at=21.8u
-meas tran k3 find v(d3) at=21.8u
-meas tran k2 find v(d2) at=21.8u
-meas tran k1 find v(d1) at=21.8u
-meas tran k0 find v(d0) at=21.8u
+meas tran k5 find v(d5) at=19.5u
+meas tran k4 find v(d4) at=19.5u
+meas tran k3 find v(d3) at=19.5u
+meas tran k2 find v(d2) at=19.5u
+meas tran k1 find v(d1) at=19.5u
+meas tran k0 find v(d0) at=19.5u
 
 * Check the measures and the end of calibration
 let allm = vector(17)
@@ -123,7 +132,7 @@ if vecmax(abs(allm)) > 1e98
 end
 let vh = vddf/2
 if (vdone < vh) or (ven > vh)
-  echo "cal_wide: calibration did not finish (done low or cmp_en high at 21.8 us)"
+  echo "cal_wide: calibration did not finish (done low or cmp_en high at 19.5 us)"
   quit 1
 end
 
