@@ -14,6 +14,8 @@ cen  en  0 50f
 * (to 6.5 us) and wide high with the Cf switch's far side at 0 V (to 9 us). An on switch gets
 * 1 mV across it at its working level (0.5 V or vss), about 50 uA of test current. An off switch
 * gets 0.5 V across it: its far side at 0 V, or its capacitor plate at 0.5 V for a switch to vss.
+* A plate with a tie to vss reads the tie in parallel with its off switch, as 0.5 V over its
+* current. The Cf tie's output side is at 0 V in the third phase, so that it carries nothing there.
 .param dv = 1m
 vinp  inp  0 pwl(0 {0.5+dv} 3.5u {0.5+dv} 3.501u 0.5)
 vinn  inn  0 pwl(0 {0.5+dv} 3.5u {0.5+dv} 3.501u 0.5)
@@ -27,8 +29,10 @@ vcinp cinp 0 pwl(0 {dv} 3.5u {dv} 3.501u 0.5)
 vcinn cinn 0 pwl(0 {dv} 3.5u {dv} 3.501u 0.5)
 vorp  orp  0 pwl(0 0.5 3.5u 0.5 3.501u {dv})
 vorn  orn  0 pwl(0 0.5 3.5u 0.5 3.501u {dv})
+voutp outp 0 pwl(0 0 3.5u 0 3.501u {dv} 6.5u {dv} 6.501u 0)
+voutn outn 0 pwl(0 0 3.5u 0 3.501u {dv} 6.5u {dv} 6.501u 0)
 
-xsw vdd 0 wide inp inn vgp vgn rinp rinn cfp cfn cinp cinn orp orn en mode_sw
+xsw vdd 0 wide inp inn vgp vgn rinp rinn cfp cfn cinp cinn orp orn en outp outn mode_sw
 
 .option method=gear
 .tran 0.05n 10u 0 0.05n
@@ -37,7 +41,7 @@ xsw vdd 0 wide inp inn vgp vgn rinp rinn cfp cfn cinp cinn orp orn en mode_sw
 set num_threads=1
 save v(wide) v(en) v(xsw.narrow) v(vdd) i(vdd)
 save i(vinp) i(vinn) i(vvgp) i(vvgn) i(vrinp) i(vrinn) i(vcfp) i(vcfn)
-save i(vcinp) i(vcinn) i(vorp) i(vorn)
+save i(vcinp) i(vcinn) i(vorp) i(vorn) i(voutp) i(voutn)
 run
 
 * Read the sources in each phase
@@ -56,6 +60,8 @@ let rinn1 = sentinel
 let orp1 = sentinel
 let orn1 = sentinel
 let dd1 = sentinel
+let outp1 = sentinel
+let outn1 = sentinel
 meas tran vddm find v(vdd) at=2u
 meas tran inp1 avg i(vinp) from=2u to=2.8u
 meas tran inn1 avg i(vinn) from=2u to=2.8u
@@ -68,6 +74,8 @@ meas tran rinn1 avg i(vrinn) from=2u to=2.8u
 meas tran orp1 avg i(vorp) from=2u to=2.8u
 meas tran orn1 avg i(vorn) from=2u to=2.8u
 meas tran dd1 avg i(vdd) from=2u to=2.8u
+meas tran outp1 avg i(voutp) from=2u to=2.8u
+meas tran outn1 avg i(voutn) from=2u to=2.8u
 let rinp2 = sentinel
 let rinn2 = sentinel
 let orp2 = sentinel
@@ -77,6 +85,8 @@ let vgn2 = sentinel
 let cinp2 = sentinel
 let cinn2 = sentinel
 let dd2 = sentinel
+let outp2 = sentinel
+let outn2 = sentinel
 meas tran rinp2 avg i(vrinp) from=5u to=5.8u
 meas tran rinn2 avg i(vrinn) from=5u to=5.8u
 meas tran orp2 avg i(vorp) from=5u to=5.8u
@@ -86,6 +96,8 @@ meas tran vgn2 avg i(vvgn) from=5u to=5.8u
 meas tran cinp2 avg i(vcinp) from=5u to=5.8u
 meas tran cinn2 avg i(vcinn) from=5u to=5.8u
 meas tran dd2 avg i(vdd) from=5u to=5.8u
+meas tran outp2 avg i(voutp) from=5u to=5.8u
+meas tran outn2 avg i(voutn) from=5u to=5.8u
 let cfp3 = sentinel
 let cfn3 = sentinel
 meas tran cfp3 avg i(vcfp) from=8u to=8.8u
@@ -125,7 +137,7 @@ meas tran narrow_rise10 when v(xsw.narrow)=$&low rise=1 from=8.9u to=9.1u
 meas tran narrow_rise90 when v(xsw.narrow)=$&high rise=1 from=8.9u to=9.1u
 
 * Check the measures
-let allm = vector(37)
+let allm = vector(41)
 let allm[0] = vddm
 let allm[1] = inp1
 let allm[2] = inn1
@@ -163,6 +175,10 @@ let allm[33] = narrow_fall90
 let allm[34] = narrow_fall10
 let allm[35] = narrow_rise10
 let allm[36] = narrow_rise90
+let allm[37] = outp1
+let allm[38] = outn1
+let allm[39] = outp2
+let allm[40] = outn2
 if vecmax(abs(allm)) > 1e98
   echo "mode_sw: a measure failed"
   quit 1
@@ -190,6 +206,20 @@ let r = dv/(-orp2)
 echo "ron_out_rc_p_ohm = $&r"
 let r = dv/(-orn2)
 echo "ron_out_rc_n_ohm = $&r"
+let r = dv/(-outp2)
+echo "ron_cf_tie_p_ohm = $&r"
+let r = dv/(-outn2)
+echo "ron_cf_tie_n_ohm = $&r"
+
+* Print the vss ties with their off switches, in kOhm
+let r = 0.5/(-1e3*cinp2)
+echo "tie_cin_p_kohm = $&r"
+let r = 0.5/(-1e3*cinn2)
+echo "tie_cin_n_kohm = $&r"
+let r = 0.5/(-1e3*orp1)
+echo "tie_out_rc_p_kohm = $&r"
+let r = 0.5/(-1e3*orn1)
+echo "tie_out_rc_n_kohm = $&r"
 
 * Print off leakage with 0.5 V across, in nA
 let k = 1e9*vgp2
@@ -204,14 +234,10 @@ let k = 1e9*cfp3
 echo "leak_cf_p_na = $&k"
 let k = 1e9*cfn3
 echo "leak_cf_n_na = $&k"
-let k = -1e9*cinp2
-echo "leak_cin_p_na = $&k"
-let k = -1e9*cinn2
-echo "leak_cin_n_na = $&k"
-let k = -1e9*orp1
-echo "leak_out_rc_p_na = $&k"
-let k = -1e9*orn1
-echo "leak_out_rc_n_na = $&k"
+let k = 1e9*outp1
+echo "leak_cf_tie_p_na = $&k"
+let k = 1e9*outn1
+echo "leak_cf_tie_n_na = $&k"
 
 * Print supply current in each mode, in nA
 let k = -1e9*dd1

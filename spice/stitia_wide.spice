@@ -8,7 +8,7 @@ xota   vdd vss vgp vgn oap oan cmc nb pb ota
 xdda   vdd vss outp outn vcm cmc nb cmfb_dda
 xdac   vdd vss vgp vgn d5 d4 d3 d2 d1 d0 ndac pdac offset_dac
 xcomp  vdd vss outp outn clk cmp_en cmp ncmp offset_comp
-xmode  vdd vss wide inp inn vgp vgn rinp rinn cfp cfn cinp cinn orp orn en mode_sw
+xmode  vdd vss wide inp inn vgp vgn rinp rinn cfp cfn cinp cinn orp orn en outp outn mode_sw
 xrgc   vdd vss en vcm rinp rinn vgp vgn nb rgc
 
 * Feedback network, both modes

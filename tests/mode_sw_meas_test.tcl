@@ -20,6 +20,16 @@ namespace eval modesw {
         wide_in_n   en     inn rinn 14 2.5
         out_rc_p    en     orp vss  9  0.2
         out_rc_n    en     orn vss  10 0.25
+        cf_tie_p    en     cfp outp 1400 3
+        cf_tie_n    en     cfn outn 1500 3.5
+    }
+
+    # Stand-in vss ties, always on: terminals, resistance (kOhm)
+    variable ties {
+        cin_p  cinp 190
+        cin_n  cinn 210
+        out_rc_p orp 170
+        out_rc_n orn 230
     }
 }
 file mkdir $modesw::dir
@@ -32,9 +42,10 @@ proc modesw::run_case {name en_ready} {
     variable deck
     variable dir
     variable switches
+    variable ties
     set standin ".param vdd=1.8\n"
     append standin ".subckt mode_sw vdd vss wide inp inn vgp vgn rinp rinn cfp cfn cinp cinn orp orn"
-    append standin " en\n"
+    append standin " en outp outn\n"
     append standin "vnarrow0 narrow0 vss"
     append standin " pwl(0 1.8 3.0005u 1.8 3.0005001u 0 9.0005u 0 9.0005001u 1.8)\n"
     append standin "rnarrow narrow0 narrow 2k\ncnarrow narrow vss 1p\n"
@@ -48,6 +59,9 @@ proc modesw::run_case {name en_ready} {
     foreach {switch gate a b on off} $switches {
         set conductance "v($gate) > 0.9 ? [expr {1.0 / $on}] : [expr {1e-9 / $off}]"
         append standin "b$switch $a $b i = (v($a) - v($b)) * ($conductance)\n"
+    }
+    foreach {tie plate ohms} $ties {
+        append standin "r${tie}_tie $plate vss ${ohms}k\n"
     }
     append standin ".ends\n"
     set cut [string first "\n" $deck]
@@ -75,14 +89,23 @@ case "mode_sw_meas: the stand-in runs" {
 }
 
 # Check each on resistance and each leakage
-# Off, a switch to vss has its plate at 0.5 V; the others have 0.5 V across them, except the
-# wide input's, whose pin side carries the narrow input's 1 mV.
+# Off, the others have 0.5 V across them, except the wide input's, whose pin side carries the
+# narrow input's 1 mV, and the Cf tie's, whose plate carries it.
 foreach {switch gate a b on off} $modesw::switches {
-    modesw::check "ron_${switch}_ohm = $on" $figures ron_${switch}_ohm $on 0.01
-    set across [expr {$switch in {wide_in_p wide_in_n} ? 0.501 : 0.5}]
+    modesw::check "ron_${switch}_ohm = $on" $figures ron_${switch}_ohm $on [expr {1e-3 * $on}]
+    if {$switch in {cin_p cin_n out_rc_p out_rc_n}} continue
+    set across [expr {$switch in {wide_in_p wide_in_n cf_tie_p cf_tie_n} ? 0.501 : 0.5}]
     set leak [expr {$across / $off}]
     set name leak_${switch}_na
     modesw::check "$name = $leak nA" $figures $name $leak [expr {0.002 * $leak}]
+}
+
+# Check each vss tie, read in parallel with its off switch
+foreach {switch gate a b on off} $modesw::switches { set offs($switch) $off }
+foreach {tie plate kohms} $modesw::ties {
+    set want [expr {1.0 / (1.0 / $kohms + 1e-6 / $offs($tie))}]
+    set name tie_${tie}_kohm
+    modesw::check "$name = [format %.4g $want]" $figures $name $want [expr {1e-3 * $want}]
 }
 
 # Check the supply current and the gate lines' timing
