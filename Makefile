@@ -101,3 +101,11 @@ clean:
 .PHONY: mode-change
 mode-change: netlists rtl layout
 	tclsh benches/mode_change.tcl
+
+# Narrow testbenches on stitia and through the mode switches at tt (doc/narrow_switches.md)
+.PHONY: narrow-switches tia-wide
+narrow-switches: netlists rtl layout
+	tclsh benches/narrow_switches.tcl
+
+tia-wide: netlists rtl
+	signoff sim signoff/stitia.toml cal_wide --corner tt
