@@ -103,9 +103,11 @@ mode-change: netlists rtl layout
 	tclsh benches/mode_change.tcl
 
 # Narrow testbenches on stitia and through the mode switches at tt (doc/narrow_switches.md)
-.PHONY: narrow-switches tia-wide
+.PHONY: narrow-switches
 narrow-switches: netlists rtl layout
 	tclsh benches/narrow_switches.tcl
 
+# The whole TIA in wide mode at typical
+.PHONY: tia-wide
 tia-wide: netlists rtl
 	signoff sim signoff/stitia.toml cal_wide --corner tt

@@ -122,7 +122,7 @@ foreach {bench post} $benches {
         set relative ""
         if {[string is double -strict $a] && [string is double -strict $b]} {
             set change [record::cell [expr {$b - $a}]]
-            if {$a != 0} { set relative [format %+.2f [expr {100.0 * ($b - $a) / abs($a)}]] }
+            if {abs($a) >= 1e-6} { set relative [format %+.2f [expr {100.0 * ($b - $a) / abs($a)}]] }
         }
         lappend body [list $name [record::cell $a] [record::cell $b] $change $relative]
     }
@@ -140,7 +140,7 @@ passes through mode_sw's switches and the rgc is off. The second deck of each pa
 time from the first (build/narrow_switches), with only its include and its TIA instance\
 changed. The drawn blocks are extracted, and rgc and mode_sw are schematics. The change is the\
 stitia_wide figure less the stitia figure, and the relative change is taken against the stitia\
-figure.\n"
+figure where that is 1e-6 or more in size.\n"
 puts $f "An operating point reads direct when ngspice found it by Newton's method alone. One that\
 needed gmin or source stepping is noted, and one that fell back to ngspice's transient operating\
 point is a failure.\n"
