@@ -95,8 +95,8 @@ C {lab_pin.sym} -20 450 0 0 {name=l27 lab=narrow}
 C {lab_pin.sym} 20 450 0 1 {name=l28 lab=vss}
 T {narrow input, in series with the 500 Ohm source at 0.5 V: 360 um
 in six 60 um fingers for 3.8 Ohm at tt (5.6 slow, 3.4 fast), so
-Zt loses under 1 % through it. Its drain, the side with fewer diffusion strips, is
-on the pin} 60 430 0 0 0.2 0.2 {}
+Zt loses under 1 % through it. Its drain, the side with fewer
+diffusion strips, is on the pin} 60 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MINN L=0.15 W=360 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -192,9 +192,10 @@ C {lab_pin.sym} 20 1170 0 1 {name=l65 lab=cfp}
 C {lab_pin.sym} 20 1230 0 1 {name=l66 lab=outp}
 C {lab_pin.sym} -20 1200 0 0 {name=l67 lab=en}
 C {lab_pin.sym} 20 1200 0 1 {name=l68 lab=vss}
-T {Cf tie, wide: shorts the unused 24 pF's plates, so cfp sits at
-outp's level, near its narrow level, and the loop sees only cfp's
-junctions. Off in narrow, where it lies across that Cf} 60 1180 0 0 0.2 0.2 {}
+T {Cf tie, wide: shorts the unused 24 pF's plates (1 um, about
+1 kOhm), so cfp sits at outp's level, near its narrow level, and
+the loop sees only cfp's junctions. Off in narrow, where it lies
+across that Cf} 60 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1350 0 0 {name=MCTN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
