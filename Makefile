@@ -101,3 +101,8 @@ clean:
 .PHONY: mode-change
 mode-change: netlists rtl layout
 	tclsh benches/mode_change.tcl
+
+# IM3 against the tone level in both modes, at tt (doc/blocker_headroom.md)
+.PHONY: blocker-headroom
+blocker-headroom: netlists rtl layout
+	tclsh benches/blocker_headroom.tcl

@@ -36,10 +36,32 @@ proc curveplot::scale {value low high from to logarithmic} {
     return [expr {$from + ($to - $from) * ($value - $low) / ($high - $low)}]
 }
 
+# Value of a curve at one frequency
+# The curve is interpolated against the log of frequency, and against the log of its value on a
+# logarithmic axis. A frequency outside the curve is an error.
+proc curveplot::value_at {xs ys f logarithmic} {
+    if {[llength $xs] < 2 || [llength $xs] != [llength $ys]} { error "curve_plot: a curve needs two points or more" }
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set xa [lindex $xs $i-1]
+        set xb [lindex $xs $i]
+        if {$f < $xa || $f > $xb || $xa <= 0} continue
+        set ya [lindex $ys $i-1]
+        set yb [lindex $ys $i]
+        set t [expr {$xb == $xa ? 0.0 : log($f / $xa) / log($xb / $xa)}]
+        if {$logarithmic} {
+            if {$ya <= 0 || $yb <= 0} { error "curve_plot: a value at [format %g $f] Hz is not positive on a log axis" }
+            return [expr {$ya * (double($yb) / $ya) ** $t}]
+        }
+        return [expr {$ya + ($yb - $ya) * $t}]
+    }
+    error "curve_plot: [format %g $f] Hz lies outside the curve"
+}
+
 # Plot curves against frequency and render a PNG
-# axes is a dict: fmin fmax ymin ymax ylog yticks ylabel. curves is a list of {label xs ys}.
-# band, when given, shades a frequency range {f1 f2 words}.
-proc curveplot::draw {out title axes curves {band {}}} {
+# axes is a dict: fmin fmax ymin ymax ylog yticks ylabel, and optionally legend (the legend's
+# width in pixels). curves is a list of {label xs ys}. band, when given, shades a frequency range
+# {f1 f2 words}. marks is a list of {curve frequency}, each drawn as a dot on its curve.
+proc curveplot::draw {out title axes curves {band {}} {marks {}}} {
     variable colours
     variable width
     variable height
@@ -47,6 +69,7 @@ proc curveplot::draw {out title axes curves {band {}}} {
     variable right
     variable top
     variable bottom
+    set legend 150
     dict with axes {}
 
     # Draw frame, grid and band
@@ -85,9 +108,20 @@ proc curveplot::draw {out title axes curves {band {}}} {
         }
         append m "stroke \"$colour\"\nstroke-width 1.6\nfill none\npolyline$points\n"
         set y [expr {$top + 10 + 15 * $k}]
-        append m "stroke \"$colour\"\nstroke-width 2\nline [expr {$right - 150}],[expr {$y + 6}] [expr {$right - 128}],[expr {$y + 6}]\n"
-        append m [text [expr {$right - 122}] [expr {$y + 10}] $label 10]
+        append m "stroke \"$colour\"\nstroke-width 2\nline [expr {$right - $legend}],[expr {$y + 6}] [expr {$right - $legend + 22}],[expr {$y + 6}]\n"
+        append m [text [expr {$right - $legend + 28}] [expr {$y + 10}] $label 10]
         incr k
+    }
+
+    # Draw the marks
+    foreach mark $marks {
+        lassign $mark k f
+        if {$k < 0 || $k >= [llength $curves]} { error "curve_plot: a mark names curve $k of [llength $curves]" }
+        lassign [lindex $curves $k] label xs ys
+        set colour [lindex $colours [expr {$k % [llength $colours]}]]
+        set x [scale $f $fmin $fmax $left $right 1]
+        set y [scale [value_at $xs $ys $f $ylog] $ymin $ymax $bottom $top $ylog]
+        append m "stroke \"$colour\"\nstroke-width 1.6\nfill \"$colour\"\ncircle [format %.1f,%.1f $x $y] [format %.1f,%.1f [expr {$x + 3.5}] $y]\nfill none\n"
     }
 
     render $m $width $height $out

@@ -44,7 +44,7 @@ proc hline {y colour} { global x0 x1; return "stroke \"$colour\"\nstroke-width 1
 
 # Draw axes and grid
 set m "viewbox 0 0 $W $H\nfill \"#ffffff\"\nrectangle 0,0 $W,$H\nfont \"$font\"\nfill none\n"
-append m [text $x0 22 "TIA loop gain (stb: Tian probe at the OTA outputs), $caption" 13]
+append m [text $x0 22 "TIA loop gain (Tian probe at the OTA outputs), $caption" 13]
 foreach db {-40 -20 0 20 40 60} {
     set y [pym $db]
     append m [hline $y [expr {$db == 0 ? "#888888" : "#dddddd"}]] [text [expr {$x0 - 30}] [expr {$y + 4}] $db]

@@ -36,6 +36,23 @@ foreach {name text} {
 curveplot::draw $tmp/plot.png "test" {fmin 1e3 fmax 1e6 ymin 1 ymax 10 ylog 1 yticks {1 10} ylabel "y"} \
     [list [list "a" $xs [lmap y $ys {expr {$y / 1e3}}]]]
 check "a PNG is written" [expr {[file size $tmp/plot.png] > 1000}] 1
+
+# Read a curve between its points, as the marks do
+# A falling curve, 1000 at 1 MHz and 10 at 10 MHz, reads 100 at the geometric middle.
+set xs {1e6 1e7 1e8}
+set ys {1000 10 0.01}
+check "value between points, log axis" [curveplot::value_at $xs $ys [expr {sqrt(10) * 1e6}] 1] 100 1e-6
+check "value between points, linear axis" [curveplot::value_at $xs $ys [expr {sqrt(10) * 1e6}] 0] 505 1e-6
+check "value on the last point" [curveplot::value_at $xs $ys 1e8 1] 0.01 1e-12
+check_error "frequency past the curve" { curveplot::value_at $xs $ys 2e8 1 }
+check_error "zero on a log axis" { curveplot::value_at {1e6 1e7} {1 0} 3e6 1 }
+check_error "one point" { curveplot::value_at {1e6} {1} 1e6 1 }
+
+# Draw marks and refuse one on a missing curve
+curveplot::draw $tmp/marks.png "test" {fmin 1e5 fmax 1e9 ymin 0.001 ymax 10 ylog 1 yticks {0.01 1} ylabel "y" legend 220} \
+    [list [list "a" $xs $ys]] {7e6 15e6 "7 to 15 MHz"} {{0 3e7}}
+check "a PNG with marks is written" [expr {[file size $tmp/marks.png] > 1000}] 1
+check_error "mark on a missing curve" { curveplot::draw $tmp/bad.png "test" {fmin 1e5 fmax 1e9 ymin 0.001 ymax 10 ylog 1 yticks {1} ylabel "y"} [list [list "a" $xs $ys]] {} {{1 3e7}} }
 file delete -force $tmp
 
 # Read the step and the windows of zt_kohm from the cal deck
