@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed four times by readers who had no part in it: before any circuit (R1-R11),
 a second time on the plan and the specification (cases 1 and 2), after the first landing, on the
-drawn core, the model and the flow (R12-R20), and on the plan for every block drawn and for the
-wide mode, a third-order current filter ahead of the TIA (R21-R25). Each line below gives the
+drawn core, the model and the flow (R12-R20), on the plan for every block drawn and for the
+wide mode, a third-order current filter ahead of the TIA (R21-R25), and on the plan for the wide
+corners and for rgc and mode_sw drawn into one two-mode TIA (R26-R30). Each line below gives the
 failing case that was shown, its severity, the fix or the reason for none, and the test or run
 that covers it with its state now. Figures come from the run named under the table.
 
@@ -152,13 +153,39 @@ that covers it with its state now. Figures come from the run named under the tab
      - high
      - planned: a 460 Ohm shunt from each virtual ground. Built instead: the rgc's 10 kOhm resistive DC sinks hold its drive impedance near 8 kOhm, and the output R-C is 30 pF and 175 Ohm; the shunt added 16 uV of noise for 3 deg at tt and is left out
      - stb_wide and noise_wide, rows wide_phase_margin and wide_noise: wide_phase_margin met (above); wide_noise missed at 3 of 12 points (up to 143.7 uV at fast_high_passives, 85 C), pending
+   * - R26
+     - A native replica cannot set the CG's gm (its Vds equals a Vgs of -0.1 to 0.25 V, below Vdsat), and the boosting gain gm_A R moves 0.81x to 1.16x over temperature: 17.0 MHz at fast, -40 C and 6.95 MHz at slow, 85 C
+     - high
+     - each device type tracked on its own, by a replica at the device's own terminal voltages with an amplifier forcing gm R, or by a PTAT voltage over res_high_po, shown over corners and temperature before the band edge is tuned
+     - ac_wide, row wide_bandwidth at every corner and temperature, and the crossings record (``make crossings``, doc/crossings.md) in wide mode: open
+   * - R27
+     - The inputs' CMFB pair (about 5.5 mV sigma) sets the CG's bias through the 500 Ohm source, 24 % sigma on 45 uA, and at slow, -40 C the trim NMOS rails, so 6-15 uA a side flows through Rf
+     - high
+     - a CMFB pair sized for about 1 mV, and the virtual-ground DC removal set from the same reference as the CG current
+     - the project's row wide_bandwidth_mismatch on ac_wide over 8 mismatch samples at tt, slow and fast (not yet in signoff/stitia.toml), and ac_wide, row wide_virtual_ground_cm at every corner and temperature: open
+   * - R28
+     - With gm R tracked, gm_A falls to 0.853x of tt at slow and fast_high_passives, 85 C, and the noise reads about 145 uV; restoring it by current takes the wide power to 5.03 mW
+     - medium
+     - the boosting pair's gm from width at the same current (4x width, about 1.66x gm), its added 7 pF a side taken out of Cwin
+     - noise_wide and cal_wide, rows wide_noise at every corner and temperature and wide_power at tt: open
+   * - R29
+     - Start-up was shown on a supply ramp only: a gated self-biased reference held at the rails in narrow mode stays at zero current when ``wide`` rises at a steady supply, and every row still passes
+     - high
+     - cal_wide powers up in narrow mode and raises ``wide`` at a steady supply before the wide calibration; the reference starts at a steady supply
+     - cal_wide, rows wide_transimpedance_typ, wide_transimpedance, wide_offset_after_cal and wide_power: open
+   * - R30
+     - The extracted rgc and mode_sw add about 300 devices to every bench, taking CI to about 40 minutes, and in narrow mode the output R-C's vss plates float behind their off switches, which sends im3_wide to ngspice's transient operating point
+     - medium
+     - mode_sw drawn as a few wide fingers, the long transients timed on a first drawing, windows no longer than each floor test needs, and every floating plate tied to a defined level in the mode where it is unused
+     - CI's time on a clean clone, and no transient-fallback note in either configuration's run; the narrow-switches record (``make narrow-switches``) is not built yet: open
 
 Figures in the table come from ``signoff run --release`` on signoff/stitia.toml and
 signoff/layout.toml on a clean clone of commit 6bc97d6, with every block drawn and extracted,
 except the R7 records, which name their own runs, and the op and ota_ac runs (R2, R4, R16, R18),
 which read the stage cells with ``--schematic``, as ``.ci/run`` runs them, at tt, slow and fast
 on the same clone. The figures of R21-R25 come from ``.ci/run`` on a clean clone of commit
-24d5264, with rgc and mode_sw as schematics and every other block drawn and extracted.
+24d5264, with rgc and mode_sw as schematics and every other block drawn and extracted. The
+rows of R26-R30 are open until the runs that cover them are made on the redesigned rgc.
 
 The wiring between the stages
 -----------------------------

@@ -280,6 +280,29 @@ below the limit of the im3 row at every offset from 3 to 100 MHz. The data are
 doc/model_sweeps.csv, written by `make model-sweeps` on commit 330078a with every block drawn
 and extracted, and doc/model_sweeps.md names that run.
 
+### Wide mode transimpedance
+
+![wide transimpedance](figures/zt_wide_corners.png)
+
+The curves are the differential transimpedance of `stitia_wide` with `wide` high, from the ac_wide
+testbench at tt, 27 C and at the two ends of the -3 dB frequency's spread (slow, 85 C and fast,
+-40 C). The shaded band is the 7-15 MHz window of the wide_bandwidth row. The dot on each curve
+is its rejection point, at three times its own -3 dB frequency, and the legend gives that
+frequency and the rejection there, re 1 MHz. rgc and mode_sw are schematics and every other
+block is extracted.
+
+### Wide mode loop gain
+
+![wide loop gain](figures/stb_wide_loop_gain.png)
+
+The wide mode's differential loop is drawn solid and its common-mode loop dashed, from the
+stb_wide testbench at tt, slow, fast and fast_high_passives, 27 C. The Tian probes sit at the OTA
+outputs, as in the stb testbench. Below about 2 MHz the rgc drives the virtual grounds from a
+high impedance, so the loop gain there is higher than in narrow mode.
+
+Both wide figures are drawn by `tclsh figures/datasheet_figures.tcl wide` on the design of
+commit 6a56c31 (2026-12-23), with rgc and mode_sw as schematics.
+
 ### Layout
 
 ![drawn blocks](figures/blocks_layout.png)
@@ -346,6 +369,8 @@ build/datasheet and draws:
 |---|---|---|
 | figures/stb_loop_gain.png | stb at the four corners, 27 C | figures/stb_plot.tcl |
 | figures/zt_corners.png, figures/noise_density.png | curves at four places | figures/curve_plot.tcl |
+| figures/zt_wide_corners.png | ac_wide at tt, 27 C, slow, 85 C and fast, -40 C | figures/curve_plot.tcl |
+| figures/stb_wide_loop_gain.png | stb_wide at the four corners, 27 C | figures/stb_plot.tcl |
 | figures/cal_transient.png | cal at tt, 27 C, samples 1 and 2 | figures/cal_plot.tcl |
 | figures/blocks_layout.png | build/layout/*.gds (`make pictures`) | figures/picture.py |
 | figures/ota_layout.png | build/layout/ota.gds | figures/picture.py |
@@ -353,6 +378,10 @@ build/datasheet and draws:
 
 The curves testbench is not in signoff/stitia.toml, so the script adds it to a scratch copy of
 that configuration (build/datasheet/stitia.toml).
+
+The script draws its three parts (narrow, wide and cal) in one run. You can draw one part alone
+by naming it, for example `tclsh figures/datasheet_figures.tcl wide`. A run that misses a row
+still draws its curve and prints the rows it missed.
 
 figures/im3_offset.png is drawn apart, after `make model-sweeps`, by
 
