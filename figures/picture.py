@@ -73,5 +73,7 @@ command = ["convert", png, "-background", "#ffffff", "-gravity", "north", "-exte
 for name, centre in labels:
     offset = round((centre - shown.center().x) / shown.width() * width)
     command += ["-annotate", f"{offset:+d}{height - BAND_PX + 4:+d}", name]
-subprocess.run(command + ["-strip", png], check=True)
+# Keep a palette of 128 colours, because the oversampled edges of a routed block otherwise
+# triple the file's size.
+subprocess.run(command + ["-strip", "-colors", "128", f"PNG8:{png}"], check=True)
 print(f"picture: written, {os.path.getsize(png) // 1024} kB")

@@ -330,8 +330,8 @@ and are not drawn yet, so the capacitor area (about 0.16 mm2 of MIM) is not in t
 ![routed stitia_cal](figures/stitia_cal_layout.png)
 
 The calibration logic is placed and routed by the stock OpenROAD flow on sky130hd. The picture
-is drawn by figures/picture.py from the flow's GDS of `.ci/run` on commit 01e1e86 (`make
-flow-picture` routes the block again and draws it). Its timing at four Liberty corners is in
+is drawn by `make flow-picture` on commit 6a56c31, which routes the block again from the RTL and
+draws the flow's GDS with figures/picture.py. Its timing at four Liberty corners is in
 [offset_calibration.md](offset_calibration.md).
 
 All the curves come from one run of `make datasheet` on a clean clone of commit 6bc97d6
