@@ -115,6 +115,17 @@ proc headroom::measure {dir f1 f2 start} {
     return [dict create im3_dbc $worse first_dbc $a second_dbc $b tone_ua [expr {$v1 / $z1 * 1e6}]]
 }
 
+# Amplitude that a run was given
+# signoff writes a swept parameter after the deck's own .param line, and the last one counts.
+proc headroom::run_amp {deck} {
+    set amp ""
+    foreach line [split [record::slurp $deck] "\n"] {
+        if {[regexp -nocase {^\s*\.param\s+amp\s*=\s*(\S+)} $line -> value]} { set amp $value }
+    }
+    if {![string is double -strict $amp] || $amp <= 0} { error "headroom: no amp in $deck that signoff set" }
+    return $amp
+}
+
 # Check that the tone took its level
 # A factor of 2 either way means that amp did not reach the deck.
 proc headroom::check_tone {tone_ua amp} {
@@ -160,37 +171,57 @@ if {[info exists argv0] && [file tail $argv0] eq "blocker_headroom.tcl"} {
     set config [record::scratch_config build/blocker_headroom/stitia.toml stitia_headroom $extra]
     puts "blocker-headroom: configuration $config"
 
-    # Run each mode at each level, at tt
+    # Run every level of both modes in one signoff call, two runs at a time
+    set out build/blocker_headroom/runs
+    set amps [join [lmap level $levels {expr {$level * $headroom::unit}}] ,]
+    set names [lmap {mode bench words} $modes {string cat headroom_ $bench}]
+    file delete -force $out
+    set command [list signoff sim $config {*}$names --corner tt --samples 0 -j 2 --out $out --at amp=$amps]
+    puts "blocker-headroom: [join $command { }]"
+    set pipe [open |[concat $command [list 2>@1]] r]
+    set output ""
+    while {[gets $pipe line] >= 0} {
+        puts "blocker-headroom: $line"
+        append output $line "\n"
+    }
+    catch {close $pipe}
+
+    # Measure each mode at each level
     set results [dict create]
     set failures {}
     foreach {mode bench words} $modes {
         lassign [headroom::window signoff/stitia.toml $bench] f1 f2 start
+        set folders [dict create]
+        foreach folder [glob -nocomplain -type d [file join $out spec headroom_$bench *]] {
+            if {[catch {headroom::run_amp [file join $folder run.sp]} amp]} continue
+            dict set folders [format %.6g [expr {$amp / $headroom::unit}]] $folder
+        }
         foreach level $levels {
             set amp [expr {$level * $headroom::unit}]
-            puts -nonewline "blocker-headroom: $mode at ${level}x ([format %g [expr {$amp * 1e6}]] uA) ... "
-            flush stdout
-            set run [record::sim $config headroom_$bench tt [list amp $amp] build/blocker_headroom/$mode/${level}x]
             set status [catch {
-                if {![file readable [dict get $run log]]} { error [record::reason $run] }
-                set values [headroom::measure [file dirname [dict get $run log]] $f1 $f2 $start]
+                set key [format %.6g $level]
+                if {![dict exists $folders $key]} { error "no run folder ([record::reason [dict create output $output log {}]])" }
+                set folder [dict get $folders $key]
+                set figures [record::figures [record::slurp [file join $folder run.log]]]
+                set values [headroom::measure $folder $f1 $f2 $start]
                 headroom::check_tone [dict get $values tone_ua] $amp
-                if {[dict exists [dict get $run figures] im3_dbc]} {
-                    dict set values im3_dbc [record::figure [dict get $run figures] im3_dbc]
+                if {[dict exists $figures im3_dbc]} {
+                    dict set values im3_dbc [record::figure $figures im3_dbc]
                 }
-                foreach name [dict keys [dict get $run figures]] {
+                foreach name [dict keys $figures] {
                     if {[regexp -nocase {^(zt_1meg_kohm|.*cg.*)$} $name]} {
-                        dict set values $name [record::figure [dict get $run figures] $name]
+                        dict set values $name [record::figure $figures $name]
                     }
                 }
                 set values
             } values]
             if {$status} {
                 lappend failures [list $mode "${level}x" $values]
-                puts "FAILED: $values"
+                puts "blocker-headroom: $mode at ${level}x FAILED: $values"
                 continue
             }
             dict set results $mode $level $values
-            puts "IM3 [format %.1f [dict get $values im3_dbc]] dBc"
+            puts "blocker-headroom: $mode at ${level}x ([format %g [expr {$amp * 1e6}]] uA), IM3 [format %.1f [dict get $values im3_dbc]] dBc"
         }
     }
 
@@ -238,8 +269,11 @@ Each run is a copy of the testbench in build/blocker_headroom without its 3x slo
 read from its 1x run against the worse tone, input-referred, as the im3 rows read it. The largest\
 level is interpolated in dB against the log of the level between the last level that holds and\
 the first that misses.\n"
+    puts $f "The tone column is the first tone at the output, referred to the input through the small-signal\
+transimpedance at its frequency. Where it reads below the level that was set, the TIA compresses\
+the blocker.\n"
     puts $f "## Headroom\n"
-    record::table $f {mode conditions "largest level at [format %g $headroom::limit] dBc" where} $summary
+    record::table $f [list mode conditions "largest level at [format %g $headroom::limit] dBc" where] $summary
 
     puts $f "## IM3 against the tone level\n"
     set header {mode level "tone (uA)" "IM3 (dBc)" "IM3 re first tone (dBc)" "IM3 re second tone (dBc)" "Zt at 1 MHz (kOhm)"}

@@ -53,6 +53,17 @@ puts $f "* deck\n.param level = 50u\n.end"
 close $f
 check_error "deck without amp" { headroom::copy_deck $tmp/noamp.sp $tmp/copy2.sp }
 
+# Read the amplitude that signoff gave a run, the last .param amp of its deck
+set f [open $tmp/run.sp w]
+puts $f "* run\n.param amp=0.0005\n.param amp = 50u\ni30 a b sin(0 {amp} 30meg)\n.param amp=0.0005\n.end"
+close $f
+check "amp set by signoff" [headroom::run_amp $tmp/run.sp] 0.0005 1e-12
+set f [open $tmp/run.sp w]
+puts $f "* run\n.param amp = 50u\n.end"
+close $f
+check_error "amp left at the deck's own" { headroom::run_amp $tmp/run.sp }
+check_error "run with no deck" { headroom::run_amp $tmp/none.sp }
+
 # Read the tones and window start of a bench's post line
 set f [open $tmp/config.toml w]
 puts $f "\[\[bench\]\]\nname = \"im3\"\ndeck = \"benches/im3.sp\"\npost = \"tclsh benches/im3.tcl\"\n\n\[\[bench\]\]\nname = \"im3_wide\"\ndeck = \"benches/im3_wide.sp\"\npost = \"tclsh benches/im3.tcl -tones 30e6 59e6 -start 1e-6\"\n\n\[\[bench\]\]\nname = \"cal\"\ndeck = \"benches/cal.sp\""
