@@ -176,9 +176,9 @@ if {[info exists argv0] && [file tail $argv0] eq "blocker_headroom.tcl"} {
     set amps [join [lmap level $levels {expr {$level * $headroom::unit}}] ,]
     set names [lmap {mode bench words} $modes {string cat headroom_ $bench}]
     file delete -force $out
-    set command [list signoff sim $config {*}$names --corner tt --samples 0 -j 2 --out $out --at amp=$amps]
-    puts "blocker-headroom: [join $command { }]"
-    set pipe [open |[concat $command [list 2>@1]] r]
+    set sweep [list signoff sim $config {*}$names --corner tt --samples 0 -j 2 --out $out --at amp=$amps]
+    puts "blocker-headroom: [join $sweep { }]"
+    set pipe [open |[concat $sweep [list 2>@1]] r]
     set output ""
     while {[gets $pipe line] >= 0} {
         puts "blocker-headroom: $line"
