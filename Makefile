@@ -111,3 +111,8 @@ narrow-switches: netlists rtl layout
 .PHONY: tia-wide
 tia-wide: netlists rtl
 	signoff sim signoff/stitia.toml cal_wide --corner tt
+
+# IM3 against the tone level in both modes, at tt (doc/blocker_headroom.md)
+.PHONY: blocker-headroom
+blocker-headroom: netlists rtl layout
+	tclsh benches/blocker_headroom.tcl
