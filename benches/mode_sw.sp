@@ -211,14 +211,15 @@ echo "ron_cf_tie_p_ohm = $&r"
 let r = dv/(-outn2)
 echo "ron_cf_tie_n_ohm = $&r"
 
-* Print the vss ties with their off switches, in kOhm
+* Print the ties with their off switches, in kOhm
+* The Cin ties go to vss and the output R-C ties to vdd, 1.3 V above the plate.
 let r = 0.5/(-1e3*cinp2)
 echo "tie_cin_p_kohm = $&r"
 let r = 0.5/(-1e3*cinn2)
 echo "tie_cin_n_kohm = $&r"
-let r = 0.5/(-1e3*orp1)
+let r = (vddm - 0.5)/(1e3*orp1)
 echo "tie_out_rc_p_kohm = $&r"
-let r = 0.5/(-1e3*orn1)
+let r = (vddm - 0.5)/(1e3*orn1)
 echo "tie_out_rc_n_kohm = $&r"
 
 * Print off leakage with 0.5 V across, in nA

@@ -24,12 +24,12 @@ namespace eval modesw {
         cf_tie_n    en     cfn outn 1500 3.5
     }
 
-    # Stand-in vss ties, always on: terminals, resistance (kOhm)
+    # Stand-in ties, always on: plate, rail, resistance (kOhm)
     variable ties {
-        cin_p  cinp 190
-        cin_n  cinn 210
-        out_rc_p orp 170
-        out_rc_n orn 230
+        cin_p  cinp vss 190
+        cin_n  cinn vss 210
+        out_rc_p orp vdd 1300
+        out_rc_n orn vdd 1500
     }
 }
 file mkdir $modesw::dir
@@ -60,8 +60,8 @@ proc modesw::run_case {name en_ready} {
         set conductance "v($gate) > 0.9 ? [expr {1.0 / $on}] : [expr {1e-9 / $off}]"
         append standin "b$switch $a $b i = (v($a) - v($b)) * ($conductance)\n"
     }
-    foreach {tie plate ohms} $ties {
-        append standin "r${tie}_tie $plate vss ${ohms}k\n"
+    foreach {tie plate rail ohms} $ties {
+        append standin "r${tie}_tie $plate $rail ${ohms}k\n"
     }
     append standin ".ends\n"
     set cut [string first "\n" $deck]
@@ -91,8 +91,15 @@ case "mode_sw_meas: the stand-in runs" {
 # Check each on resistance and each leakage
 # Off, the others have 0.5 V across them, except the wide input's, whose pin side carries the
 # narrow input's 1 mV, and the Cf tie's, whose plate carries it.
+# The output R-C ties feed their plates from vdd, so each output R-C switch reads its tie's
+# current beside the 1 mV test current.
+foreach {tie plate rail kohms} $modesw::ties { set tie_kohms($tie) $kohms }
 foreach {switch gate a b on off} $modesw::switches {
-    modesw::check "ron_${switch}_ohm = $on" $figures ron_${switch}_ohm $on [expr {1e-3 * $on}]
+    set want $on
+    if {$switch in {out_rc_p out_rc_n}} {
+        set want [expr {1e-3 / (1e-3 / $on - (1.8 - 1e-3) / (1e3 * $tie_kohms($switch)))}]
+    }
+    modesw::check "ron_${switch}_ohm = [format %.4g $want]" $figures ron_${switch}_ohm $want [expr {1e-3 * $want}]
     if {$switch in {cin_p cin_n out_rc_p out_rc_n}} continue
     set across [expr {$switch in {wide_in_p wide_in_n cf_tie_p cf_tie_n} ? 0.501 : 0.5}]
     set leak [expr {$across / $off}]
@@ -100,17 +107,26 @@ foreach {switch gate a b on off} $modesw::switches {
     modesw::check "$name = $leak nA" $figures $name $leak [expr {0.002 * $leak}]
 }
 
-# Check each vss tie, read in parallel with its off switch
+# Check each tie, read with its off switch to vss beside it
+# The plate sits at 0.5 V, so a vss tie reads 0.5 V over its current and a vdd tie 1.3 V.
 foreach {switch gate a b on off} $modesw::switches { set offs($switch) $off }
-foreach {tie plate kohms} $modesw::ties {
-    set want [expr {1.0 / (1.0 / $kohms + 1e-6 / $offs($tie))}]
+foreach {tie plate rail kohms} $modesw::ties {
+    if {$rail eq "vss"} {
+        set want [expr {1.0 / (1.0 / $kohms + 1e-6 / $offs($tie))}]
+    } else {
+        set current [expr {1.3 / $kohms - 0.5e-6 / $offs($tie)}]
+        set want [expr {1.3 / $current}]
+    }
     set name tie_${tie}_kohm
     modesw::check "$name = [format %.4g $want]" $figures $name $want [expr {1e-3 * $want}]
 }
 
 # Check the supply current and the gate lines' timing
-modesw::check "idd_narrow_na = 5" $figures idd_narrow_na 5 0.01
-modesw::check "idd_wide_na = 7" $figures idd_wide_na 7 0.01
+# Add the output R-C ties' current: their plates sit at 0.5 V in narrow and at 1 mV in wide.
+set tie_narrow [expr {1.3e6 / $tie_kohms(out_rc_p) + 1.3e6 / $tie_kohms(out_rc_n)}]
+set tie_wide [expr {1.799e6 / $tie_kohms(out_rc_p) + 1.799e6 / $tie_kohms(out_rc_n)}]
+modesw::check "idd_narrow_na = [format %.5g [expr {5 + $tie_narrow}]]" $figures idd_narrow_na [expr {5 + $tie_narrow}] 0.01
+modesw::check "idd_wide_na = [format %.5g [expr {7 + $tie_wide}]]" $figures idd_wide_na [expr {7 + $tie_wide}] 0.01
 set en_tau 1.0
 set narrow_tau 2.0
 foreach {name tau factor} [list en_rise_delay_ns $en_tau 0.6931 en_fall_delay_ns $en_tau 0.6931 \

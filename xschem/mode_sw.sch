@@ -211,11 +211,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 1170 0 1 {name=l73 lab=cinp}
 C {lab_pin.sym} 920 1230 0 1 {name=l74 lab=vss}
-C {lab_pin.sym} 880 1200 0 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 880 1200 0 0 {name=l75 lab=en}
 C {lab_pin.sym} 920 1200 0 1 {name=l76 lab=vss}
-T {Cin tie, always on: about 160 kOhm holds cinp at vss in wide, as
-in narrow, so a change of mode moves no charge. Above 10 kHz it
-hangs 160 kOhm on a virtual ground, 1.3 % of Rf's conductance.
+T {Cin tie, on in wide mode only: about 160 kOhm holds cinp at vss
+while its switch is off. Above 10 kHz it hangs 160 kOhm on a virtual
+ground, 1.3 % of Rf's conductance. It is off while the switch is on,
+because a tie beside an on switch gave the kit's noise model nan.
 W=0.42 has no valid model at ss, -40 C} 960 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1350 0 0 {name=MITN L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -223,27 +224,28 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 1320 0 1 {name=l77 lab=cinn}
 C {lab_pin.sym} 920 1380 0 1 {name=l78 lab=vss}
-C {lab_pin.sym} 880 1350 0 0 {name=l79 lab=vdd}
+C {lab_pin.sym} 880 1350 0 0 {name=l79 lab=en}
 C {lab_pin.sym} 920 1350 0 1 {name=l80 lab=vss}
 T {Cin tie, inn side} 960 1330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MOTP L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1820 1170 0 1 {name=l81 lab=orp}
-C {lab_pin.sym} 1820 1230 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 1820 1170 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 1820 1230 0 1 {name=l82 lab=orp}
 C {lab_pin.sym} 1780 1200 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 1820 1200 0 1 {name=l84 lab=vss}
-T {output R-C tie, always on: about 160 kOhm holds orp at vss in
-narrow, as in wide, so a change of mode moves no charge. Above
-35 kHz it loads the output with 160 kOhm, far above the next
-stage's 10 kOhm} 1860 1180 0 0 0.2 0.2 {}
+T {output R-C tie to vdd, always on: in narrow it holds orp near
+vdd - Vt behind the off switch. In wide it sends a few uA through the
+on switch, because at exactly 0 V of Vds the kit's body-resistance
+noise of the switch reads nan (fast, -40 C). Above 35 kHz it loads
+the output with about 160 kOhm} 1860 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1350 0 0 {name=MOTN L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1820 1320 0 1 {name=l85 lab=orn}
-C {lab_pin.sym} 1820 1380 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 1820 1320 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 1820 1380 0 1 {name=l86 lab=orn}
 C {lab_pin.sym} 1780 1350 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 1820 1350 0 1 {name=l88 lab=vss}
 T {output R-C tie, outn side} 1860 1330 0 0 0.2 0.2 {}
