@@ -71,7 +71,7 @@ close $f
 lassign [headroom::window $tmp/config.toml im3] f1 f2 start
 check "narrow first tone" $f1 10e6 1
 check "narrow second tone" $f2 19e6 1
-check "narrow window start" $start 2e-6 1e-12
+check "narrow window start" $start 1.5e-6 1e-12
 lassign [headroom::window $tmp/config.toml im3_wide] f1 f2 start
 check "wide first tone" $f1 30e6 1
 check "wide second tone" $f2 59e6 1

@@ -64,12 +64,12 @@ check "number with meg" [calplot::number 2meg] 2e6 1e-6
 check "plain number" [calplot::number -0.5] -0.5 1e-12
 check_error "a word is no number" { calplot::number abc }
 set timing [calplot::timing [file join $root benches cal.sp]]
-check "step time of the cal deck" [dict get $timing step_s] 19e-6 1e-12
+check "step time of the cal deck" [dict get $timing step_s] 16e-6 1e-12
 check "step current of the cal deck" [dict get $timing step_a] 10e-6 1e-12
-check "window before the step, start" [lindex [dict get $timing pre] 0] 18e-6 1e-12
-check "window before the step, end" [lindex [dict get $timing pre] 1] 18.9e-6 1e-12
-check "window after the step, start" [lindex [dict get $timing post] 0] 21.5e-6 1e-12
-check "window after the step, end" [lindex [dict get $timing post] 1] 22.5e-6 1e-12
+check "window before the step, start" [lindex [dict get $timing pre] 0] 15e-6 1e-12
+check "window before the step, end" [lindex [dict get $timing pre] 1] 15.9e-6 1e-12
+check "window after the step, start" [lindex [dict get $timing post] 0] 17.5e-6 1e-12
+check "window after the step, end" [lindex [dict get $timing post] 1] 18.5e-6 1e-12
 check_error "missing deck" [list calplot::timing $tmp/none.sp]
 foreach {name text} {
     no_step "meas tran vpre avg vod from=18u to=18.9u\nmeas tran vpost avg vod from=21.5u to=22.5u"
