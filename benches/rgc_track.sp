@@ -12,6 +12,7 @@ vcmr vcm 0 0.5
 vsrc src 0 0.5
 rsp inp src 500
 rsn inn src 500
+iin inn inp dc 0 ac 1
 vnx nx 0 0.5
 rlp outp nx 10k
 rln outn nx 10k
@@ -54,5 +55,18 @@ let i_cg_ua = 1e6 * @m.xtia.x1.xrgc.xmcgp.msky130_fd_pr__nfet_03v3_nvt[id]
 let product = gm_a_r * gm_cg_r
 let rref_kohm = rref / 1000
 print rref_kohm iref_ua gm_ref_r gm_a_r gm_cg_r i_cg_ua product
+
+* Print each side's mirror gain and bias, for the spread over mismatch samples
+let mirror_p = @m.xtia.x1.xrgc.xmop.msky130_fd_pr__pfet_01v8_lvt[id] / @m.xtia.x1.xrgc.xmdp.msky130_fd_pr__pfet_01v8_lvt[id]
+let mirror_n = @m.xtia.x1.xrgc.xmon.msky130_fd_pr__pfet_01v8_lvt[id] / @m.xtia.x1.xrgc.xmdn.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_cg_n_ua = 1e6 * @m.xtia.x1.xrgc.xmcgn.msky130_fd_pr__nfet_03v3_nvt[id]
+let cm_in_mv = 1e3 * ((v(inp) + v(inn)) / 2 - 0.5)
+let trim_ua = 1e6 * @m.xtia.x1.xrgc.xmvtp.msky130_fd_pr__nfet_01v8[id]
+print mirror_p mirror_n i_cg_n_ua cm_in_mv trim_ua
+
+* Read the transimpedance at 1 MHz
+ac lin 1 1meg 1meg
+let zt_kohm = mag(v(outp) - v(outn)) / 1000
+print zt_kohm
 .endc
 .end

@@ -17,40 +17,96 @@ cells.
 ```
  inp --+--[narrow]-----------------------------------------------+--> vgp --> ota ... as narrow
        |                                                         |
-       +--[wide]--> rgc input ----> native CG ----> mirror x1.24 -+    Rf 2 kOhm
-                    Cwin 50 pF      gate from A      (to vgn:       Cf_w 7.6 pF (+24 pF in narrow)
-                    8.6 kOhm to vss Cpfb from the    crossed)       Cin_w 33 pF, Rin_w 200 Ohm
-                    CM loop to vcm  other side's h   10 kOhm sinks  (+97 pF in narrow)
-                                                     and a servo    outputs: 30 pF + 175 Ohm (wide)
+       +--[wide]--> rgc input ----> native CG ----> mirror 12:10 -+    Rf 2 kOhm
+                    Cwin 45 pF      gate from A      (to vgn:       Cf_w 7.6 pF (+24 pF in narrow)
+                    47 uA sink      Cpfb from the    crossed)       Cin_w 33 pF, Rin_w 200 Ohm
+                    CM loop to vcm  other side's h   sinks, servo   (+97 pF in narrow)
+                                                                    outputs: 30 pF + 175 Ohm (wide)
 ```
 
 The poles of the response come from two places:
 
-- The rgc gives the complex pair (10 MHz, Q near 1). Each input is the source of a native NMOS
+- The rgc gives the complex pair (10 MHz, Q below 1). Each input is the source of a native NMOS
   common-gate device (CG). A boosting amplifier A, a PMOS differential pair on the two inputs,
-  drives the CG gates from a tap of its resistive loads (A_L near 13), so the input impedance is
-  1/(gm (1 + A_L)), about 90 Ohm. The capacitor C' across the CG's gate and source and the input
-  capacitor Cwin make the input inductive, as in eq. 4.3 of the thesis. Cpfb (2 pF) runs from
-  each input to the other side's high-gain node h (A_H near 17): that node moves in phase with
-  the input, so Cpfb is positive feedback. It lowers the input's net capacitance near the band
-  edge and raises the pair's Q to Butterworth. Cwin - Cpfb (A_H - 1) stays above 15 pF, so the
-  positive feedback never runs away.
+  drives the CG gates from a tap of its resistive loads (A_L = gm_A R2, about 20 by the
+  rgc_track figures below), so the input impedance is 1/(gm_CG (1 + A_L)), about 75 Ohm. The capacitor C' across the CG's gate
+  and source and the input capacitor Cwin make the input inductive, as in eq. 4.3 of the
+  thesis. Cpfb (2.6 pF) runs from each input to the other side's high-gain node h: that node
+  moves in phase with the input, so Cpfb is positive feedback, which raises the pair's Q.
+  Cwin - Cpfb (A_H - 1) stays positive, so the positive feedback never runs away.
 - The TIA gives the real pole, Rf Cf_w, near 10 MHz.
 
-The CG's drain current is mirrored into the virtual grounds with a gain of about 1.24. That
-restores the in-band current lost in the input impedance and the input switch, so Zt stays at
-4 kOhm. The mirror of the inp side drives vgn, so a current drawn from inp gives the same output
-sign in both modes.
+The CG's drain current is mirrored into the virtual grounds with a gain of 12:10. That restores
+the in-band current lost in the input impedance and the input switch, so Zt stays near 3.9 kOhm.
+The mirror of the inp side drives vgn, so a current drawn from inp gives the same output sign in
+both modes.
 
-The CG's bias current (about 45 uA a side at tt) is sunk at each input by an 8.6 kOhm resistor. The
-mirrored bias is removed at the virtual grounds by a 10.2 kOhm resistor a side (90 % of it) and
-an NMOS trim that a slow servo sets, so that the virtual grounds' common mode stays at vcm.
-Resistors are used for both sinks because they make less noise than NMOS current sinks.
+## Bias
+
+Every current of the rgc that sets its response comes from one tracking reference, so the band
+edge follows the passives rather than the transistors:
+
+- **Reference.** A constant-gm cell of two lvt PMOS devices (1:4) and a 31 kOhm res_high_po
+  resistor forces gm R of its diode device near 1.07. The diode device is a replica of A's pair:
+  the same device type at the same inversion level (L=4 at four times the width per unit, which
+  holds gm R within 1 % over the supply). It carries 2.1 uA at tt.
+- **A.** A's tail (230 uA) and its load sinks are mirrors of the reference, so gm_A follows
+  1/R and A_L, a product of gm_A and res_high_po, is set by a ratio. The pair is four times
+  wider than in the first cut (W=960 um), which gives about 1.6 times the gm at the same
+  current for less noise; its gate capacitance is counted in Cwin.
+- **CG.** Each input has an NMOS sink of 47 uA, a degenerated mirror of the reference. The CG
+  carries what the sink draws, so its bias no longer depends on the input level. At W=30 um
+  the CG's gm/I moves with process as the replica's does, so gm_CG follows 1/R too.
+- **Virtual grounds.** The mirrored bias is removed at each virtual ground by an NMOS sink from
+  the same reference (about 90 % of it) and a trim that a slow servo sets, so that the virtual
+  grounds' common mode stays at vcm. Because both sinks follow one reference, the trim keeps a
+  few uA of range at every corner.
+- **The rest.** The CM loop's and the servo's tails take the bench current through nb, because
+  they need no tracking.
+
+The reference has a zero-current state, so a start-up device pulls its PMOS gates down whenever
+`en` is high and the reference carries no current. It works at a steady supply, which is how
+the rgc starts on every change to wide mode; cal_wide powers up in narrow mode and raises `wide`
+after the supply ramp, so every wide row that reads cal_wide shows this start.
+
+You can read the tracking with `signoff sim signoff/stitia.toml rgc_track --corner
+tt,slow,fast,fast_high_passives --at temp=-40,27,85 --schematic`. It prints gm R of the
+replica, of A's pair and of the CG, with R the reference resistor at its nominal temperature.
+On commit 27bc07a:
+
+| corner | temp (C) | I_ref (uA) | gm R, replica | gm_A R | gm_CG R | gm_A R gm_CG R |
+|---|---|---|---|---|---|---|
+| tt | -40 / 27 / 85 | 1.86 / 2.12 / 2.24 | 1.13 / 1.07 / 1.03 | 63.0 / 60.2 / 58.2 | 21.5 / 20.2 / 18.7 | 1358 / 1215 / 1089 |
+| slow | -40 / 27 / 85 | 1.57 / 1.78 / 1.89 | 1.11 / 1.06 / 1.02 | 58.9 / 57.0 / 55.7 | 20.5 / 19.4 / 18.2 | 1207 / 1108 / 1011 |
+| fast | -40 / 27 / 85 | 2.28 / 2.60 / 2.76 | 1.14 / 1.07 / 1.02 | 66.9 / 63.3 / 60.6 | 22.3 / 20.8 / 19.2 | 1490 / 1315 / 1161 |
+| fast_high_passives | -40 / 27 / 85 | 1.69 / 1.90 / 2.01 | 1.17 / 1.10 / 1.05 | 67.2 / 63.4 / 61.0 | 23.3 / 21.8 / 19.9 | 1566 / 1382 / 1215 |
+
+With the resistor's own rise of 6.4 % from -40 to 85 C counted, the product moves by about
+9 % over temperature and 11 % over process at 27 C, against 2.5 times for the fixed currents
+of the first cut.
 
 The inputs' common mode has a loop of its own. A 5-transistor CMFB compares the inputs' average
-with vcm and bypasses part of A's tail current. What the pair gives beyond its load sinks flows
-into an NMOS diode at the midpoint of A's load chain, a differential ground, which sets the level
-of the CG gates at a few kOhm. The CMFB's 5 pF output node is the loop's one dominant pole.
+with vcm and sinks part of the load chain's current at its midpoint m, where an NMOS diode, a
+differential ground, sets the level of the CG gates at a few kOhm. The CMFB pair is W=120 um,
+L=2 um (240 um2 a device) for an offset near 1 mV, because each mV of input level drives 2 uA
+through the 500 Ohm source into the CG. Its output node's 1.8 pF MIM is the loop's one dominant
+pole.
+
+## Spread over mismatch
+
+Over the 8 mismatch samples at tt, 27 C the wide Zt reads 3.82-3.96 kOhm (1.4 % rms). It is
+traced to two groups of devices by the same rgc_track bench, which prints each side's mirror
+gain, CG current, input common mode and Zt at 1 MHz (`signoff sim signoff/stitia.toml
+rgc_track --corner tt --at temp=27 --samples 8 --schematic`, commit 27bc07a):
+
+- The CG mirrors (MDP and MOP, lvt W=4 L=1 units): their gain reads 1.27-1.36 over the samples.
+  A fit of log Zt gives it an exponent of 0.61, about 1.0 % rms of Zt.
+- The CG's bias: the inputs' CMFB offset (input common mode -3.0 to +0.2 mV) and the input
+  sinks' mismatch move the CG current over 37-46 uA. Through the input impedance this gives an
+  exponent of 0.14, about 0.9 % rms of Zt.
+
+The two together leave 0.8 % rms unexplained. The servo's trim carries 1.2-18 uA over the same
+samples, so it keeps range.
 
 ## The loop in wide mode
 
@@ -60,13 +116,12 @@ would rise by about 17 dB (review finding R21). A 30 pF and 175 Ohm series R-C f
 to vss, switched at its vss plate, keeps the node loaded as in narrow. Above the band the
 feedback factor is Cf_w/(Cf_w + Cin_w), 0.19, as in narrow.
 
-Below the band the rgc drives each virtual ground from about 8 kOhm (its mirror's output
-resistance in parallel with the 10 kOhm DC sink), not from the 500 Ohm source, so the feedback
-factor rises toward 0.8 there (R25). The pole-zero pair that this puts between 2 and 10 MHz costs
-a few degrees at the 40 MHz crossing. The review proposed a 460 Ohm shunt from each virtual
-ground to flatten the feedback factor. It is not used: in stb_wide it added 3 deg of margin, and
-in noise_wide it added 16 uV rms and raised the OTA's in-band noise gain from about 1 to 5.
-benches/stb_wide.sp writes the phase budget in its header.
+Below the band the rgc drives each virtual ground from a high impedance (its mirror's and
+sinks' output resistance), not from the 500 Ohm source, so the feedback factor rises toward 0.8
+there (R25). The pole-zero pair that this puts between 2 and 10 MHz costs a few degrees at the
+40 MHz crossing. The review proposed a 460 Ohm shunt from each virtual ground to flatten the
+feedback factor. It is not used: in stb_wide it added 3 deg of margin, and in noise_wide it
+added 16 uV rms. benches/stb_wide.sp writes the phase budget in its header.
 
 ## Pins and switches
 
@@ -77,18 +132,26 @@ benches/stb_wide.sp writes the phase budget in its header.
 | wide | input | 1.8 V CMOS; high selects the wide mode. The calibration logic takes it through two flops and calibrates again after each change |
 
 `mode_sw` holds every switch and its drivers. Each switch is an nfet_01v8 at L=0.15 whose
-channel sits at 0.5 V or at vss, never in series with an output.
+channel sits at 0.5 V or at vss, never in series with an output. Every capacitor plate behind
+an off switch is tied to a defined level, so that each deck's operating point is found without
+ngspice's transient fallback. The ties are long-channel devices (L=20).
 
 | switch | on in | between | on resistance, tt |
 |---|---|---|---|
-| narrow input | narrow | input pins and virtual grounds | 17.6 Ohm |
+| narrow input | narrow | input pins and virtual grounds | 3.8 Ohm |
 | wide input | wide | input pins and rgc inputs | 17.6 Ohm |
 | Cf | narrow | the extra 24 pF's virtual-ground plate | 17.6 Ohm |
 | Cin | narrow | the extra 97 pF's vss plate | 12.8 Ohm |
-| output R-C | wide | the 20 pF's vss plate | 15.0 Ohm |
+| output R-C | wide | the 30 pF's (24 units) vss plate | 15.8 Ohm, read with its tie's current |
+| Cf tie | wide | the extra 24 pF's plates (cfp to outp) | 975 Ohm |
+| Cin tie | wide | the extra 97 pF's vss plate and vss | 210 kOhm at 0.5 V |
+| output R-C tie | always | vdd and the 30 pF's vss plate | 1.28 MOhm at 0.5 V |
 
-The on resistances are from the mode_sw bench at tt (`signoff sim signoff/stitia.toml mode_sw
---corner tt` on commit 177f0c2).
+The narrow input switch costs 0.8 % of Zt at tt. In narrow mode the rgc's bias is off, its
+mirror outputs and sinks are high impedance, and its virtual-ground sense resistors are opened,
+so no rgc resistor stays across the virtual grounds. The on resistances are from
+`signoff sim signoff/stitia.toml mode_sw --corner tt` on commit 27bc07a. The record
+[narrow_switches.md](narrow_switches.md) shows what the switches cost the narrow testbenches.
 
 ## Changing mode
 

@@ -315,3 +315,38 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
   moves the CMFB's systematic offset, and the CG's bias follows the inputs' common mode through
   the 500 Ohm source (2 uA a mV): the CG current rose 7.5 % at tt and the -3 dB frequency 3 %.
   Not changed in this step, which signs the design as CI ran it. Pending (rgc_cm_bias).
+
+## Wide mode over corners: the tracking reference (`signoff sim` runs on 6f6e817 and 27bc07a)
+
+- **The -3 dB frequency still leaves 7-15 MHz at fast (second attempt, ac_wide on 6f6e817).**
+  The rgc now takes every bias from a reference whose lvt replica of A's pair holds gm R of
+  res_high_po (rgc_track: gm R of the replica 1.02-1.17 over every corner and temperature).
+  The spread over temperature fell from 13.2-8.7 MHz to 10.9-10.1 MHz at tt, but fast reads
+  15.3-16.4 MHz at all three temperatures, and slow, 85 C 7.04 MHz. Cause: the pair's
+  frequency now follows R and C, as planned, but its Q is sqrt((1 + G Rs) tau1 tau2)/(tau1 +
+  tau2) with G = gm_CG (1 + A) and the source's fixed 500 Ohm as Rs. G following 1/R raises Q
+  where R is low (peaking 0.55 dB at fast against 0.02 dB at slow), and the flatter response
+  carries the -3 dB point out; the rgc alone follows R^-1.22 and C^-0.93. Side results:
+  a replica at L=1 moved its gm R by 3.5 % per 0.18 V of supply (channel-length modulation),
+  so it is L=4 at four times the width; A's pair with its body on its source tracked the
+  replica within 1.8 % but kept only 79 mV of Vds at fast, 85 C, where A collapsed (Zt 3.12
+  kOhm), so its body stays at vdd (4 % tracking); a CG four times wider (W=120) sat near weak
+  inversion, where its gm/I stays flat while the replica's moves with process, and tracked
+  twice worse than W=30. Pending.
+- **Shaping Q against the passives (third attempt, experiment decks on the rgc and the whole
+  TIA at slow, tt and fast).** A search over Cwin, C', Cpfb, the CG's current, A's gain and
+  Cf_w found the fast-to-slow ratio of the -3 dB frequency at 27 C fall from 2.26 to 1.9 only
+  where Cwin reached 90 pF, whose noise read 171 uV at slow, 85 C. A 13 kOhm resistor from
+  each CG's gate to its source cut the ratio to 1.8, but its DC current starves the CG where
+  its Vgs is large (slow, -40 C: Zt 1.3 kOhm), and AC-coupled it lost the effect, so the
+  effect came from the bias, not the damping. Not fixed: a Q that holds over the passives needs
+  either a source impedance that follows res_high_po or a G that does not, and neither fits
+  in this step. The design keeps Cwin 45 pF and C' 4.8 pF, with slow, 85 C just inside the
+  window. Pending.
+- **Degenerating the CG's mirror for noise (noise_wide, experiment decks).** 0.15 V of source
+  resistance in the mirror cut its noise by a third, but took the CG into triode at slow,
+  -40 C (f3 6.4 MHz). Not used.
+- **nan in the noise of the output R-C switch at fast, -40 C (noise_wide on 6f6e817).** With
+  the new vss tie beside it, the switch sat at exactly 0 V of Vds and the kit's body-resistance
+  noise read nan; the same tie switched off did too. Fix: the tie feeds its plate from vdd, so
+  a few uA pass through the on switch in wide mode and hold orp near vdd - Vt in narrow mode.
