@@ -40,7 +40,7 @@ offset at power-up.
 | `offset_comp` | xschem, drawn (layout/offset_comp.tcl) | preamplifier, StrongARM latch, SR latch; its own bias leg, off after calibration |
 | `stitia` | SPICE (spice/stitia.spice) | the whole TIA: the blocks with Rf, Cf, Cin, Rin (kit devices) |
 | `stitia_cal` | SystemVerilog (rtl/) | power-up SAR offset calibration; its `wide` input restarts the calibration, and each mode keeps its own code |
-| `rgc` | xschem, not drawn yet | wide mode: modified regulated-cascode current filter ahead of the TIA, both sides, with its input CM loop, mirrors and servoed virtual-ground sinks |
+| `rgc` | xschem, not drawn yet | wide mode: modified regulated-cascode current filter ahead of the TIA, both sides, with its tracking bias reference, input CM loop, mirrors and servoed virtual-ground sinks |
 | `mode_sw` | xschem, not drawn yet | wide mode: input routing and the switches of the extra Cf, Cin and the output R-C, with their drivers |
 | `stitia_wide` | SPICE (spice/stitia_wide.spice) | the two-mode TIA: the same drawn blocks with rgc, mode_sw and the switched networks, selected by `wide` |
 
@@ -145,48 +145,61 @@ same design.
 
 ### Wide mode
 
-The wide mode (doc/wide_mode.md) is a first cut on the SPICE level `stitia_wide`: the drawn
-blocks extracted, rgc and mode_sw as schematics, so signoff prints its rows "on the schematic".
-Every figure below comes from `.ci/run` on a clean clone of commit 24d5264 (2026-12-22), with
-an empty HOME and a read-only copy of the shared folder beside it: signoff/layout.toml ended
-SIGNOFF PASS and signoff/stitia.toml SIGNOFF OPEN, with the two rows below that are not met at
-every point on its pending list. The narrow rows read the same figures as the table above. Every
-wide row is met at tt, 27 C. Corners and temperatures are as above; IM3 runs at each corner's
-own temperature, and the offsets over 8 mismatch samples at tt, slow and fast.
+The wide mode (doc/wide_mode.md) runs on the SPICE level `stitia_wide`: the drawn blocks
+extracted, rgc and mode_sw as schematics, so signoff prints its rows "on the schematic". Its
+rgc now takes every bias from a tracking reference, so that its transconductances follow 1/R of
+res_high_po. Every figure below comes from `.ci/run` on a clean clone of commit 27bc07a
+(2026-12-23), with an empty HOME and a read-only copy of the shared folder beside it:
+signoff/layout.toml ended SIGNOFF PASS, and the narrow rows read the same figures as the table
+above. signoff/stitia.toml stopped at the two bandwidth rows below, which the pending list of
+the next commit (008a896) holds with their figures. Corners and temperatures are as above; IM3
+runs at each corner's own temperature, and the offsets and the -3 dB frequency over 8 mismatch
+samples at tt, slow and fast.
 
 | row | limit | tt, 27 C | worst | where | state |
 |---|---|---|---|---|---|
-| transimpedance, typical | 3.8-4.2 kOhm | 3.956 kOhm | | tt only | met |
-| transimpedance, every corner | 3.2-4.9 kOhm | 3.956 kOhm | 3.392 / 4.824 kOhm | fast 85 C / fast_high_passives -40 C | met |
-| -3 dB frequency, typical (own row) | 9-11 MHz | 10.61 MHz | | tt only | met |
-| -3 dB frequency, every corner | 7-15 MHz | 10.61 MHz | 6.67 / 17.01 MHz | fast_high_passives 85 C / fast -40 C | missed at 3 of 12 points (pending) |
-| rejection at 3x the -3 dB frequency | >= 25 dB | 34.3 dB | 30.2 dB | slow, 85 C | met |
-| passband peaking (own row) | <= 1.5 dB | 0.33 dB | 1.42 dB | fast, -40 C | met |
-| step overshoot, 10 uA (own row) | <= 20 % | 11.4 % | 18.6 % | fast, -40 C | met |
-| phase margin | >= 50 deg | 77.3 deg | 51.5 deg | fast, 85 C | met |
-| CM loop phase margin | >= 45 deg | 110.3 deg | 90.2 deg | fast_high_passives, -40 C | met |
-| IM3 at 1 MHz, 50 uA tones at 30 and 59 MHz (own row) | <= -55 dBc | -80.9 dBc | -80.3 dBc | fast, 85 C | met (stretch -62 met) |
-| noise, 10 kHz-10 MHz (own row) | <= 140 uV rms | 131.0 uV | 143.7 uV | fast_high_passives, 85 C | missed at 3 of 12 points (pending); stretch 100 uV missed everywhere |
-| input common mode (own row) | 0.45-0.55 V | 0.494 V | 0.490 V | fast, 85 C | met |
-| virtual-ground common mode (own row) | 0.45-0.55 V | 0.501 V | 0.477 V | fast_high_passives, 85 C | met |
-| offset after calibration, 8 samples (own row) | <= 10 mV | 2.79 mV (worst of 8) | 2.79 mV | tt, sample 1 | met |
-| offset before calibration (beside it) | printed | 11.33 mV (worst of 8) | 11.86 mV | slow, sample 6 | printed |
-| power after calibration | <= 5 mW | 4.50 mW | | tt only | met |
+| transimpedance, typical | 3.8-4.2 kOhm | 3.875 kOhm | | tt only | met |
+| transimpedance, every corner | 3.2-4.9 kOhm | 3.875 kOhm | 3.388 / 4.575 kOhm | fast 27 C / fast_high_passives 27 C | met |
+| -3 dB frequency, typical (own row) | 9-11 MHz | 10.53 MHz | | tt only | met |
+| -3 dB frequency, every corner | 7-15 MHz | 10.53 MHz | 7.04 / 16.38 MHz | slow 85 C / fast -40 C | missed at 3 of 12 points, all at fast (pending) |
+| -3 dB frequency, 8 mismatch samples (own row) | 7-15 MHz | 9.90-11.08 MHz | 6.86 / 15.81 MHz | slow sample 6 / fast sample 1 | missed at 8 of 24 samples (pending) |
+| rejection at 3x the -3 dB frequency | >= 25 dB | 32.8 dB | 28.6 dB | slow, -40 C | met |
+| passband peaking (own row) | <= 1.5 dB | 0.02 dB | 0.57 dB | fast, 27 C | met |
+| step overshoot, 10 uA (own row) | <= 20 % | 8.2 % | 14.1 % | fast, 85 C | met |
+| phase margin | >= 50 deg | 76.4 deg | 50.5 deg | fast, 85 C | met |
+| gain margin (stb_wide's gain_margin_db) | printed | | 5.8 dB | fast_high_passives, -40 C | printed |
+| CM loop phase margin | >= 45 deg | 110.2 deg | 89.6 deg | fast_high_passives, -40 C | met |
+| IM3 at 1 MHz, 50 uA tones at 30 and 59 MHz (own row) | <= -55 dBc | -73.9 dBc | -73.9 dBc | tt | met (stretch -62 met) |
+| noise, 10 kHz-10 MHz (own row) | <= 140 uV rms | 109.8 uV | 135.6 uV | fast_high_passives, 85 C | met; stretch 100 uV missed at 8 of 12 points |
+| input common mode (own row) | 0.45-0.55 V | 0.499 V | 0.498 V | fast_high_passives, 85 C | met |
+| virtual-ground common mode (own row) | 0.45-0.55 V | 0.500 V | 0.495 V | fast_high_passives, 85 C | met |
+| offset after calibration, 8 samples (own row) | <= 10 mV | | 7.05 mV | fast, sample 5 | met |
+| offset before calibration (beside it) | printed | | 7.75 mV | fast, sample 5 | printed |
+| power after calibration | <= 5 mW | 4.58 mW | | tt only | met |
 
-The -3 dB frequency spreads 2.5 times over the corners, because the rgc's complex pair follows
-gm (1 + A) of devices at fixed currents, and the noise is within 4 uV of its limit at the hot
-slow and fast_high_passives points, where the rgc's boosting pair leads. Both stand in
-signoff/pending with their figures, as does the spread of the wide Zt over mismatch samples
-(+-3.5 %). The gain margin reads 5.7 dB at worst (fast_high_passives, -40 C).
+The reference holds the spread over temperature at tt to 10.1-10.9 MHz, against 8.7-13.2 MHz
+for the fixed currents of the first cut, and the noise row is now met at every point, because
+A's pair is four times wider at the same current. The -3 dB frequency still leaves the window
+at fast, because the pair's Q grows with gm_CG (1 + A) times the source's fixed 500 Ohm, so it
+peaks where R is low (0.57 dB at fast against 0.02 dB at slow). Three attempts are recorded in
+notes/failures.md and signoff/pending. cal_wide powers up in narrow mode and raises `wide` at a
+steady supply, so the rows that read it show the reference's start-up on a change of mode.
 
-`.ci/run` on that clone passed in 29.2 minutes: 416 tests, then both configurations. On a clean
-clone of 094e7ab, with the records above and the two IM3 floor tests on one runner, it passed in 30.6 minutes
-(418 tests) with every figure identical; CI sits at about its 30-minute aim.
+`.ci/run` on that clone took 50 minutes and 347 CPU-minutes (user + sys), while the records
+below ran beside it at low priority on the same 8 cores. On a clean clone of 008a896, with the
+machine otherwise idle, it took CI2_WALL and CI2_CPU. Against 197 CPU-minutes on 6a56c31, the
+long transients were shortened to what their floor tests need: im3 reads 1 us after 1.5 us of
+settling at a 0.2 ns step with its 3x slope run at tt only, im3_wide reads 1 us after 1 us with
+its 3x run at tt only, and cal and cal_wide lost the slack around the calibration.
 
-signoff/pending lists no row of signoff/layout.toml. Besides the two wide rows it lists the
+signoff/pending lists no row of signoff/layout.toml. Besides the two bandwidth rows it lists the
 parts of the plan that are not built yet: rgc and mode_sw are not drawn, the Verilog-A model
-covers narrow mode only, `stitia_wide` in narrow mode has no bench yet (the narrow rows run on
-`stitia` until rgc and mode_sw are drawn), and the whole TIA as one drawn macro.
+covers narrow mode only, the narrow rows run on `stitia` until rgc and mode_sw are drawn
+(doc/narrow_switches.md shows what the switches cost them at tt), and the whole TIA as one
+drawn macro. The crossings and the blocker-headroom records were not run again on the new rgc:
+doc/crossings.md is still the record of 699e7dd and doc/blocker_headroom.md that of the first
+cut (narrow mode holds -55 dBc beyond 10 times 50 uA, the first cut's wide mode up to 4.4
+times), and their pending rows say so.
 
 The offsets at tt are the worst of the 8 mismatch samples at tt. The corner crossings
 (doc/crossings.md), stb at low bias (doc/stb_low_bias.md), the blocker recovery
@@ -211,6 +224,11 @@ current step; prints its figures):
 
     make tia
 
+The wide mode at typical (power-up in narrow mode, the change to wide, calibration, then the
+step):
+
+    make tia-wide
+
 The tests (what .ci/run calls; the project's own tests, then the runs and sign-off below):
 
     make test
@@ -223,8 +241,9 @@ flow` runs the stock OpenROAD flow on stitia_cal and times it, and `make datashe
 datasheet's curves. `make signoff` runs `signoff run` on each configuration in signoff/, and
 `signoff sim signoff/stitia.toml BENCH --corner tt` runs one bench at one corner while working
 (benches: stb, im3, noise, cal, model, logic, flow, op, ota_ac, dac, comp, rnoise, im3_paths,
-and for the wide mode ac_wide, stb_wide, noise_wide, step_wide, im3_wide, cal_wide and mode_sw).
-op, ota_ac and im3_paths read the stage cells, so they run with `--schematic`.
+and for the wide mode ac_wide, stb_wide, noise_wide, step_wide, im3_wide, cal_wide, mode_sw and
+rgc_track). op, ota_ac and im3_paths read the stage cells, and rgc_track the rgc's devices, so
+they run with `--schematic`.
 `signoff extract signoff/layout.toml CELL` extracts one drawn block and matches it to its
 schematic in seconds.
 
@@ -236,6 +255,8 @@ The recorded runs outside CI, each writing its record into doc/:
     make model-sweeps       # IM3 against blocker offset on the model, with transistor points
     make flow-picture       # the routed stitia_cal's picture
     make mode-change        # a calibrated TIA changes mode both ways, at tt, slow and fast
+    make narrow-switches    # stb, noise and cal at tt on stitia and through the mode switches
+    make blocker-headroom   # IM3 against tone level, 1 to 10 times 50 uA, both modes at tt
 
 ## Sign-off
 

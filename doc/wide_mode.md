@@ -36,7 +36,9 @@ The poles of the response come from two places:
   Cwin - Cpfb (A_H - 1) stays positive, so the positive feedback never runs away.
 - The TIA gives the real pole, Rf Cf_w, near 10 MHz.
 
-The CG's drain current is mirrored into the virtual grounds with a gain of 12:10. That restores
+The CG's drain current is mirrored into the virtual grounds with a ratio of 12:10, whose
+effective gain reads about 1.31 at tt (rgc_track), because each output device sits at about
+1.3 V of Vds against its diode's 0.7 V. That restores
 the in-band current lost in the input impedance and the input switch, so Zt stays near 3.9 kOhm.
 The mirror of the inp side drives vgn, so a current drawn from inp gives the same output sign in
 both modes.
@@ -163,20 +165,18 @@ mode keeps its own DAC code register, and d[5:0] shows the code of the mode in u
 ## Performance
 
 The wide mode's rows are in the [datasheet](datasheet.md)'s table, from `.ci/run` on a clean
-clone of commit 24d5264. At tt, 27 C you get 3.96 kOhm, a -3 dB frequency of 10.6 MHz with
-0.33 dB of peaking, 34.3 dB of rejection at three times that frequency, 11 % overshoot on a
-step, 77 deg of phase margin, -80.9 dBc of IM3 for 50 uA tones at 30 and 59 MHz, 131 uV rms of
-noise from 10 kHz to 10 MHz, and 4.50 mW. Every wide row is met at tt, 27 C.
+clone of commit 27bc07a. At tt, 27 C you get 3.875 kOhm, a -3 dB frequency of 10.5 MHz with
+0.02 dB of peaking, 32.8 dB of rejection at three times that frequency, 8 % overshoot on a
+step, 76 deg of phase margin, -73.9 dBc of IM3 for 50 uA tones at 30 and 59 MHz, 110 uV rms of
+noise from 10 kHz to 10 MHz, and 4.58 mW. Over the corners every wide row is met except the
+-3 dB frequency at fast:
 
-Over the corners you should expect two shortfalls, which signoff/pending lists:
-
-- The -3 dB frequency spreads from 6.7 MHz (fast_high_passives, 85 C) to 17.0 MHz (fast,
-  -40 C) against 7-15 MHz. The complex pair follows gm (1 + A) of devices at fixed currents,
-  and the CG's current is set by a resistor that grows hot, so the pair moves with temperature
-  more than the passives alone would move it. The rejection is read at three times the measured
-  frequency and stays at 30 dB or more, so the order of the filter holds.
-- The noise reaches 142-144 uV rms hot at slow and fast_high_passives against 140 uV. About
-  84 uV of it comes from the rgc, most from its boosting pair, and 43-49 uV from the source.
+- It reads 7.04 MHz at slow, 85 C and 16.4, 16.0 and 15.3 MHz at fast, -40, 27 and 85 C,
+  against 7-15 MHz, and over the mismatch samples 6.86-15.81 MHz. The pair's centre frequency
+  follows R and C, but its Q grows with gm_CG (1 + A) times the source's fixed 500 Ohm, so
+  where R is low the response peaks slightly (0.57 dB at fast) and carries the -3 dB point out.
+  signoff/pending holds both rows, and notes/failures.md the three attempts.
+- The noise reaches 135.6 uV rms at fast_high_passives, 85 C, within its 140 uV.
 
 ## Not built yet
 

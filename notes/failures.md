@@ -250,6 +250,11 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
 - **Gate edges 1% short (mode_sw known-answer test).** At a 0.2 ns maximum step the bench read a
   2.197 ns RC edge as 2.177 ns, because the 10 and 90% crossings are interpolated between steps.
   Fix: a 0.05 ns maximum step, which reads 2.195 ns; the bench takes 15 s at tt.
+- **The narrow input switch cost 3 % of Zt (review of the switch-over).** At 17.6 Ohm it sits in
+  series with the 500 Ohm source. Fix: 360 um in 6 fingers, 3.8 Ohm at tt, 0.74 % of Zt
+  (doc/narrow_switches.md); the narrow driver was scaled to the larger gate.
+- **A tie of W=0.42 um at L=20 had no model at ss, -40 C (mode_sw bench).** The kit's bins stop
+  short of it there. Fix: W=0.5 um.
 
 ## rgc, stitia_wide and the wide benches
 
