@@ -185,12 +185,16 @@ peaks where R is low (0.57 dB at fast against 0.02 dB at slow). Three attempts a
 notes/failures.md and signoff/pending. cal_wide powers up in narrow mode and raises `wide` at a
 steady supply, so the rows that read it show the reference's start-up on a change of mode.
 
-`.ci/run` on that clone took 50 minutes and 347 CPU-minutes (user + sys), while the records
-below ran beside it at low priority on the same 8 cores. On a clean clone of 008a896, with the
-machine otherwise idle, it took CI2_WALL and CI2_CPU. Against 197 CPU-minutes on 6a56c31, the
-long transients were shortened to what their floor tests need: im3 reads 1 us after 1.5 us of
-settling at a 0.2 ns step with its 3x slope run at tt only, im3_wide reads 1 us after 1 us with
-its 3x run at tt only, and cal and cal_wide lost the slack around the calibration.
+`.ci/run` on that clone took 50 minutes and 347 CPU-minutes (user + sys), while other records
+ran beside it at low priority on the same 8 cores, so both figures are high by an unknown
+share. A second run on a clean clone of 008a896, with the machine otherwise idle, had passed
+its tests and signoff/layout.toml and was still in signoff/stitia.toml after 45 minutes, so
+CI is over its 30-minute aim, and its CPU time is not yet measured on an idle machine; a
+pending row says so. The long transients were shortened to what their floor tests need
+against 197 CPU-minutes on 6a56c31: im3 reads 1 us after 1.5 us of settling at a 0.2 ns step
+with its 3x slope run at tt only, im3_wide reads 1 us after 1 us with its 3x run at tt only,
+and cal and cal_wide lost the slack around the calibration. The model bench's transistor
+two-tone (4 us at 0.1 ns at four corners) was not shortened, and it runs longest.
 
 signoff/pending lists no row of signoff/layout.toml. Besides the two bandwidth rows it lists the
 parts of the plan that are not built yet: rgc and mode_sw are not drawn, the Verilog-A model
@@ -209,7 +213,7 @@ extracted: `make stb-low-bias` on commit 02e9ef3, `make blocker-recovery` and `m
 model-sweeps` on commit 330078a, and `make crossings` on commit 699e7dd, which also runs the
 wide mode's ac_wide and stb_wide at the crossings (its input and virtual-ground common mode held
 0.477-0.504 V at every crossing; three misses there stand in signoff/pending). `make mode-change`
-on commit 699e7dd (doc/mode_change.md) changes mode both ways on a calibrated TIA at tt, slow
+on commit 699e7dd (doc/mode_change.md, the first cut of the rgc) changes mode both ways on a calibrated TIA at tt, slow
 and fast: each new calibration ends with done high and the output within 0.86 mV, and the
 outputs move by 11.3 mV at most (slow, into wide) before the first decision. Against the earlier records, made with only the OTA
 drawn, the loop figures moved by 0.6 deg and 0.1 dB or less, Zt, noise and power by under 0.4%,
