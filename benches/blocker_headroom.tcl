@@ -302,13 +302,6 @@ the blocker.\n"
 CG bias column is empty. In wide mode these devices carry what Cwin leaves of the blocker.\n"
     }
 
-    puts $f "## Failures\n"
-    if {[llength $failures]} {
-        record::table $f {mode level failure} $failures
-    } else {
-        puts $f "Every level ran in every mode.\n"
-    }
-    close $f
-    puts "blocker-headroom: wrote $record, [llength $failures] failures"
-    exit [expr {[llength $failures] > 0}]
+    record::finish $f blocker-headroom $record {mode level failure} $failures \
+        "Every level ran in every mode."
 }

@@ -69,12 +69,5 @@ burst (latch-up), or when V(outp)-V(outn) changes sign twice or more outside its
 the burst (swings, ringing).\n"
 puts $f "## Figures\n"
 record::table $f [list corner temperature {*}$names] $body
-puts $f "## Failures\n"
-if {[llength $failures]} {
-    record::table $f {corner temperature failure} $failures
-} else {
-    puts $f "The TIA recovered at every corner and temperature, with no latch-up and no ringing.\n"
-}
-close $f
-puts "blocker-recovery: wrote doc/blocker_recovery.md, [llength $failures] failures"
-exit [expr {[llength $failures] > 0}]
+record::finish $f blocker-recovery doc/blocker_recovery.md {corner temperature failure} $failures \
+    "The TIA recovered at every corner and temperature, with no latch-up and no ringing."

@@ -230,12 +230,5 @@ if {[dict exists $results rows]} {
 }
 record::table $f $header $body
 
-puts $f "## Failures\n"
-if {[llength $failures]} {
-    record::table $f {testbench crossing failure} $failures
-} else {
-    puts $f "Every testbench ran at every crossing and every row was met.\n"
-}
-close $f
-puts "crossings: wrote $record, [llength $failures] failures"
-exit [expr {[llength $failures] > 0}]
+record::finish $f crossings $record {testbench crossing failure} $failures \
+    "Every testbench ran at every crossing and every row was met."

@@ -148,12 +148,5 @@ foreach {bench body} $sections {
     puts $f "## $bench\n"
     record::table $f {figure stitia {stitia_wide, wide low} change {change (%)}} $body
 }
-puts $f "## Failures\n"
-if {[llength $failures]} {
-    record::table $f {testbench level failure} $failures
-} else {
-    puts $f "Every run printed its figures, and no operating point fell back.\n"
-}
-close $f
-puts "narrow-switches: wrote doc/narrow_switches.md, [llength $failures] failures"
-exit [expr {[llength $failures] > 0}]
+record::finish $f narrow-switches doc/narrow_switches.md {testbench level failure} $failures \
+    "Every run printed its figures, and no operating point fell back."

@@ -169,3 +169,16 @@ proc record::provenance {command} {
     set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
     return "`$command` on commit $commit, $date"
 }
+
+# Close a record with its failures, then exit non-zero if there were any
+proc record::finish {channel name path header failures clean} {
+    puts $channel "## Failures\n"
+    if {[llength $failures]} {
+        record::table $channel $header $failures
+    } else {
+        puts $channel "$clean\n"
+    }
+    close $channel
+    puts "$name: wrote $path, [llength $failures] failures"
+    exit [expr {[llength $failures] > 0}]
+}
