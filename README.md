@@ -202,8 +202,9 @@ covers narrow mode only, the narrow rows run on `stitia` until rgc and mode_sw a
 (doc/narrow_switches.md shows what the switches cost them at tt), and the whole TIA as one
 drawn macro. The crossings and the blocker-headroom records were not run again on the new rgc:
 doc/crossings.md is still the record of 699e7dd and doc/blocker_headroom.md that of the first
-cut (narrow mode holds -55 dBc beyond 10 times 50 uA, the first cut's wide mode up to 4.4
-times), and their pending rows say so.
+cut (at tt, 27 C, narrow mode holds -55 dBc beyond 10 times 50 uA; at fast_high_passives,
+85 C, 10 times 50 uA fails -55 dBc; the first cut's wide mode holds it up to 4.4 times at tt),
+and their pending rows say so.
 
 The offsets at tt are the worst of the 8 mismatch samples at tt. The corner crossings
 (doc/crossings.md), stb at low bias (doc/stb_low_bias.md), the blocker recovery

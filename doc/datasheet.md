@@ -195,9 +195,10 @@ The wide loop's gain margin, which no row reads, is printed by stb_wide beside i
 same run as the table. The narrow loop's is 7.9 dB at worst (fast_high_passives, -40 C).
 
 In wide mode the largest blocker that holds -55 dBc is recorded by `make blocker-headroom`
-([blocker_headroom.md](blocker_headroom.md)). On the first cut of the rgc, narrow mode held it
-beyond 10 times 50 uA and wide mode up to 4.4 times (218 uA). That record has not been run on
-the rgc with the tracking reference yet.
+([blocker_headroom.md](blocker_headroom.md)). On the first cut of the rgc, at tt, 27 C, narrow
+mode holds -55 dBc beyond 10 times 50 uA; at fast_high_passives, 85 C, 10 times 50 uA fails
+-55 dBc. Wide mode held it up to 4.4 times (218 uA) at tt. That record has not been run on the
+rgc with the tracking reference yet.
 
 ## Curves
 
