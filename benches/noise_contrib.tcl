@@ -4,15 +4,25 @@ namespace eval noisecontrib {
     variable groups {source load rf rin ota ota_s1 ota_s2 ota_s3 dda dac bias comp rgc mode_sw other}
 
     # Read the summary, one name = value a line
+    # ngspice integrates each source's density on its own, and a density with a deep notch
+    # overflows that integration to nan. A nan is kept (as the string nan) only when the deck
+    # also wrote spectrum_total, its own integral of the total spectrum, which then stands for
+    # onoise_total.
     proc read_summary {path} {
         if {![file readable $path]} { error "noise_contrib: no file $path" }
         set f [open $path r]
         set d [dict create]
+        set nans {}
         while {[gets $f line] >= 0} {
             set line [string trim $line]
             if {$line eq ""} continue
             if {![regexp {^(\S+)\s*=\s*(\S+)$} $line -> name val]} {
                 close $f; error "noise_contrib: unreadable line '$line'"
+            }
+            if {[regexp -nocase {^[-+]?nan$} $val]} {
+                lappend nans $line
+                dict set d $name nan
+                continue
             }
             if {![string is double -strict $val] || [string match -nocase *n* $val] || $val < 0} {
                 close $f; error "noise_contrib: bad value in '$line'"
@@ -21,6 +31,11 @@ namespace eval noisecontrib {
         }
         close $f
         if {![dict exists $d onoise_total]} { error "noise_contrib: no onoise_total in $path" }
+        if {[llength $nans]} {
+            if {![dict exists $d spectrum_total] || [dict get $d spectrum_total] eq "nan"} {
+                error "noise_contrib: bad value in '[lindex $nans 0]', and no spectrum_total"
+            }
+        }
         return $d
     }
 
@@ -37,11 +52,12 @@ namespace eval noisecontrib {
     # (.id, .1overf, _thermal) when cutting its last "." or "_" segment gives another name.
     proc devices {d} {
         set names {}
-        dict for {k v} $d {
-            if {[string match onoise_total?* $k]} { lappend names $k }
-        }
         set isname [dict create]
-        foreach n $names { dict set isname $n 1 }
+        dict for {k v} $d {
+            if {![string match onoise_total?* $k]} continue
+            dict set isname $k 1
+            if {$v ne "nan"} { lappend names $k }
+        }
         set dev [dict create]
         foreach n $names {
             if {[dict exists $isname [parent $n]]} continue
@@ -192,10 +208,23 @@ namespace eval noisecontrib {
         return other
     }
 
+    # Instances whose integral ngspice gave as nan
+    proc nan_devices {d} {
+        set found {}
+        dict for {k v} $d {
+            if {![string match onoise_total?* $k] || $v ne "nan"} continue
+            if {[dict exists $d [parent $k]] && [string match onoise_total?* [parent $k]]} continue
+            lappend found [instance $k]
+        }
+        return [lsort -unique $found]
+    }
+
     # Figures by group, and the largest devices
+    # With nan sources the total is the deck's own integral, and the finite devices must still
+    # add up to it within 1 %, so the nan sources can hold no more than that.
     proc figures {d {stages {}}} {
         variable groups
-        set total [dict get $d onoise_total]
+        set total [expr {[dict exists $d spectrum_total] ? [dict get $d spectrum_total] : [dict get $d onoise_total]}]
         set dev [devices $d]
         set pw [dict create]
         foreach g $groups { dict set pw $g 0.0 }
@@ -217,6 +246,7 @@ namespace eval noisecontrib {
         set top {}
         foreach {k p} [lrange $ranked 0 9] { lappend top $k [expr {sqrt($p) * 1e6}] }
         dict set out noise_sum_check $check
+        dict set out noise_nan_sources [llength [nan_devices $d]]
         return [list $out $top]
     }
 }
@@ -238,6 +268,9 @@ if {[info exists argv0] && [file tail $argv0] eq "noise_contrib.tcl"} {
     if {$code} { puts stderr $r; exit 1 }
     lassign $r out top
     dict for {k x} $out { puts [format "%s = %.4g" $k $x] }
+    foreach k [noisecontrib::nan_devices [noisecontrib::read_summary $path]] {
+        puts "# ngspice integrated $k ([noisecontrib::group_of $k $stages]) as nan; left out of its group"
+    }
     set i 0
     foreach {k x} $top {
         incr i

@@ -67,9 +67,18 @@ while frequency[ix] < f100k
 end
 let dens = onoise_spectrum[ix] * 1e9
 echo "noise_in_nv = $&dens"
-setplot noise2
-let vn = onoise_total * 1e6
+
+* Integrate the total spectrum here
+* ngspice integrates each source on its own, and a source whose density has a deep notch (a
+* common-mode node whose path to the output cancels near 9 MHz) overflows to nan, which makes
+* onoise_total nan. The linear 5 kHz grid integrates the smooth total closely.
+let s2 = onoise_spectrum * onoise_spectrum
+let cum = integ(s2)
+let spectrum_total = sqrt(cum[length(cum) - 1])
+let vn = spectrum_total * 1e6
 echo "noise_uvrms = $&vn"
+setplot noise2
 print all > noise_contrib.txt
+echo "spectrum_total = $&noise1.spectrum_total" >> noise_contrib.txt
 .endc
 .end

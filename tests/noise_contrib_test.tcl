@@ -90,6 +90,24 @@ set f [open $tmp/e.txt w]; puts $f "onoise_total = 1e-6"; puts $f "garbage line 
 check_error "unreadable line" { noisecontrib::read_summary $tmp/e.txt }
 set f [open $tmp/g.txt w]; puts $f "onoise_total = nan"; close $f
 check_error "nan" { noisecontrib::read_summary $tmp/g.txt }
+
+# Leave out a device that ngspice integrated as nan, parts too, against the deck's own total
+set nandev {
+    onoise_total.m.x1.x1.xdda.x17.msky130_fd_pr__pfet_01v8_lvt nan
+    onoise_total.m.x1.x1.xdda.x17.msky130_fd_pr__pfet_01v8_lvt.rbdb -nan
+    onoise_total.m.x1.x1.xdda.x17.msky130_fd_pr__pfet_01v8_lvt.id 1e-9
+}
+summary $tmp/n.txt $devs nan [concat $parts $nandev [list spectrum_total [expr {sqrt(900 + 144 + 512 + 64 + 36 + 16 + 9 + 4 + 1 + 0.25) * 1e-6}]]]
+lassign [noisecontrib::figures [noisecontrib::read_summary $tmp/n.txt]] out top
+check "nan: one source left out" [dict get $out noise_nan_sources] 1
+check "nan: dda keeps its finite device (3)" [dict get $out noise_dda_uvrms] 3 1e-6
+check "nan: sum check against spectrum_total" [dict get $out noise_sum_check] 1.0 1e-6
+summary $tmp/o.txt $devs nan [concat $parts $nandev [list spectrum_total 82e-6]]
+check_error "nan: devices short of spectrum_total" { noisecontrib::figures [noisecontrib::read_summary $tmp/o.txt] }
+summary $tmp/p.txt $devs nan [concat $parts $nandev]
+check_error "nan: no spectrum_total" { noisecontrib::read_summary $tmp/p.txt }
+summary $tmp/q.txt $devs nan [concat $parts $nandev [list spectrum_total nan]]
+check_error "nan: spectrum_total nan" { noisecontrib::read_summary $tmp/q.txt }
 set f [open $tmp/h.txt w]; puts $f "onoise_total = 1e-6"; close $f
 check_error "no device" { noisecontrib::figures [noisecontrib::read_summary $tmp/h.txt] }
 check "script exit code on a missing file" [catch {exec tclsh [file join $root benches noise_contrib.tcl] $tmp/none.txt}] 1
