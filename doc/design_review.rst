@@ -5,9 +5,10 @@ The plan was reviewed four times by readers who had no part in it: before any ci
 a second time on the plan and the specification (cases 1 and 2), after the first landing, on the
 drawn core, the model and the flow (R12-R20), on the plan for every block drawn and for the
 wide mode, a third-order current filter ahead of the TIA (R21-R25), and on the plan for the wide
-corners and for rgc and mode_sw drawn into one two-mode TIA (R26-R30). Each line below gives the
-failing case that was shown, its severity, the fix or the reason for none, and the test or run
-that covers it with its state now. Figures come from the run named under the table.
+corners and for rgc and mode_sw drawn into one two-mode TIA (R26-R30). Rows L1 and on are
+faults found later in the landed design. Each line below gives the failing case that was shown,
+its severity, the fix or the reason for none, and the test or run that covers it with its state
+now. Figures come from the run named under the table.
 
 .. list-table::
    :header-rows: 1
@@ -178,6 +179,11 @@ that covers it with its state now. Figures come from the run named under the tab
      - medium
      - mode_sw drawn as a few wide fingers, the long transients timed on a first drawing, windows no longer than each floor test needs, and every floating plate tied to a defined level in the mode where it is unused
      - built: every unused plate tied (the output R-C's tie fed from vdd, so the on switch carries a few uA), the narrow input switch 360 um (3.8 Ohm), the rgc's virtual-ground sense opened in narrow mode. No transient-fallback note in either configuration; ``make narrow-switches`` (doc/narrow_switches.md, 92e404c): every operating point direct, Zt -0.74 %, noise -0.45 %, phase margin -2.2 deg at tt. The long transients cut to their floor tests' needs (CI's time in the README); rgc and mode_sw are not drawn yet
+   * - L1
+     - rgc's input CM loop, which no bench broke: -8.6 to 57 deg, a 3 MHz limit cycle at fast and tt, 85 C
+     - high
+     - midpoint diode shifted through a bounded steering pair
+     - stb_rgc_cm, kick_wide; rows wide_input_cm_phase_margin, wide_cm_kick: met, 62.8 deg or more
 
 Figures in the table come from ``signoff run --release`` on signoff/stitia.toml and
 signoff/layout.toml on a clean clone of commit 6bc97d6, with every block drawn and extracted,
@@ -186,7 +192,8 @@ which read the stage cells with ``--schematic``, as ``.ci/run`` runs them, at tt
 on the same clone. The figures of R21-R25 come from ``.ci/run`` on a clean clone of commit
 24d5264, with rgc and mode_sw as schematics and every other block drawn and extracted. The
 figures of R26-R30 come from ``.ci/run`` on a clean clone of commit 27bc07a, except those that
-name their own run.
+name their own run. The figures of L1 come from ``signoff sim`` runs of stb_rgc_cm and kick_wide on
+commit bd8b1ad (before) and 4fbf254 (after).
 
 The wiring between the stages
 -----------------------------

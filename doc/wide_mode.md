@@ -19,7 +19,7 @@ cells.
        |                                                         |
        +--[wide]--> rgc input ----> native CG ----> mirror 12:10 -+    Rf 2 kOhm
                     Cwin 45 pF      gate from A      (to vgn:       Cf_w 7.6 pF (+24 pF in narrow)
-                    47 uA sink      Cpfb from the    crossed)       Cin_w 33 pF, Rin_w 200 Ohm
+                    44 uA sink      Cpfb from the    crossed)       Cin_w 33 pF, Rin_w 200 Ohm
                     CM loop to vcm  other side's h   sinks, servo   (+97 pF in narrow)
                                                                     outputs: 30 pF + 175 Ohm (wide)
 ```
@@ -56,7 +56,7 @@ edge follows the passives rather than the transistors:
   1/R and A_L, a product of gm_A and res_high_po, is set by a ratio. The pair is four times
   wider than in the first cut (W=960 um), which gives about 1.6 times the gm at the same
   current for less noise; its gate capacitance is counted in Cwin.
-- **CG.** Each input has an NMOS sink of 47 uA, a degenerated mirror of the reference. The CG
+- **CG.** Each input has an NMOS sink of 44 uA, a degenerated mirror of the reference. The CG
   carries what the sink draws, so its bias no longer depends on the input level. At W=30 um
   the CG's gm/I moves with process as the replica's does, so gm_CG follows 1/R too.
 - **Virtual grounds.** The mirrored bias is removed at each virtual ground by an NMOS sink from
@@ -74,41 +74,69 @@ after the supply ramp, so every wide row that reads cal_wide shows this start.
 You can read the tracking with `signoff sim signoff/stitia.toml rgc_track --corner
 tt,slow,fast,fast_high_passives --at temp=-40,27,85 --schematic`. It prints gm R of the
 replica, of A's pair and of the CG, with R the reference resistor at its nominal temperature.
-On commit 27bc07a:
+On commit 4fbf254:
 
 | corner | temp (C) | I_ref (uA) | gm R, replica | gm_A R | gm_CG R | gm_A R gm_CG R |
 |---|---|---|---|---|---|---|
-| tt | -40 / 27 / 85 | 1.86 / 2.12 / 2.24 | 1.13 / 1.07 / 1.03 | 63.0 / 60.2 / 58.2 | 21.5 / 20.2 / 18.7 | 1358 / 1215 / 1089 |
-| slow | -40 / 27 / 85 | 1.57 / 1.78 / 1.89 | 1.11 / 1.06 / 1.02 | 58.9 / 57.0 / 55.7 | 20.5 / 19.4 / 18.2 | 1207 / 1108 / 1011 |
-| fast | -40 / 27 / 85 | 2.28 / 2.60 / 2.76 | 1.14 / 1.07 / 1.02 | 66.9 / 63.3 / 60.6 | 22.3 / 20.8 / 19.2 | 1490 / 1315 / 1161 |
-| fast_high_passives | -40 / 27 / 85 | 1.69 / 1.90 / 2.01 | 1.17 / 1.10 / 1.05 | 67.2 / 63.4 / 61.0 | 23.3 / 21.8 / 19.9 | 1566 / 1382 / 1215 |
+| tt | -40 / 27 / 85 | 1.86 / 2.12 / 2.24 | 1.13 / 1.07 / 1.03 | 63.0 / 60.2 / 58.1 | 21.4 / 20.2 / 19.2 | 1350 / 1218 / 1114 |
+| slow | -40 / 27 / 85 | 1.57 / 1.78 / 1.89 | 1.11 / 1.06 / 1.02 | 58.9 / 57.0 / 55.7 | 20.8 / 19.6 / 18.6 | 1225 / 1117 / 1035 |
+| fast | -40 / 27 / 85 | 2.28 / 2.60 / 2.76 | 1.14 / 1.07 / 1.02 | 66.9 / 63.3 / 60.6 | 21.9 / 20.7 / 19.6 | 1468 / 1310 / 1186 |
+| fast_high_passives | -40 / 27 / 85 | 1.69 / 1.90 / 2.01 | 1.17 / 1.10 / 1.05 | 67.2 / 63.4 / 61.0 | 23.6 / 22.4 / 21.3 | 1586 / 1421 / 1299 |
 
 With the resistor's own rise of 6.4 % from -40 to 85 C counted, the product moves by about
 9 % over temperature and 11 % over process at 27 C, against 2.5 times for the fixed currents
 of the first cut.
 
-The inputs' common mode has a loop of its own. A 5-transistor CMFB compares the inputs' average
-with vcm and sinks part of the load chain's current at its midpoint m, where an NMOS diode, a
-differential ground, sets the level of the CG gates at a few kOhm. The CMFB pair is W=120 um,
+## The inputs' common-mode loop
+
+A has no common-mode gain, so the inputs' common mode has a loop of its own. A 5-transistor
+CMFB compares the inputs' average, sensed through 16 kOhm a side, with vcm. Its pair is W=120 um,
 L=2 um (240 um2 a device) for an offset near 1 mV, because each mV of input level drives 2 uA
-through the 500 Ohm source into the CG. Its output node's 1.8 pF MIM is the loop's one dominant
-pole.
+through the 500 Ohm source into the CG. Its output ncm, with 4.8 pF of MIM, is the loop's one
+dominant pole.
+
+The loop acts at the load chain's midpoint m, a differential ground whose level sets the CG
+gates' common mode. An lvt NMOS (MDM) carries the chain's current less a fixed 10 uA, and its
+gate sits below m by the drop across RG (about 30 kOhm). ncm steers that 10 uA between RG and m
+through a pair (MGA, MGB), so it sets the drop anywhere from 0 to about 0.3 V. The corners need
+about 0.05 V (fast, 85 C) to 0.16 V (slow, -40 C). This keeps m at a few kOhm at every corner,
+bounds the gain from ncm onto m near 1, and leaves MDM its current whatever ncm does. MGB's gate
+is on the CMFB mirror's diode, so ncm sits near that mirror's own level and the CMFB keeps its
+offset small.
+
+The stb_rgc_cm testbench breaks the loop between ncm and the steering pair's gate (the rgc's
+ports ncm and ncm_gate, tied in stitia_wide), and kick_wide puts a 2 uA, 100 ns current pulse
+into each input and reads the common-mode swings 25-30 us later. At tt, slow, fast and
+fast_high_passives at -40, 27 and 85 C, on commit 4fbf254:
+
+| figure | range over the 12 points | row |
+|---|---|---|
+| phase margin | 62.8 deg (fast_high_passives, -40 C) to 81.5 deg | wide_input_cm_phase_margin, >= 45 deg |
+| gain margin | 17.7 dB (fast, -40 C) or more | |
+| loop gain at 1 kHz | 22.2 to 29.0 dB | |
+| 0 dB crossing | 0.36 to 0.99 MHz | |
+| virtual grounds' CM swing 25-30 us after the kick | 0 mV at every point | wide_cm_kick, <= 1 mV |
+| input common mode | 0.4997 to 0.5009 V | wide_input_cm |
+
+The crossing lies well below the poles of the CG gates (R2 with C') and of the inputs (Cwin),
+which together add 15 to 40 deg of lag at 1 MHz, so the loop behaves as a one-pole loop. At the
+corner crossings (`tclsh benches/crossings.tcl -benches stb_rgc_cm,kick_wide -record FILE`,
+same commit) the margin reads 62.8 to 81.1 deg and the kick leaves no swing.
 
 ## Spread over mismatch
 
-Over the 8 mismatch samples at tt, 27 C the wide Zt reads 3.82-3.96 kOhm (1.4 % rms). It is
-traced to two groups of devices by the same rgc_track bench, which prints each side's mirror
-gain, CG current, input common mode and Zt at 1 MHz (`signoff sim signoff/stitia.toml
-rgc_track --corner tt --at temp=27 --samples 8 --schematic`, commit 27bc07a):
+Over the 8 mismatch samples at tt, 27 C the wide Zt reads 3.84-3.94 kOhm (0.9 % rms). The
+rgc_track bench prints each side's mirror gain, CG current, input common mode and Zt at 1 MHz
+(`signoff sim signoff/stitia.toml rgc_track --corner tt --at temp=27 --samples 8 --schematic`,
+commit 4fbf254), and the spread comes from two groups of devices:
 
-- The CG mirrors (MDP and MOP, lvt W=4 L=1 units): their gain reads 1.27-1.36 over the samples.
-  A fit of log Zt gives it an exponent of 0.61, about 1.0 % rms of Zt.
-- The CG's bias: the inputs' CMFB offset (input common mode -3.0 to +0.2 mV) and the input
-  sinks' mismatch move the CG current over 37-46 uA. Through the input impedance this gives an
-  exponent of 0.14, about 0.9 % rms of Zt.
+- The CG mirrors (MDP and MOP, lvt W=4 L=1 units): their gain reads 1.28-1.35 over the samples.
+  A fit of log Zt on commit 27bc07a gave it an exponent of 0.61.
+- The CG's bias: the inputs' CMFB offset (input common mode -1.3 to +1.5 mV) and the input
+  sinks' mismatch move the CG current over 38.7-45.5 uA. The same fit gave it an exponent of
+  0.14.
 
-The two together leave 0.8 % rms unexplained. The servo's trim carries 1.2-18 uA over the same
-samples, so it keeps range.
+The servo's trim carries 3.9-20.4 uA over the same samples, so it keeps range.
 
 ## The loop in wide mode
 

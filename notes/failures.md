@@ -355,3 +355,37 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
   the new vss tie beside it, the switch sat at exactly 0 V of Vds and the kit's body-resistance
   noise read nan; the same tie switched off did too. Fix: the tie feeds its plate from vdd, so
   a few uA pass through the on switch in wide mode and hold orp near vdd - Vt in narrow mode.
+
+## The rgc's input common-mode loop (`signoff sim` runs on bd8b1ad and 4fbf254)
+
+- **The input CM loop oscillates near 3 MHz at fast and at tt, 85 C (stb_rgc_cm and kick_wide
+  on bd8b1ad).** Broken at the CMFB's output, the loop read -8.6 to 57.3 deg, 11 of 12 points
+  under 45, and after a 2 uA kick the virtual grounds' CM kept a limit cycle of up to 133.6 mV
+  pk-pk at 5 of 12 points. stb_wide breaks only the TIA's loops, and step_wide reads 3 us of the
+  differential output, so neither saw it. Cause: the CMFB sank part of the load chain's current
+  at m beside an lvt diode that took the rest. m's level is pinned by the native CG's Vgs, so
+  hot the diode's share fell to 1-3.5 uA against the sink's 20-35 uA. m then read 10-30 kOhm,
+  the sink's gain onto m grew about 30 times from slow, -40 C to fast, 85 C, and m with R2 and
+  C' put a pole at 0.6-1 MHz under the 2.4-3.9 MHz crossing. Fix: MDM carries the chain's
+  current less a fixed 10 uA, its gate shifted below m through RG, and the CMFB steers that
+  tail between RG and m, so the shift is bounded and m stays at a few kOhm. The loop reads
+  62.8-81.5 deg with its crossing at 0.36-0.99 MHz, and the kick leaves no swing.
+- **A first cut of the shifted diode latched at tt, -40 C (stb_rgc_cm, experiment netlists).**
+  The CMFB's sink drew its current from m through RG with no bound. Once it took nearly the
+  whole chain current, MDM's gate fell faster than RG's drop rose, and the operating point
+  settled with MDM off and ncm at the rail. Degenerating the sink bounded it but widened ncm's
+  swing over the corners, so the inputs' error grew to several mV. Fix: the steering pair on a
+  10 uA tail, below the chain's least current (about 17 uA).
+- **The band edge rose 3 % once the inputs sat at vcm (ac_wide).** The old loop's systematic
+  offset held the inputs 0.9-2.2 mV low, which took 2-9 uA off the CGs through the source. With
+  it gone the -3 dB frequency read 10.82 MHz at tt and 16.65 MHz at fast, -40 C. Fix: the
+  sinks' reference MPS from W=16 to 15 (input sinks 44 uA), which gives 10.54 and 16.24 MHz. The
+  hot corners keep about 0.2 MHz more than before (fast, 85 C 15.53 against 15.33 MHz), because
+  the old offset grew hot, and the noise at fast_high_passives, 85 C reads 139.4 against
+  135.6 uV for the same reason.
+- **noise_wide read nan at fast, 85 C (noise_wide).** Not the design: ngspice integrates each
+  source's density on its own, in log-log steps, and the body-resistance noise of two
+  cmfb_dda devices reaches the output through a path that cancels near 9.1 MHz. The step across
+  that notch overflows (an exponent over 700), so the source and the total read nan while the
+  spectrum stays finite. Fix: the deck integrates the total spectrum itself, and noise_contrib
+  leaves such a source out only when the others still add up to that total within 1 %.
