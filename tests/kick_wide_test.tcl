@@ -4,28 +4,9 @@
 # edits are pairs of a stand-in line's pattern and its replacement.
 proc kick_run {name edits} {
     global root
-    set dir [file join [pwd] build tests kick_wide $name]
-    file delete -force $dir
-    file mkdir $dir
-    set f [open [file join $root benches kick_wide.sp]]; set deck [read $f]; close $f
-    set f [open [file join $root tests cases kick_standin.spice]]; set standin [read $f]; close $f
-    foreach {from to} $edits {
-        if {![regsub -line $from $standin $to standin]} { error "stand-in line $from not found" }
-    }
-    set f [open [file join $dir standin.spice] w]; puts $f $standin; close $f
-    set include {.include $ROOT/spice/stitia_wide.spice}
-    if {[string first $include $deck] < 0} { error "the deck's include of the TIA was not found" }
-    set deck [string map [list $include ".include [file join $dir standin.spice]"] $deck]
-    set lines [split $deck "\n"]
-    set deck [join [linsert $lines 1 ".param vdd=1.8" ".temp 27"] "\n"]
-    set f [open [file join $dir run.sp] w]; puts $f $deck; close $f
-    puts "kick_wide test: running $name"
-    set rc [catch {exec sh -c "cd '$dir' && ngspice -b run.sp 2>&1"} out]
-    set fig [dict create rc $rc]
-    foreach line [split $out "\n"] {
-        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> k v]} { dict set fig $k $v }
-    }
-    return $fig
+    set standin [edit_standin [file join $root tests cases kick_standin.spice] $edits]
+    return [run_standin kick_wide $name [file join $root benches kick_wide.sp] \
+        {.include $ROOT/spice/stitia_wide.spice} $standin]
 }
 
 # Set the sine amplitudes of the virtual grounds and outputs (common mode, differential)

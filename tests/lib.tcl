@@ -79,3 +79,35 @@ proc run_deck {dir deck} {
     }
     return $fig
 }
+
+# Run a testbench deck around a stand-in in its own folder
+# The deck's include line is swapped for the stand-in, the header that signoff gives (supply
+# parameter, temperature) goes after the title line, and dedit is a lambda applied to the
+# deck's text. Returns rc, dir and every "name = number" that the run printed.
+proc run_standin {group name deck include standin {dedit {t {return $t}}}} {
+    set dir [file join [pwd] build tests $group $name]
+    file delete -force $dir
+    file mkdir $dir
+    set f [open [file join $dir standin.spice] w]; puts $f $standin; close $f
+    set f [open $deck]; set text [read $f]; close $f
+    if {[string first $include $text] < 0} { error "the deck's include of the TIA was not found" }
+    set text [string map [list $include ".include [file join $dir standin.spice]"] $text]
+    set text [join [linsert [split $text "\n"] 1 ".param vdd=1.8" ".temp 27"] "\n"]
+    set f [open [file join $dir run.sp] w]; puts $f [apply $dedit $text]; close $f
+    puts "$group test: running $name"
+    set rc [catch {exec sh -c "cd '$dir' && ngspice -b run.sp 2>&1"} out]
+    set fig [dict create rc $rc dir $dir]
+    foreach line [split $out "\n"] {
+        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> k v]} { dict set fig $k $v }
+    }
+    return $fig
+}
+
+# Read a stand-in and apply pairs of a line's pattern and its replacement
+proc edit_standin {path edits} {
+    set f [open $path]; set text [read $f]; close $f
+    foreach {from to} $edits {
+        if {![regsub -line $from $text $to text]} { error "stand-in line $from not found" }
+    }
+    return $text
+}

@@ -5,27 +5,9 @@ source [file join $root benches noise_contrib.tcl]
 # Run benches/noise_wide.sp around the passive stand-in
 proc noisewide_run {name edits} {
     global root
-    set dir [file join [pwd] build tests noise_wide $name]
-    file delete -force $dir
-    file mkdir $dir
-    set f [open [file join $root benches noise_wide.sp]]; set deck [read $f]; close $f
-    set f [open [file join $root tests cases noise_wide_standin.spice]]; set standin [read $f]; close $f
-    foreach {from to} $edits {
-        if {![regsub -line $from $standin $to standin]} { error "stand-in line $from not found" }
-    }
-    set f [open [file join $dir standin.spice] w]; puts $f $standin; close $f
-    set include {.include $ROOT/spice/stitia_wide.spice}
-    if {[string first $include $deck] < 0} { error "the deck's include of the TIA was not found" }
-    set deck [string map [list $include ".include [file join $dir standin.spice]"] $deck]
-    set deck [join [linsert [split $deck "\n"] 1 ".param vdd=1.8" ".temp 27"] "\n"]
-    set f [open [file join $dir run.sp] w]; puts $f $deck; close $f
-    puts "noise_wide test: running $name"
-    set rc [catch {exec sh -c "cd '$dir' && ngspice -b run.sp 2>&1"} out]
-    set fig [dict create rc $rc dir $dir]
-    foreach line [split $out "\n"] {
-        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> k v]} { dict set fig $k $v }
-    }
-    return $fig
+    set standin [edit_standin [file join $root tests cases noise_wide_standin.spice] $edits]
+    return [run_standin noise_wide $name [file join $root benches noise_wide.sp] \
+        {.include $ROOT/spice/stitia_wide.spice} $standin]
 }
 
 # Differential noise of two R-C outputs from 10 kHz to 10 MHz, in uV rms

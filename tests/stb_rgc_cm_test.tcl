@@ -1,48 +1,20 @@
 # Tests of the stb_rgc_cm testbench's loop-gain measurement
 
 # Run benches/stb_rgc_cm.sp around the linear stand-in
-# sedit and dedit are lambdas applied to the stand-in's text and to the deck's text. The header
-# that signoff gives (supply parameter, temperature) is added after the title line.
-proc rgccm_run {name sedit dedit} {
+# edits are pairs of a stand-in line's pattern and its replacement, dedit a lambda on the deck.
+proc rgccm_run {name edits {dedit {t {return $t}}}} {
     global root
-    set dir [file join [pwd] build tests stb_rgc_cm $name]
-    file delete -force $dir
-    file mkdir $dir
-    set f [open [file join $root benches stb_rgc_cm.sp]]; set deck [read $f]; close $f
-    set f [open [file join $root tests cases stb_rgc_cm_standin.spice]]; set standin [read $f]; close $f
-    set f [open [file join $dir standin.spice] w]; puts $f [apply $sedit $standin]; close $f
-    set n 0
-    set out {}
-    foreach line [split $deck "\n"] {
-        if {[regexp {^\.include \$ROOT/spice/stitia_wide\.spice} $line]} {
-            incr n
-            lappend out ".include [file join $dir standin.spice]"
-            continue
-        }
-        lappend out $line
-    }
-    if {$n != 1} { error "the deck's include of the TIA was not found" }
-    set out [linsert $out 1 ".param vdd=1.8" ".temp 27"]
-    set f [open [file join $dir run.sp] w]; puts $f [apply $dedit [join $out "\n"]]; close $f
-    puts "stb_rgc_cm test: running $name"
-    set rc [catch {exec sh -c "cd '$dir' && ngspice -b run.sp 2>&1"} out]
-    set fig [dict create rc $rc]
-    foreach line [split $out "\n"] {
-        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> k v]} { dict set fig $k $v }
-    }
-    return $fig
+    set standin [edit_standin [file join $root tests cases stb_rgc_cm_standin.spice] $edits]
+    return [run_standin stb_rgc_cm $name [file join $root benches stb_rgc_cm.sp] \
+        {.include $ROOT/spice/stitia_wide.spice} $standin $dedit]
 }
-proc rgccm_edit {pairs} {
-    return [list t [format {foreach {from to} {%s} { if {![regsub -line $from $t $to t]} { error "stand-in line $from not found" } }; return $t} $pairs]]
-}
-set keep {t {return $t}}
 
 # Expected figures of the stand-in, worked out from its transfer function
 # T = 100 / ((1 + s/w1)(1 + s/w2)(1 + s/w3)) with poles at 10 kHz, 1 MHz and 5 MHz: one crossing
 # at 0.7793 MHz with 43.95 deg, -180 deg at 2.249 MHz with 15.67 dB of gain margin, -3.18 dB and
 # -145.74 deg at 1 MHz, and 39.96 dB at the first point (1 kHz).
 case "stb_rgc_cm: known loop gain and margins of a linear stand-in" {
-    set fig [rgccm_run known $keep $keep]
+    set fig [rgccm_run known {}]
     foreach {k want tol} {
         lg_dc_db 39.957 0.05  lg_1meg_db -3.181 0.05  phase_1meg_deg -145.74 0.3  crossings 1 0
         ugf_mhz 0.7793 0.008  pm_deg 43.95 0.5  gain_margin_db 15.67 0.2
@@ -56,7 +28,7 @@ case "stb_rgc_cm: known loop gain and margins of a linear stand-in" {
 # (9.04 deg), 0.3305 MHz (132.06 deg) and 0.7634 MHz (57.76 deg), so the worst is the first. The
 # sweep's 40 points a decade read the steep first crossing about 1 deg high.
 case "stb_rgc_cm: the worst of three crossings, the first" {
-    set fig [rgccm_run notch [rgccm_edit {{^rs m8 0 1e12$} {rs m8 0 50}}] $keep]
+    set fig [rgccm_run notch {{^rs m8 0 1e12$} {rs m8 0 50}}]
     expect_near [dict get $fig crossings] 3 0 crossings
     expect_near [dict get $fig pm_deg] 9.04 1.5 pm_deg
     expect_near [dict get $fig ugf_mhz] 0.7634 0.01 "ugf_mhz (the last crossing)"
@@ -65,15 +37,14 @@ case "stb_rgc_cm: the worst of three crossings, the first" {
 # With the main poles at 20 and 100 MHz and the resonant branch on (10 mS), the crossings are at
 # 1.090 MHz (111.58 deg), 3.874 MHz (144.44 deg) and 5.905 MHz (36.87 deg): the worst is the last.
 case "stb_rgc_cm: the worst of three crossings, the last" {
-    set edit [rgccm_edit {{^c1 m2 0 159.15p$} {c1 m2 0 7.9577p} {^c2 m4 0 31.831p$} {c2 m4 0 1.5915p} {^g3 ncm vh b1 0 0$} {g3 ncm vh b1 0 10m}}]
-    set fig [rgccm_run bump $edit $keep]
+    set fig [rgccm_run bump {{^c1 m2 0 159.15p$} {c1 m2 0 7.9577p} {^c2 m4 0 31.831p$} {c2 m4 0 1.5915p} {^g3 ncm vh b1 0 0$} {g3 ncm vh b1 0 10m}}]
     expect_near [dict get $fig crossings] 3 0 crossings
     expect_near [dict get $fig pm_deg] 36.87 1.0 pm_deg
     expect_near [dict get $fig ugf_mhz] 5.905 0.06 "ugf_mhz (the last crossing)"
 }
 
 case "stb_rgc_cm: a loop of the wrong sign reads no passing margin" {
-    set fig [rgccm_run flipped [rgccm_edit {{^g1 ncm vh m9 0 1m$} {g1 ncm vh m9 0 -1m}}] $keep]
+    set fig [rgccm_run flipped {{^g1 ncm vh m9 0 1m$} {g1 ncm vh m9 0 -1m}}]
     expect_true {[dict exists $fig lf_phase_deg]} "lf_phase_deg printed"
     expect_true {abs([dict get $fig lf_phase_deg]) > 170} "phase at 1 kHz reads the wrong sign"
     if {[dict exists $fig pm_deg]} {
@@ -85,13 +56,13 @@ case "stb_rgc_cm: a deck whose voltage probe is missing prints no margin" {
     set noprobe {t {
         if {![regsub -line {^vprb .*$} $t {} t]} { error "probe line not found" }
         return $t }}
-    set fig [rgccm_run noprobe $keep $noprobe]
+    set fig [rgccm_run noprobe {} $noprobe]
     expect_true {![dict exists $fig pm_deg]} "no pm_deg without the voltage probe"
     expect_true {![dict exists $fig ugf_mhz]} "no ugf_mhz without the voltage probe"
 }
 
 case "stb_rgc_cm: inputs pulled away from the common mode stop the run" {
-    set fig [rgccm_run lowinputs [rgccm_edit {{^rinp inp vh 1meg$} {rinp inp 0 100} {^rinn inn vh 1meg$} {rinn inn 0 100}}] $keep]
+    set fig [rgccm_run lowinputs {{^rinp inp vh 1meg$} {rinp inp 0 100} {^rinn inn vh 1meg$} {rinn inn 0 100}}]
     expect_true {[dict get $fig rc] != 0} "the run fails"
     expect_true {![dict exists $fig pm_deg]} "no pm_deg"
 }
