@@ -17,16 +17,20 @@ set unit_map {
 }
 
 # Floor plan (um), from the bottom edge up
+# The rows sit side by side with their bottoms aligned: pb, nb, then the ibias devices.
 set line_pb 3.2
 set line_nb 4.0
 set row_bottom 5.5
 set row_p [expr {$row_bottom + 4.83}]
 set row_n [expr {$row_bottom + 2.785}]
-set x_p -12.0
-set x_n 12.0
-set bus_pdac 16.5
-set bus_ndac 17.3
-set array_bottom 18.5
+set row_i [expr {$row_bottom + 8.785}]
+set x_p -31.0
+set x_n -19.5
+set x_i 5.0
+set x_b 31.0
+set bus_pdac 24.5
+set bus_ndac 25.3
+set array_bottom 26.5
 set unit_pitch 15.43
 set lane 42.0
 
@@ -38,9 +42,9 @@ set trunk {vdd -6.2 pdac -4.6 ndac 3.4}
 # Sources and dummies go to the supply track, gates of one net share a metal1 bar, and a diode's
 # drain strip joins that bar. A dummy has every terminal on the supply, so LVS drops it as shorted.
 # Returns each drain's exit on metal3 as {net x y}.
-proc mirror_row {type inst x y w fingers supply supply_y drain_y} {
+proc mirror_row {type inst x y w l fingers supply supply_y drain_y} {
     set nf [llength $fingers]
-    place sky130_fd_pr__${type}_01v8 $inst $x $y w $w l 1 nf $nf guard 1 doverlap 0
+    place sky130_fd_pr__${type}_01v8 $inst $x $y w $w l $l nf $nf guard 1 doverlap 0
     set t [mos_terms $inst $w]
     set strips [dict get $t strips]
     set pads [dict get $t top]
@@ -96,15 +100,33 @@ proc wire_units {inst xc marks} {
 
 # PMOS row on pb: MPB's diode between its two copies
 puts "bias: drawing the pb row"
-set exits [mirror_row pfet MP $x_p $row_p 8 {
+set exits [mirror_row pfet MP $x_p $row_p 8 1 {
     {vdd vdd} {nb pb} {pb pb} {ncmp pb} {vdd vdd}
 } vdd [expr {$row_p - 3.0}] [expr {$row_p + 1.0}]]
 
-# NMOS row on ibias: MREF between its two copies, MNB beside them between its own dummies
-puts "bias: drawing the ibias row"
-set exits [concat $exits [mirror_row nfet MN $x_n $row_n 4 {
-    {vss vss} {nb nb} {vss vss} {pb ibias} {ibias ibias} {pdac ibias} {vss vss}
-} vss [expr {$row_n - 1.4}] [expr {$row_n + 0.8}]]]
+# NMOS rows, on one vss track: MNB between its dummies, MREF beside MPDF, MPBF alone
+# MPBF is 1.25 % wider than MREF, so it cannot share MREF's generator row.
+puts "bias: drawing the nb and ibias rows"
+set vss_y [expr {$row_n - 1.4}]
+set exits [concat $exits [mirror_row nfet MN $x_n $row_n 4 1 {
+    {vss vss} {nb nb} {vss vss}
+} vss $vss_y [expr {$row_n + 0.8}]]]
+set exits [concat $exits [mirror_row nfet MI $x_i $row_i 16 8 {
+    {vss vss} {ibias ibias} {pdac ibias} {vss vss}
+} vss $vss_y $row_i]]
+set exits [concat $exits [mirror_row nfet MB $x_b $row_i 16.2 8 {
+    {pb ibias}
+} vss $vss_y $row_i]]
+
+# Join MPBF's gate to the ibias gates on metal2
+set pad_b [lindex [dict get [mos_terms MB 16.2] top] 0]
+set pad_i [lindex [dict get [mos_terms MI 16] top] 2]
+set y_gate [expr {[lindex $pad_b 1] + 0.1}]
+set x_gate_b [expr {([lindex $pad_b 0] + [lindex $pad_b 2]) / 2.0}]
+set x_gate_i [expr {[lindex $pad_i 2] - 0.3}]
+vias $x_gate_b $y_gate 1 2
+vias $x_gate_i $y_gate 1 2
+wire metal2 0.3 [list $x_gate_i $y_gate $x_gate_b $y_gate]
 
 # MNDF array, 25 units
 # Each column is one generator instance of stacked units inside its own guard ring; the
@@ -150,7 +172,7 @@ lane_via [expr {-$lane}] $top_vdd
 
 # Signal routing below the array
 # pb and nb cross between the rows on metal2 lines and leave under the PMOS row; every net has a
-# pad on the bottom edge.
+# pad on the bottom edge, at its first exit.
 puts "bias: routing the rows"
 set xs {}
 foreach e $exits {
@@ -167,6 +189,7 @@ vias $x_ndac $bus_ndac 2 3
 wire metal3 0.4 [list $x_ndac $bus_ndac $x_ndac 1.0]
 pad ndac [expr {$x_ndac - 0.5}] 0 [expr {$x_ndac + 0.5}] 2
 
+set pinned {}
 foreach e $exits {
     lassign $e net x y
     set pin 1
@@ -178,14 +201,17 @@ foreach e $exits {
         pb - nb {
             set line [expr {$net eq "pb" ? $line_pb : $line_nb}]
             vias $x $line 2 3
-            set pin [expr {$x < 0}]
+            set pin [expr {$net ni $pinned}]
             wire metal3 0.4 [list $x $y $x [expr {$pin ? 1.0 : $line}]]
         }
         default {
             wire metal3 0.4 [list $x $y $x 1.0]
         }
     }
-    if {$pin} { pad $net [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 2 }
+    if {$pin} {
+        pad $net [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 2
+        lappend pinned $net
+    }
 }
 foreach net {pb nb} line [list $line_pb $line_nb] {
     set ends [lsort -real [dict get $xs $net]]
@@ -194,9 +220,9 @@ foreach net {pb nb} line [list $line_pb $line_nb] {
 
 # Supply tracks to the lanes
 wire metal2 0.3 [list [expr {-$lane}] [expr {$row_p - 3.0}] $x_p [expr {$row_p - 3.0}]]
-wire metal2 0.3 [list $x_n [expr {$row_n - 1.4}] $lane [expr {$row_n - 1.4}]]
+wire metal2 0.3 [list $x_n $vss_y $lane $vss_y]
 lane_via [expr {-$lane}] [expr {$row_p - 3.0}]
-lane_via $lane [expr {$row_n - 1.4}]
+lane_via $lane $vss_y
 supply_lanes $lane $cell_top
 
 finish bias

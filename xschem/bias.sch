@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {bias: mirrors of the 10 uA bench current} -40 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MREF L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MREF L=8 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -13,8 +13,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ibias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {reference diode: W=4 L=1 as the nb diode, so every copy is 1:1; its own diode keeps the ibias pin's parasitics off nb} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MPBF L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {reference diode: W=16 L=8 (128 um2, gm/I 8.6-11.5/V), because at codes 0 and 63 the DAC copies its noise into the full 25 uA on one side, where it no longer cancels; its own diode keeps the ibias pin's parasitics off nb} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MPBF L=8 W=16.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l5 lab=pb}
 C {lab_pin.sym} 20 230 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-T {feeds pb: 10 uA, 1:1 copy of MREF (L=1: Vds 0.6 V vs 0.72 V, about 1% apart at tt; 0.31 V at slow, still saturated)} 60 180 0 0 0.2 0.2 {}
+T {feeds pb: W=16.2, 1.25% over MREF, so that pb holds 10.17 uA at fast, 85 C, where the noise row is tightest (10.09 uA at tt); Vds 0.33 V at slow, -40 C, over its 0.14 V Vdsat} 60 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MPB L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -59,7 +59,7 @@ C {lab_pin.sym} 620 630 0 1 {name=l22 lab=ncmp}
 C {lab_pin.sym} 580 600 0 0 {name=l23 lab=pb}
 C {lab_pin.sym} 620 600 0 1 {name=l24 lab=vdd}
 T {ncmp: 10 uA sourced into offset_comp's own diode; it falls to zero (triode) when offset_comp's en opens that diode, and nb, pb stay put} 660 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MPDF L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MPDF L=8 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 20 770 0 1 {name=l25 lab=pdac}
 C {lab_pin.sym} 20 830 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} -20 800 0 0 {name=l27 lab=ibias}
 C {lab_pin.sym} 20 800 0 1 {name=l28 lab=vss}
-T {feeds pdac: 10 uA, 1:1 copy of MREF (Vds = pdac, 0.51 V at tt, 0.22 V at slow: above its 0.11 V Vdsat)} 60 780 0 0 0.2 0.2 {}
+T {feeds pdac: 10 uA, 1:1 copy of MREF; W/L = 2 holds its Vdsat to 0.14 V under the 0.24 V of pdac at slow, -40 C, and its 128 um2 keep its flicker noise out of the DAC's ends} 60 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MNDF L=14 W=2 nf=1 mult=25 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
