@@ -5,7 +5,8 @@ The plan was reviewed four times by readers who had no part in it: before any ci
 a second time on the plan and the specification (cases 1 and 2), after the first landing, on the
 drawn core, the model and the flow (R12-R20), on the plan for every block drawn and for the
 wide mode, a third-order current filter ahead of the TIA (R21-R25), and on the plan for the wide
-corners and for rgc and mode_sw drawn into one two-mode TIA (R26-R30). Each line below gives the
+corners and for rgc and mode_sw drawn into one two-mode TIA (R26-R30). R31 was found later on the
+drawn TIA, with the DAC held at the ends of its code. Each line below gives the
 failing case that was shown, its severity, the fix or the reason for none, and the test or run
 that covers it with its state now. Figures come from the run named under the table.
 
@@ -178,6 +179,11 @@ that covers it with its state now. Figures come from the run named under the tab
      - medium
      - mode_sw drawn as a few wide fingers, the long transients timed on a first drawing, windows no longer than each floor test needs, and every floating plate tied to a defined level in the mode where it is unused
      - built: every unused plate tied (the output R-C's tie fed from vdd, so the on switch carries a few uA), the narrow input switch 360 um (3.8 Ohm), the rgc's virtual-ground sense opened in narrow mode. No transient-fallback note in either configuration; ``make narrow-switches`` (doc/narrow_switches.md, 92e404c): every operating point direct, Zt -0.74 %, noise -0.45 %, phase margin -2.2 deg at tt. The long transients cut to their floor tests' needs (CI's time in the README); rgc and mode_sw are not drawn yet
+   * - R31
+     - Codes 0 and 63 put the DAC reference's noise on one side: 70.42 uV at fast_high_passives, 85 C
+     - high
+     - MREF and MPDF W=16 L=8, MPBF W=16.2 L=8
+     - noise_ends, row noise_dac_ends, every corner and temperature: met, 57.50 uV at worst
 
 Figures in the table come from ``signoff run --release`` on signoff/stitia.toml and
 signoff/layout.toml on a clean clone of commit 6bc97d6, with every block drawn and extracted,
@@ -186,7 +192,8 @@ which read the stage cells with ``--schematic``, as ``.ci/run`` runs them, at tt
 on the same clone. The figures of R21-R25 come from ``.ci/run`` on a clean clone of commit
 24d5264, with rgc and mode_sw as schematics and every other block drawn and extracted. The
 figures of R26-R30 come from ``.ci/run`` on a clean clone of commit 27bc07a, except those that
-name their own run.
+name their own run, and those of R31 from ``signoff sim signoff/stitia.toml noise_ends`` on
+commit 1dc4f6f.
 
 The wiring between the stages
 -----------------------------

@@ -55,12 +55,15 @@ The [datasheet](doc/datasheet.md) describes the whole TIA. The blocks have their
 
 ## Results
 
-All figures below come from one run: `signoff run signoff/layout.toml --release` and `signoff
-run signoff/stitia.toml --release` on a clean clone of commit 6bc97d6 (2026-12-22), with an empty
-HOME and a read-only copy of the shared folder beside it. Both ended **SIGNOFF PASS**, with
-nothing pending. Every transistor figure is **extracted**: every analog block (ota, cmfb_dda,
-bias, offset_dac, offset_comp) is its drawn cell, extracted with its wiring capacitance, and Rf,
-Cf, Cin and Rin are the kit's devices. "Worst" is over the corners the row runs: tt (1.8 V),
+The IM3, model, logic and flow figures below come from one run: `signoff run
+signoff/layout.toml --release` and `signoff run signoff/stitia.toml --release` on a clean clone
+of commit 6bc97d6 (2026-12-22), with an empty HOME and a read-only copy of the shared folder
+beside it. Both ended **SIGNOFF PASS**, with nothing pending. The other rows were run again on
+commit 1dc4f6f, after the bias cell's reference was enlarged: `signoff sim signoff/stitia.toml
+BENCH` for stb, noise, noise_ends and cal (with `--samples 8`), and `signoff run
+signoff/layout.toml`, which ended SIGNOFF PASS. Every transistor figure is **extracted**: every
+analog block (ota, cmfb_dda, bias, offset_dac, offset_comp) is its drawn cell, extracted with
+its wiring capacitance, and Rf, Cf, Cin and Rin are the kit's devices. "Worst" is over the corners the row runs: tt (1.8 V),
 slow (ss, 1.62 V, res and cap high), fast (ff, 1.98 V, res and cap low) and the project's own
 fast_high_passives (ff, 1.98 V, res and cap high), each at -40, 27 and 85 C where the row says
 so, and over 8 fixed-seed mismatch samples a corner (tt at 27 C, slow at -40 C, fast at 85 C)
@@ -69,33 +72,34 @@ for the offset rows. The full table, with min, typical and max, is in the
 
 | row | limit | tt, 27 C | worst | where | state |
 |---|---|---|---|---|---|
-| loop gain at 10 MHz | >= 6 dB | 16.1 dB | 11.7 dB | fast_high_passives, 85 C | met (extracted) |
-| phase margin | >= 50 deg | 72.5 deg | 60.8 deg | fast, 85 C | met (extracted) |
-| phase margin, every block drawn (signoff/layout.toml) | >= 50 deg | 72.5 deg | 60.8 deg | fast, 85 C | met (extracted) |
-| gain margin (from stb's gain_reduction_margin_db) | printed | 11.3 dB | 7.9 dB | fast_high_passives, -40 C | printed (extracted) |
-| CM loop phase margin | >= 45 deg | 86.0 deg | 78.6 deg | fast, -40 C | met (extracted) |
-| CM loop phase margin, every block drawn (signoff/layout.toml) | >= 45 deg | 86.0 deg | 78.6 deg | fast, -40 C | met (extracted) |
+| loop gain at 10 MHz | >= 6 dB | 16.3 dB | 11.7 dB | fast_high_passives, 85 C | met (extracted) |
+| phase margin | >= 50 deg | 72.7 deg | 60.8 deg | fast, 85 C | met (extracted) |
+| phase margin, every block drawn (signoff/layout.toml) | >= 50 deg | 72.7 deg | 60.8 deg | fast, 85 C | met (extracted) |
+| gain margin (from stb's gain_reduction_margin_db) | printed | 11.1 dB | 7.8 dB | fast_high_passives, -40 C | printed (extracted) |
+| CM loop phase margin | >= 45 deg | 85.8 deg | 78.5 deg | fast, -40 C | met (extracted) |
+| CM loop phase margin, every block drawn (signoff/layout.toml) | >= 45 deg | 85.8 deg | 78.5 deg | fast, -40 C | met (extracted) |
 | IM3 at 1 MHz, 50 uA tones at 10 and 19 MHz | <= -55 dBc | -108.5 dBc | -92.8 dBc | fast_high_passives, 85 C | met (extracted) |
 | IM3 slope, 3x run (2 +- 0.3) | printed | 2.05 dB/dB | 1.98 / 2.12 | slow -40 C / fast -40 C | printed |
 | model IM3 against the transistors | <= 3 dB | 0.36 dB | 0.53 dB | slow, -40 C | met (model against extracted) |
-| noise, 10 kHz-2.5 MHz | <= 70 uV rms | 43.5 uV | 55.3 uV | fast_high_passives, 85 C | met (extracted) |
-| offset after calibration (8 samples a corner) | <= 10 mV | 2.81 mV (worst of 8) | 2.81 mV | tt, sample 1 | met (extracted) |
-| offset before calibration (beside it) | printed | 6.81 mV (worst of 8) | 6.90 mV | fast, sample 7 | printed |
-| power after calibration | <= 5 mW | 3.61 mW | | tt only | met (extracted) |
+| noise, 10 kHz-2.5 MHz | <= 70 uV rms | 43.3 uV | 55.3 uV | fast_high_passives, 85 C | met (extracted) |
+| noise with the DAC at codes 0 and 63 (the project's own row) | <= 70 uV rms | 45.6 uV | 57.5 uV | fast_high_passives, 85 C | met (extracted) |
+| offset after calibration (8 samples a corner) | <= 10 mV | 2.73 mV (worst of 8) | 2.73 mV | tt, sample 4 | met (extracted) |
+| offset before calibration (beside it) | printed | 5.68 mV (worst of 8) | 6.10 mV | fast, sample 4 | printed |
+| power after calibration | <= 5 mW | 3.67 mW | | tt only | met (extracted) |
 | transimpedance, typical | 3.8-4.2 kOhm | 3.981 kOhm | | tt only | met (extracted) |
 | transimpedance, every corner | 3.2-4.9 kOhm | 3.981 kOhm | 3.349 / 4.615 kOhm | fast -40 C / slow 85 C | met (extracted) |
-| output CM (the project's own row) | 0.45-0.55 V | 0.495 V | 0.474 V | fast_high_passives, 85 C | met (extracted) |
+| output CM (the project's own row) | 0.45-0.55 V | 0.494 V | 0.474 V | fast_high_passives, 85 C | met (extracted) |
 | logic bench failures | 0 | 0 | | no SPICE corner | met (RTL, Icarus) |
 | outputs unknown after reset | 0 | 0 | | no SPICE corner | met (RTL, Icarus) |
 | setup slack, 5% derate | >= 0 ns | | 95.14 ns | ss_n40C_1v60 | met (routed, OpenSTA at four corners; `.ci/run` on 24d5264, with the wide input) |
 | hold slack, 5% derate | >= 0 ns | | 0.189 ns | ff_n40C_1v95 | met (routed, OpenSTA at four corners; `.ci/run` on 24d5264, with the wide input) |
 | routing, DRC and DRV violations | 0 | | 0 | | met (stock OpenROAD flow) |
 | stretch: IM3 | <= -62 dBc | -108.5 dBc | -92.8 dBc | fast_high_passives, 85 C | met (stretch, gates nothing) |
-| stretch: noise | <= 45 uV rms | 43.5 uV | 55.3 uV | fast_high_passives, 85 C | missed at 6 of 12 points (stretch, gates nothing) |
+| stretch: noise | <= 45 uV rms | 43.3 uV | 55.3 uV | fast_high_passives, 85 C | missed at 6 of 12 points (stretch, gates nothing) |
 
 The gain margin is how far the loop gain lies below 0 dB where the phase first passes -180 deg
-(between 210 and 300 MHz). stb prints that loop gain as gain_reduction_margin_db, so its -7.9 dB
-is a gain margin of 7.9 dB. The margin is least at fast_high_passives, -40 C, where the loop also
+(between 210 and 300 MHz). stb prints that loop gain as gain_reduction_margin_db, so its -7.8 dB
+is a gain margin of 7.8 dB. The margin is least at fast_high_passives, -40 C, where the loop also
 crosses 0 dB at 80 MHz, against 41 MHz at tt, 27 C. Above about 30 MHz the loop is nearly flat
 (about 4 dB an octave), because s1's Rc-Cc zero, Rin's zero with Cin and the feedforward path
 hold it up there. Cold adds about 2.5 dB to it (at 40 MHz, tt reads 2.8 dB at -40 C and 0.3 dB
@@ -113,13 +117,14 @@ the extracted TIA within 0.13 dB and 0.12 deg at 10 and 19 MHz, its common-mode 
 0.60 dB at 9 and 20 MHz, and every stage in place within 0.07 dB and 0.54 deg.
 
 Every block passes the kit's KLayout DRC deck and Magic's rules with no error, matches its
-schematic in netgen, and has a LEF abstract that signoff's lef check passes (same run):
+schematic in netgen, and has a LEF abstract that signoff's lef check passes (same run, and for
+bias `signoff run signoff/layout.toml` on commit 1dc4f6f):
 
 | block | area (um2) | wiring capacitance (fF) |
 |---|---|---|
 | ota | 39,940 | 2,665 |
 | cmfb_dda | 4,457 | 338 |
-| bias | 4,547 | 413 |
+| bias | 5,243 | 442 |
 | offset_dac | 11,357 | 1,337 |
 | offset_comp | 11,255 | 685 |
 
@@ -154,34 +159,38 @@ signoff/layout.toml ended SIGNOFF PASS, and the narrow rows read the same figure
 above. signoff/stitia.toml stopped at the two bandwidth rows below, which the pending list of
 the next commit (008a896) holds with their figures. Corners and temperatures are as above; IM3
 runs at each corner's own temperature, and the offsets and the -3 dB frequency over 8 mismatch
-samples at tt, slow and fast.
+samples at tt, slow and fast. The rows of ac_wide and cal_wide (with `--samples 8`) were run
+again with `signoff sim` on commit 1dc4f6f, and noise_wide at tt, 27 C and fast_high_passives,
+85 C only; their figures below come from those runs. The bias cell there has one extracted
+device more, so the mismatch samples are new draws (signoff/pending). The step, stb_wide and
+im3_wide rows were not run again.
 
 | row | limit | tt, 27 C | worst | where | state |
 |---|---|---|---|---|---|
-| transimpedance, typical | 3.8-4.2 kOhm | 3.875 kOhm | | tt only | met |
-| transimpedance, every corner | 3.2-4.9 kOhm | 3.875 kOhm | 3.388 / 4.575 kOhm | fast 27 C / fast_high_passives 27 C | met |
-| -3 dB frequency, typical (own row) | 9-11 MHz | 10.53 MHz | | tt only | met |
-| -3 dB frequency, every corner | 7-15 MHz | 10.53 MHz | 7.04 / 16.38 MHz | slow 85 C / fast -40 C | missed at 3 of 12 points, all at fast (pending) |
-| -3 dB frequency, 8 mismatch samples (own row) | 7-15 MHz | 9.90-11.08 MHz | 6.86 / 15.81 MHz | slow sample 6 / fast sample 1 | missed at 8 of 24 samples (pending) |
-| rejection at 3x the -3 dB frequency | >= 25 dB | 32.8 dB | 28.6 dB | slow, -40 C | met |
-| passband peaking (own row) | <= 1.5 dB | 0.02 dB | 0.57 dB | fast, 27 C | met |
+| transimpedance, typical | 3.8-4.2 kOhm | 3.874 kOhm | | tt only | met |
+| transimpedance, every corner | 3.2-4.9 kOhm | 3.874 kOhm | 3.383 / 4.572 kOhm | fast 27 C / fast_high_passives 27 C | met |
+| -3 dB frequency, typical (own row) | 9-11 MHz | 10.48 MHz | | tt only | met |
+| -3 dB frequency, every corner | 7-15 MHz | 10.48 MHz | 7.00 / 16.34 MHz | slow 85 C / fast -40 C | missed at 3 of 12 points, all at fast (pending) |
+| -3 dB frequency, 8 mismatch samples (own row) | 7-15 MHz | 10.07-10.93 MHz | 5.39 / 15.80 MHz | slow sample 5 / fast sample 2 | missed at 9 of 24 samples (pending) |
+| rejection at 3x the -3 dB frequency | >= 25 dB | 32.6 dB | 28.4 dB | slow, -40 C | met |
+| passband peaking (own row) | <= 1.5 dB | 0.01 dB | 0.56 dB | fast, 85 C | met |
 | step overshoot, 10 uA (own row) | <= 20 % | 8.2 % | 14.1 % | fast, 85 C | met |
 | phase margin | >= 50 deg | 76.4 deg | 50.5 deg | fast, 85 C | met |
 | gain margin (stb_wide's gain_margin_db) | printed | | 5.8 dB | fast_high_passives, -40 C | printed |
 | CM loop phase margin | >= 45 deg | 110.2 deg | 89.6 deg | fast_high_passives, -40 C | met |
 | IM3 at 1 MHz, 50 uA tones at 30 and 59 MHz (own row) | <= -55 dBc | -73.9 dBc | -73.9 dBc | tt | met (stretch -62 met) |
-| noise, 10 kHz-10 MHz (own row) | <= 140 uV rms | 109.8 uV | 135.6 uV | fast_high_passives, 85 C | met; stretch 100 uV missed at 8 of 12 points |
+| noise, 10 kHz-10 MHz (own row) | <= 140 uV rms | 109.3 uV | 135.6 uV | fast_high_passives, 85 C | met; stretch 100 uV missed at 8 of 12 points |
 | input common mode (own row) | 0.45-0.55 V | 0.499 V | 0.498 V | fast_high_passives, 85 C | met |
-| virtual-ground common mode (own row) | 0.45-0.55 V | 0.500 V | 0.495 V | fast_high_passives, 85 C | met |
-| offset after calibration, 8 samples (own row) | <= 10 mV | | 7.05 mV | fast, sample 5 | met |
-| offset before calibration (beside it) | printed | | 7.75 mV | fast, sample 5 | printed |
-| power after calibration | <= 5 mW | 4.58 mW | | tt only | met |
+| virtual-ground common mode (own row) | 0.45-0.55 V | 0.500 V | 0.494 V | fast_high_passives, 85 C | met |
+| offset after calibration, 8 samples (own row) | <= 10 mV | | 4.43 mV | fast, sample 3 | met |
+| offset before calibration (beside it) | printed | | 7.66 mV | slow, sample 2 | printed |
+| power after calibration | <= 5 mW | 4.64 mW | | tt only | met |
 
-The reference holds the spread over temperature at tt to 10.1-10.9 MHz, against 8.7-13.2 MHz
+The reference holds the spread over temperature at tt to 10.0-10.9 MHz, against 8.7-13.2 MHz
 for the fixed currents of the first cut, and the noise row is now met at every point, because
 A's pair is four times wider at the same current. The -3 dB frequency still leaves the window
 at fast, because the pair's Q grows with gm_CG (1 + A) times the source's fixed 500 Ohm, so it
-peaks where R is low (0.57 dB at fast against 0.02 dB at slow). Three attempts are recorded in
+peaks where R is low (0.56 dB at fast against 0.02 dB at slow). Three attempts are recorded in
 notes/failures.md and signoff/pending. cal_wide powers up in narrow mode and raises `wide` at a
 steady supply, so the rows that read it show the reference's start-up on a change of mode.
 
@@ -245,7 +254,7 @@ Verilog-A model with OpenVAF, `make logic` runs the calibration logic's bench in
 flow` runs the stock OpenROAD flow on stitia_cal and times it, and `make datasheet` redraws the
 datasheet's curves. `make signoff` runs `signoff run` on each configuration in signoff/, and
 `signoff sim signoff/stitia.toml BENCH --corner tt` runs one bench at one corner while working
-(benches: stb, im3, noise, cal, model, logic, flow, op, ota_ac, dac, comp, rnoise, im3_paths,
+(benches: stb, im3, noise, noise_ends, cal, model, logic, flow, op, ota_ac, dac, comp, rnoise, im3_paths,
 and for the wide mode ac_wide, stb_wide, noise_wide, step_wide, im3_wide, cal_wide, mode_sw and
 rgc_track). op, ota_ac and im3_paths read the stage cells, and rgc_track the rgc's devices, so
 they run with `--schematic`.

@@ -245,30 +245,48 @@ block, each integrated from 10 kHz to 2.5 MHz. The groups add in power to the to
 
 | group | tt, 27 C (uV rms) | fast_high_passives, 85 C (uV rms) |
 |---|---|---|
-| source, 500 Ohm a side | 22.73 | 26.90 |
+| source, 500 Ohm a side | 22.73 | 26.89 |
 | Rf | 11.37 | 12.54 |
 | Rin | 3.84 | 5.32 |
-| OTA | 34.21 | 45.43 |
-| OTA s1 | 33.99 | 43.67 |
-| OTA s2 | 3.83 | 12.25 |
-| OTA s3 | 0.75 | 2.64 |
-| offset_dac at code 32 | 8.06 | 8.98 |
-| bias | 0.64 | 0.69 |
+| OTA | 33.95 | 45.43 |
+| OTA s1 | 33.72 | 43.66 |
+| OTA s2 | 3.82 | 12.26 |
+| OTA s3 | 0.74 | 2.64 |
+| offset_dac at code 32 | 8.09 | 8.97 |
+| bias | 0.21 | 0.24 |
 | cmfb_dda, offset_comp and the load | below 0.2 | below 0.2 |
-| total | 43.55 | 55.26 |
+| total | 43.34 | 55.25 |
 
 The OTA is the extracted cell, in which Magic numbers the devices (X0, X1 and so on). The script
 places each device in its stage by the nets on its drain and source, or on the ends of a
 resistor or capacitor. These nets keep the schematic's names (o1p and o1n are the outputs of s1,
 and xs1_cs is its tail node). A resistor segment between unnamed nets takes the stage of the
 device beside it. The split agrees with a schematic run of the same testbench at tt, 27 C, which
-gives 34.01, 3.65 and 0.72 uV rms for s1, s2 and s3. The largest single OTA devices are the two
-Rdeg resistors under the loads of s1, at 11.6 uV rms each at tt, 27 C, because the input pair is
-split into many fingers.
+gives 34.01, 3.65 and 0.72 uV rms for s1, s2 and s3 (on commit 6bc97d6). The largest single OTA
+devices are the two Rdeg resistors under the loads of s1, at 11.45 uV rms each at tt, 27 C,
+because the input pair is split into many fingers.
 
-The table comes from the noise runs of `signoff run signoff/stitia.toml --release` on a clean
-clone of commit 6bc97d6, every block extracted. Every drawn block is one flat cell, so its
-devices are placed in their group by the instance they sit in (xdac, xbias and so on).
+The table comes from `signoff sim signoff/stitia.toml noise` on commit 1dc4f6f, every block
+extracted. Every drawn block is one flat cell, so its devices are placed in their group by the
+instance they sit in (xdac, xbias and so on).
+
+### Noise at the ends of the DAC's code
+
+The DAC's 63 units copy one gate reference, so its noise cancels at code 32 and lands on one
+virtual ground at codes 0 and 63. The noise_ends testbench holds those two codes to the same
+70 uV rms in its own row, `noise_dac_ends` (see [offset_calibration.md](offset_calibration.md)
+for the reference's sizing).
+
+| place | codes 0 and 63 (uV rms) | code 32 (uV rms) | bias group at code 0 (uV rms) |
+|---|---|---|---|
+| tt, 27 C | 45.56 | 43.34 | 13.26 |
+| slow, 85 C | 55.09 | 52.82 | 14.74 |
+| fast, -40 C | 35.07 | 32.88 | 11.57 |
+| fast_high_passives, 85 C | 57.50 | 55.25 | 14.99 |
+
+Codes 0 and 63 agree within 0.01 uV at every point. The figures come from `signoff sim
+signoff/stitia.toml noise_ends` and `signoff sim signoff/stitia.toml noise` on commit 1dc4f6f,
+over the 12 points of both rows (35.07 to 57.50 uV rms at the ends).
 
 ### IM3 against blocker offset
 
@@ -329,13 +347,15 @@ that extraction.
 |---|---|---|---|---|
 | ota | 39,940 | 147 x 272 | 2,665 | input pair ABBA by rows with dummies, Cc units interleaved |
 | cmfb_dda | 4,457 | 82 x 54 | 338 | the two pairs as a cross-coupled quad, tails ABBA |
-| bias | 4,547 | 87 x 52 | 413 | each reference between its copies, MNDF in a dummy ring |
+| bias | 5,243 | 87 x 60 | 442 | MPB between its copies, MREF beside MPDF between dummies, MNDF in a dummy ring |
 | offset_dac | 11,357 | 122 x 93 | 1,337 | unit sources and the pdac diode in one common-centroid array with a dummy ring |
 | offset_comp | 11,255 | 88 x 128 | 685 | preamp pair ABBA with dummies, loads interleaved, latches mirrored |
 
 The areas and capacitances are signoff's CELL.area_um2 and CELL.wiring_fF of `signoff run
-signoff/layout.toml --release` on a clean clone of commit 6bc97d6. The picture is drawn by
-`make pictures` on commit 38e5420, with each block's name in a band under the layout. Rf, Cf, Cin and Rin are kit devices in spice/stitia.spice
+signoff/layout.toml --release` on a clean clone of commit 6bc97d6, and for bias of `signoff run
+signoff/layout.toml` on commit 1dc4f6f. The picture is drawn by
+`make pictures` (the blocks picture on commit 1dc4f6f, the OTA's on 38e5420), with each block's
+name in a band under the layout. Rf, Cf, Cin and Rin are kit devices in spice/stitia.spice
 and are not drawn yet, so the capacitor area (about 0.16 mm2 of MIM) is not in the table.
 
 ![routed stitia_cal](figures/stitia_cal_layout.png)

@@ -38,6 +38,30 @@ into a diode of 24 units (10 uA / 24 a unit), and about 10 uA pushed into ndac, 
 each sink (W=6.3 L=8) copies by 6.3/5. The diodes sit with the devices that copy them, so the
 units and the sinks match their references as drawn.
 
+Every unit copies the one gate line, pdac, so the noise of its reference (the bias cell's MREF
+and MPDF, and the pdac diode) moves all 63 units together. At code 32 it splits 32 to 31 between
+the virtual grounds and cancels in the differential output. Toward the ends of the code it lands
+more and more on one side, in the ratio |2 code - 63|/63, and at codes 0 and 63 all of it goes
+into one virtual ground. MREF and MPDF are therefore W=16 L=8 (128 um2 each, gm/I 8.6-11.5/V),
+large for their flicker noise and long for a low gm/I, with W/L = 2 so that MPDF keeps 0.10 V
+over its Vdsat at slow, -40 C, where pdac sits at 0.24 V. MPBF, which feeds pb from the same
+gate, is W=16.2 L=8, 1.25% over MREF, so that pb holds 10.17 uA at fast, 85 C. A filter on the
+gate line was not used, because a corner at 10 kHz on the units' 21 pF of gate needs a 16 us
+time constant, and every calibration starts within a few microseconds of the supply ramp.
+
+The noise_ends testbench runs the noise testbench's .noise at codes 0 and 63, and
+benches/noise_ends.tcl prints the worse total with the groups and devices that make it:
+
+| place | code 0 (uV rms) | code 63 (uV rms) | code 32 (uV rms) | density at 10 kHz, code 0 (nV/rtHz) |
+|---|---|---|---|---|
+| tt, 27 C | 45.56 | 45.56 | 43.34 | 53.2 |
+| fast_high_passives, 85 C | 57.50 | 57.50 | 55.25 | 68.5 |
+
+At fast_high_passives, 85 C the bias group gives 14.99 uV at code 0 against 0.24 uV at code 32,
+and MREF and MPDF about 10 uV each, mostly their thermal noise. The figures come from
+`signoff sim signoff/stitia.toml noise_ends` and `signoff sim signoff/stitia.toml noise` on
+commit 1dc4f6f.
+
 ### Layout
 
 offset_dac (layout/offset_dac.tcl) is one array of 7 by 21 units (W=2 L=14): 63 bit units and
@@ -50,19 +74,21 @@ stays one W=6.3 finger, because two W=3.15 fingers sink 6.5% less in the kit's m
 (notes/failures.md). The switches and the inverters that buffer d[5:0] form six equal slices
 under the array, and vgp and vgn run as two rails of equal length that leave on opposite edges.
 
-bias (layout/bias.tcl) has each reference between its copies: MPB between MNBF and MCMP on pb,
-MREF between MPBF and MPDF on ibias, each row ended by dummies, and MNDF's 25 units in a 3 by 9
-core inside a ring of dummies.
+bias (layout/bias.tcl) has MPB between MNBF and MCMP on pb, MNB between two dummies, and MREF
+beside MPDF between dummies on ibias. MPBF is 1.25% wider than MREF, so it stands in a row of its
+own beside them, its gate joined to theirs on metal2. MNDF's 25 units sit in a 3 by 9 core inside
+a ring of dummies.
 
 The dac testbench steps codes 0 to 63 in one transient (one code a microsecond, 1 ns edges
 through 50 Ohm) into two 2 kOhm kit resistors (Rf's device) to a 0.5 V node. A current into vgp
 lifts V(vgp) there and lowers V(outp) in the TIA, so the testbench reads the output offset as
 V(vgn) - V(vgp), 20 ns before each step. benches/dac_dnl.tcl takes the end-point LSB (signed,
 positive when a higher code raises V(outp)-V(outn)), DNL and INL against that line, and the
-net common-mode current at code 32. On the drawn cells at tt it reads an LSB of 1.635 mV, a span
-of 103 mV, 0.82 mV at code 32, DNL and INL under 0.001 LSB and -0.26 uA of common-mode current
-(`signoff sim signoff/stitia.toml dac --corner tt` on a clean clone of commit 6bc97d6, nominal
-devices). Its idac_ua (35.5 uA) now holds the pdac diode's 10 uA, which the DAC cell draws.
+net common-mode current at code 32. On the drawn cells at tt it reads an LSB of 1.659 mV, a span
+of 104.5 mV, 0.83 mV at code 32, DNL and INL under 0.001 LSB and -0.26 uA of common-mode current
+(`signoff sim signoff/stitia.toml dac` on commit 1dc4f6f, nominal devices). Its idac_ua (36.0 uA)
+holds the pdac diode's 10 uA, which the DAC cell draws. The span reads 112.8 mV at slow and
+93.4 mV at fast, where Rf is low, and DNL stays under 0.0021 LSB at every corner.
 
 ## offset_comp
 

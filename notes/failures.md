@@ -28,6 +28,18 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
   (kit thermal noise above 4kT (2/3) gm, plus flicker) and the unit sources 4.5 uV together.
   Not fixed yet: a push-pull DAC (each bit steers a 0.2 uA source and a 0.2 uA sink in opposite
   directions) halves the current and the noise power, at twice the devices.
+- **Noise over 70 uV at the ends of the DAC's code (noise_ends, fast_high_passives, 85 C).**
+  With the DAC static at code 0 or 63 the total read 70.42 uV (181 nV/rtHz at 10 kHz, against
+  55.26 uV and 61 nV/rtHz at code 32), and 59.69 uV at tt, 27 C. The noise bench ran code 32
+  alone, where the 63 units' shared gate reference splits 32 to 31 between the virtual grounds
+  and cancels. Cause: the bias cell's MREF and MPDF (W=4 L=1) gave 31.7 and 29.3 uV at code 0,
+  mostly flicker, and the excess over code 32 followed |2 code - 63|/63. Fix: MREF and MPDF
+  W=16 L=8 and MPBF W=16.2 L=8; the ends now read 57.50 uV at worst and code 32 55.25 uV, and
+  row noise_dac_ends holds both ends at every corner and temperature. Options not kept, from
+  scratch runs at code 0: W=16 L=4 (58.83 uV); W=8 L=8 (57.09 uV, but MPDF's Vdsat of 0.20 V
+  against 0.24 V of pdac at slow, -40 C); an exact copy for MPBF at L=8 (pb 10.04 against
+  10.17 uA at fast, 85 C, code 32 up to 55.35 uV); an RC on the units' gate line, which needs
+  16 us for a 10 kHz corner.
 
 ## offset_comp, stitia_cal and the cal bench
 
