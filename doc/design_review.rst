@@ -5,7 +5,7 @@ The plan was reviewed four times by readers who had no part in it: before any ci
 a second time on the plan and the specification (cases 1 and 2), after the first landing, on the
 drawn core, the model and the flow (R12-R20), on the plan for every block drawn and for the
 wide mode, a third-order current filter ahead of the TIA (R21-R25), and on the plan for the wide
-corners and for rgc and mode_sw drawn into one two-mode TIA (R26-R30). Rows L1 and on are
+corners and for rgc and mode_sw drawn into one two-mode TIA (R26-R30). Rows L1 and L2 are
 faults found later in the landed design. Each line below gives the failing case that was shown,
 its severity, the fix or the reason for none, and the test or run that covers it with its state
 now. Figures come from the run named under the table.
@@ -184,6 +184,11 @@ now. Figures come from the run named under the table.
      - high
      - midpoint diode shifted through a bounded steering pair
      - stb_rgc_cm, kick_wide; rows wide_input_cm_phase_margin, wide_cm_kick: met, 62.8 deg or more
+   * - L2
+     - Codes 0 and 63 put the DAC reference's noise on one side: 70.42 uV at fast_high_passives, 85 C
+     - high
+     - MREF and MPDF W=16 L=8, MPBF W=16.2 L=8
+     - noise_ends, row noise_dac_ends, every corner and temperature: met, 57.50 uV at worst
 
 Figures in the table come from ``signoff run --release`` on signoff/stitia.toml and
 signoff/layout.toml on a clean clone of commit 6bc97d6, with every block drawn and extracted,
@@ -193,7 +198,8 @@ on the same clone. The figures of R21-R25 come from ``.ci/run`` on a clean clone
 24d5264, with rgc and mode_sw as schematics and every other block drawn and extracted. The
 figures of R26-R30 come from ``.ci/run`` on a clean clone of commit 27bc07a, except those that
 name their own run. The figures of L1 come from ``signoff sim`` runs of stb_rgc_cm and kick_wide on
-commit bd8b1ad (before) and 4fbf254 (after).
+commit bd8b1ad (before) and 4fbf254 (after), and those of L2 from ``signoff sim signoff/stitia.toml
+noise_ends`` on commit 1dc4f6f.
 
 The wiring between the stages
 -----------------------------
