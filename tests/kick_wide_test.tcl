@@ -5,7 +5,7 @@
 proc kick_run {name edits} {
     global root
     set standin [edit_standin [file join $root tests cases kick_standin.spice] $edits]
-    return [run_standin kick_wide $name [file join $root benches kick_wide.sp] \
+    return [standin_run kick_wide $name [file join $root benches kick_wide.sp] \
         {.include $ROOT/spice/stitia_wide.spice} $standin]
 }
 

@@ -84,7 +84,7 @@ proc run_deck {dir deck} {
 # The deck's include line is swapped for the stand-in, the header that signoff gives (supply
 # parameter, temperature) goes after the title line, and dedit is a lambda applied to the
 # deck's text. Returns rc, dir and every "name = number" that the run printed.
-proc run_standin {group name deck include standin {dedit {t {return $t}}}} {
+proc standin_run {group name deck include standin {dedit {t {return $t}}}} {
     set dir [file join [pwd] build tests $group $name]
     file delete -force $dir
     file mkdir $dir

@@ -6,7 +6,7 @@ source [file join $root benches noise_contrib.tcl]
 proc noisewide_run {name edits} {
     global root
     set standin [edit_standin [file join $root tests cases noise_wide_standin.spice] $edits]
-    return [run_standin noise_wide $name [file join $root benches noise_wide.sp] \
+    return [standin_run noise_wide $name [file join $root benches noise_wide.sp] \
         {.include $ROOT/spice/stitia_wide.spice} $standin]
 }
 

@@ -5,7 +5,7 @@
 proc rgccm_run {name edits {dedit {t {return $t}}}} {
     global root
     set standin [edit_standin [file join $root tests cases stb_rgc_cm_standin.spice] $edits]
-    return [run_standin stb_rgc_cm $name [file join $root benches stb_rgc_cm.sp] \
+    return [standin_run stb_rgc_cm $name [file join $root benches stb_rgc_cm.sp] \
         {.include $ROOT/spice/stitia_wide.spice} $standin $dedit]
 }
 
