@@ -118,12 +118,14 @@ proc dstable::conditions {entries} {
 # View of a row's figures
 # signoff's netlist column reads schematic in a models configuration, so a run that extracted
 # the drawn OTA is named by its extraction in the run folder.
-proc dstable::view {entries extracted bench} {
+# A wide row is one whose bench (ac_wide) or name (wide_cm_kick) says so.
+proc dstable::view {entries extracted bench {name ""}} {
     variable own_views
     if {[dict exists $own_views $bench]} { return [lindex [dict get $own_views $bench] 0] }
     set netlist [lindex $entries 0 3]
     if {[string match -nocase *model* $netlist]} { return model }
-    if {[string match *_wide $bench] && ([string match -nocase *extract* $netlist] || $extracted)} {
+    set wide [expr {[string match *_wide $bench] || [string match wide_* $name]}]
+    if {$wide && ([string match -nocase *extract* $netlist] || $extracted)} {
         return "extracted, rgc and mode_sw schematics"
     }
     if {[string match -nocase *extract* $netlist] || $extracted} { return extracted }
@@ -177,7 +179,7 @@ proc dstable::table {rows values extracted} {
         if {[dict exists $dstable::own_views $bench] && [lindex [dict get $dstable::own_views $bench] 1] ne ""} {
             set where [lindex [dict get $dstable::own_views $bench] 1]
         }
-        lappend lines "| $about (`$name`) | $where | $min | $typical | $max | $unit | [limit $row $twin] | [view $entries $extracted $bench] |"
+        lappend lines "| $about (`$name`) | $where | $min | $typical | $max | $unit | [limit $row $twin] | [view $entries $extracted $bench $name] |"
     }
     return [list $lines $missing]
 }

@@ -139,6 +139,15 @@ dstable::generate $tmp/top.toml $tmp/run/spec/values.csv $tmp/sheet.md "the test
 check "wide view" [lindex [table_row $tmp/sheet.md wide_gain] 7] "extracted, rgc and mode_sw schematics"
 check "gain view is still extracted beside a wide row" [lindex [table_row $tmp/sheet.md gain] 7] extracted
 
+# Name a wide row by its name where its bench is not a wide one
+set f [open $tmp/limits.toml a]
+puts $f "\n\[\[spec\]\]\nname = \"wide_loop\"\nfigure = \"stb_rgc_cm.pm_deg\"\nmin = 45\nunit = \"deg\""
+close $f
+values $tmp/run/spec/values.csv [concat $known {{wide_gain,tt,12.5,dB,schematic} {wide_loop,tt,70,deg,schematic}}]
+dstable::generate $tmp/top.toml $tmp/run/spec/values.csv $tmp/sheet.md "the test run"
+check "wide view by the row's name" [lindex [table_row $tmp/sheet.md wide_loop] 7] "extracted, rgc and mode_sw schematics"
+check "gain view is still extracted beside a wide-named row" [lindex [table_row $tmp/sheet.md gain] 7] extracted
+
 # Refuse bad input
 check_error "missing values file" { dstable::read_values $tmp/none.csv }
 values $tmp/empty.csv {}

@@ -55,13 +55,13 @@ The [datasheet](doc/datasheet.md) describes the whole TIA. The blocks have their
 
 ## Results
 
-The IM3, model, logic and flow figures below come from one run: `signoff run
-signoff/layout.toml --release` and `signoff run signoff/stitia.toml --release` on a clean clone
-of commit 6bc97d6 (2026-12-22), with an empty HOME and a read-only copy of the shared folder
-beside it. Both ended **SIGNOFF PASS**, with nothing pending. The other rows were run again on
-commit 1dc4f6f, after the bias cell's reference was enlarged: `signoff sim signoff/stitia.toml
-BENCH` for stb, noise, noise_ends and cal (with `--samples 8`), and `signoff run
-signoff/layout.toml`, which ended SIGNOFF PASS. Every transistor figure is **extracted**: every
+Every figure below comes from one run, `.ci/run` on a clean clone of commit b34bb1f
+(2026-12-23), with an empty HOME and a read-only copy of the shared folder beside it, unless a
+row names its own. signoff/layout.toml ended **SIGNOFF PASS**, and signoff/stitia.toml ended
+SIGNOFF OPEN: every narrow row is met, and the two wide bandwidth rows below stand in the
+pending list. The last release run, `signoff run --release` on both configurations on a clean
+clone of commit 6bc97d6 (2026-12-22), ended SIGNOFF PASS with nothing pending. Every transistor
+figure is **extracted**: every
 analog block (ota, cmfb_dda, bias, offset_dac, offset_comp) is its drawn cell, extracted with
 its wiring capacitance, and Rf, Cf, Cin and Rin are the kit's devices. "Worst" is over the corners the row runs: tt (1.8 V),
 slow (ss, 1.62 V, res and cap high), fast (ff, 1.98 V, res and cap low) and the project's own
@@ -72,15 +72,15 @@ for the offset rows. The full table, with min, typical and max, is in the
 
 | row | limit | tt, 27 C | worst | where | state |
 |---|---|---|---|---|---|
-| loop gain at 10 MHz | >= 6 dB | 16.3 dB | 11.7 dB | fast_high_passives, 85 C | met (extracted) |
+| loop gain at 10 MHz | >= 6 dB | 16.3 dB | 11.75 dB | fast_high_passives, 85 C | met (extracted) |
 | phase margin | >= 50 deg | 72.7 deg | 60.8 deg | fast, 85 C | met (extracted) |
 | phase margin, every block drawn (signoff/layout.toml) | >= 50 deg | 72.7 deg | 60.8 deg | fast, 85 C | met (extracted) |
 | gain margin (from stb's gain_reduction_margin_db) | printed | 11.1 dB | 7.8 dB | fast_high_passives, -40 C | printed (extracted) |
 | CM loop phase margin | >= 45 deg | 85.8 deg | 78.5 deg | fast, -40 C | met (extracted) |
 | CM loop phase margin, every block drawn (signoff/layout.toml) | >= 45 deg | 85.8 deg | 78.5 deg | fast, -40 C | met (extracted) |
-| IM3 at 1 MHz, 50 uA tones at 10 and 19 MHz | <= -55 dBc | -108.5 dBc | -92.8 dBc | fast_high_passives, 85 C | met (extracted) |
-| IM3 slope, 3x run (2 +- 0.3) | printed | 2.05 dB/dB | 1.98 / 2.12 | slow -40 C / fast -40 C | printed |
-| model IM3 against the transistors | <= 3 dB | 0.36 dB | 0.53 dB | slow, -40 C | met (model against extracted) |
+| IM3 at 1 MHz, 50 uA tones at 10 and 19 MHz | <= -55 dBc | -108.8 dBc | -92.8 dBc | fast_high_passives, 85 C | met (extracted) |
+| IM3 slope, 3x run at tt only (2 +- 0.3) | printed | 2.05 dB/dB | 2.05 / 2.07 | tt 27 C / tt -40 C | printed |
+| model IM3 against the transistors | <= 3 dB | 0.40 dB | 0.64 dB | slow, -40 C | met (model against extracted) |
 | noise, 10 kHz-2.5 MHz | <= 70 uV rms | 43.3 uV | 55.3 uV | fast_high_passives, 85 C | met (extracted) |
 | noise with the DAC at codes 0 and 63 (the project's own row) | <= 70 uV rms | 45.6 uV | 57.5 uV | fast_high_passives, 85 C | met (extracted) |
 | offset after calibration (8 samples a corner) | <= 10 mV | 2.73 mV (worst of 8) | 2.73 mV | tt, sample 4 | met (extracted) |
@@ -91,10 +91,10 @@ for the offset rows. The full table, with min, typical and max, is in the
 | output CM (the project's own row) | 0.45-0.55 V | 0.494 V | 0.474 V | fast_high_passives, 85 C | met (extracted) |
 | logic bench failures | 0 | 0 | | no SPICE corner | met (RTL, Icarus) |
 | outputs unknown after reset | 0 | 0 | | no SPICE corner | met (RTL, Icarus) |
-| setup slack, 5% derate | >= 0 ns | | 95.14 ns | ss_n40C_1v60 | met (routed, OpenSTA at four corners; `.ci/run` on 24d5264, with the wide input) |
-| hold slack, 5% derate | >= 0 ns | | 0.189 ns | ff_n40C_1v95 | met (routed, OpenSTA at four corners; `.ci/run` on 24d5264, with the wide input) |
+| setup slack, 5% derate | >= 0 ns | | 95.14 ns | ss_n40C_1v60 | met (routed, OpenSTA at four corners) |
+| hold slack, 5% derate | >= 0 ns | | 0.189 ns | ff_n40C_1v95 | met (routed, OpenSTA at four corners) |
 | routing, DRC and DRV violations | 0 | | 0 | | met (stock OpenROAD flow) |
-| stretch: IM3 | <= -62 dBc | -108.5 dBc | -92.8 dBc | fast_high_passives, 85 C | met (stretch, gates nothing) |
+| stretch: IM3 | <= -62 dBc | -108.8 dBc | -92.8 dBc | fast_high_passives, 85 C | met (stretch, gates nothing) |
 | stretch: noise | <= 45 uV rms | 43.3 uV | 55.3 uV | fast_high_passives, 85 C | missed at 6 of 12 points (stretch, gates nothing) |
 
 The gain margin is how far the loop gain lies below 0 dB where the phase first passes -180 deg
@@ -112,9 +112,9 @@ The model row compares the Verilog-A model (model/, [doc/model.md](doc/model.md)
 extracted transistor TIA at each corner's own temperature (tt 27 C, slow -40 C, fast and
 fast_high_passives 85 C). Its stage fits use the OTA's stage cells, which are schematics inside
 the drawn `ota`, so signoff prints the row as met on the schematic, and the drawn cmfb_dda,
-whose units the bench finds by their nets. The same bench closes the model's loop gain against
-the extracted TIA within 0.13 dB and 0.12 deg at 10 and 19 MHz, its common-mode loop gain within
-0.60 dB at 9 and 20 MHz, and every stage in place within 0.07 dB and 0.54 deg.
+whose units the bench finds by their nets. On commit 6bc97d6 the same bench closed the model's
+loop gain against the extracted TIA within 0.13 dB and 0.12 deg at 10 and 19 MHz, its common-mode loop gain within
+0.60 dB at 9 and 20 MHz, and every stage in place within 0.07 dB and 0.54 deg, at every corner.
 
 Every block passes the kit's KLayout DRC deck and Magic's rules with no error, matches its
 schematic in netgen, and has a LEF abstract that signoff's lef check passes (same run, and for
@@ -152,58 +152,49 @@ same design.
 
 The wide mode (doc/wide_mode.md) runs on the SPICE level `stitia_wide`: the drawn blocks
 extracted, rgc and mode_sw as schematics, so signoff prints its rows "on the schematic". Its
-rgc now takes every bias from a tracking reference, so that its transconductances follow 1/R of
-res_high_po. Every figure below comes from `.ci/run` on a clean clone of commit 27bc07a
-(2026-12-23), with an empty HOME and a read-only copy of the shared folder beside it:
-signoff/layout.toml ended SIGNOFF PASS, and the narrow rows read the same figures as the table
-above. signoff/stitia.toml stopped at the two bandwidth rows below, which the pending list of
-the next commit (008a896) holds with their figures. Corners and temperatures are as above; IM3
-runs at each corner's own temperature, and the offsets and the -3 dB frequency over 8 mismatch
-samples at tt, slow and fast. The rows of ac_wide and cal_wide (with `--samples 8`) were run
-again with `signoff sim` on commit 1dc4f6f, and noise_wide at tt, 27 C and fast_high_passives,
-85 C only; their figures below come from those runs. The bias cell there has one extracted
-device more, so the mismatch samples are new draws (signoff/pending). The step, stb_wide and
-im3_wide rows were not run again.
+rgc takes every bias from a tracking reference, so that its transconductances follow 1/R of
+res_high_po, and its inputs' common-mode loop drives the load chain's midpoint through a shifted
+diode and a bounded steering pair. Every figure below comes from the same `.ci/run` on b34bb1f.
+Corners and temperatures are as above; IM3 runs at each corner's own temperature, and the
+offsets and the -3 dB frequency over 8 mismatch samples at tt, slow and fast.
 
 | row | limit | tt, 27 C | worst | where | state |
 |---|---|---|---|---|---|
-| transimpedance, typical | 3.8-4.2 kOhm | 3.874 kOhm | | tt only | met |
-| transimpedance, every corner | 3.2-4.9 kOhm | 3.874 kOhm | 3.383 / 4.572 kOhm | fast 27 C / fast_high_passives 27 C | met |
-| -3 dB frequency, typical (own row) | 9-11 MHz | 10.48 MHz | | tt only | met |
-| -3 dB frequency, every corner | 7-15 MHz | 10.48 MHz | 7.00 / 16.34 MHz | slow 85 C / fast -40 C | missed at 3 of 12 points, all at fast (pending) |
-| -3 dB frequency, 8 mismatch samples (own row) | 7-15 MHz | 10.07-10.93 MHz | 5.39 / 15.80 MHz | slow sample 5 / fast sample 2 | missed at 9 of 24 samples (pending) |
-| rejection at 3x the -3 dB frequency | >= 25 dB | 32.6 dB | 28.4 dB | slow, -40 C | met |
-| passband peaking (own row) | <= 1.5 dB | 0.01 dB | 0.56 dB | fast, 85 C | met |
-| step overshoot, 10 uA (own row) | <= 20 % | 8.2 % | 14.1 % | fast, 85 C | met |
-| phase margin | >= 50 deg | 76.4 deg | 50.5 deg | fast, 85 C | met |
-| gain margin (stb_wide's gain_margin_db) | printed | | 5.8 dB | fast_high_passives, -40 C | printed |
-| CM loop phase margin | >= 45 deg | 110.2 deg | 89.6 deg | fast_high_passives, -40 C | met |
-| IM3 at 1 MHz, 50 uA tones at 30 and 59 MHz (own row) | <= -55 dBc | -73.9 dBc | -73.9 dBc | tt | met (stretch -62 met) |
-| noise, 10 kHz-10 MHz (own row) | <= 140 uV rms | 109.3 uV | 135.6 uV | fast_high_passives, 85 C | met; stretch 100 uV missed at 8 of 12 points |
-| input common mode (own row) | 0.45-0.55 V | 0.499 V | 0.498 V | fast_high_passives, 85 C | met |
-| virtual-ground common mode (own row) | 0.45-0.55 V | 0.500 V | 0.494 V | fast_high_passives, 85 C | met |
-| offset after calibration, 8 samples (own row) | <= 10 mV | | 4.43 mV | fast, sample 3 | met |
-| offset before calibration (beside it) | printed | | 7.66 mV | slow, sample 2 | printed |
-| power after calibration | <= 5 mW | 4.64 mW | | tt only | met |
+| transimpedance, typical | 3.8-4.2 kOhm | 3.876 kOhm | | tt only | met |
+| transimpedance, every corner | 3.2-4.9 kOhm | 3.876 kOhm | 3.525 / 4.584 kOhm | fast -40 C / fast_high_passives 85 C | met |
+| -3 dB frequency, typical (own row) | 9-11 MHz | 10.50 MHz | | tt only | met |
+| -3 dB frequency, every corner | 7-15 MHz | 10.50 MHz | 7.13 / 16.20 MHz | slow 85 C / fast -40 C | missed at 3 of 12 points, all at fast (pending) |
+| -3 dB frequency, 8 mismatch samples (own row) | 7-15 MHz | 10.01-10.97 MHz | 7.09 / 16.01 MHz | slow sample 1 / fast sample 6 | missed at 8 of 24 samples, all at fast (pending) |
+| rejection at 3x the -3 dB frequency | >= 25 dB | 32.7 dB | 28.6 dB | slow, -40 C | met |
+| passband peaking (own row) | <= 1.5 dB | 0.01 dB | 0.61 dB | fast, 85 C | met |
+| step overshoot, 10 uA (own row) | <= 20 % | 8.2 % | 14.5 % | fast, 85 C | met |
+| phase margin | >= 50 deg | 77.4 deg | 50.5 deg | fast, 85 C | met |
+| gain margin (stb_wide's gain_margin_db) | printed | 9.2 dB | 5.7 dB | fast_high_passives, -40 C | printed |
+| CM loop phase margin | >= 45 deg | 109.6 deg | 89.3 deg | fast_high_passives, -40 C | met |
+| input CM loop phase margin, rgc (own row) | >= 45 deg | 71.2 deg | 62.0 deg | slow, -40 C | met |
+| virtual grounds' CM swing 25-30 us after a kick (own row) | <= 1 mV | 0 mV | 0 mV | every point | met |
+| IM3 at 1 MHz, 50 uA tones at 30 and 59 MHz (own row) | <= -55 dBc | -73.9 dBc | -72.5 dBc | fast | met (stretch -62 met) |
+| noise, 10 kHz-10 MHz (own row) | <= 140 uV rms | 109.8 uV | 139.3 uV | fast_high_passives, 85 C | met; stretch 100 uV missed at 9 of 12 points |
+| input common mode (own row) | 0.45-0.55 V | 0.500 V | 0.4997 / 0.5009 V | slow -40 C / fast_high_passives 85 C | met |
+| virtual-ground common mode (own row) | 0.45-0.55 V | 0.501 V | 0.4995 / 0.5023 V | slow 85 C / fast 85 C | met |
+| offset after calibration, 8 samples (own row) | <= 10 mV | | 2.24 mV | slow, sample 6 | met |
+| offset before calibration (beside it) | printed | | 7.35 mV | slow, sample 2 | printed |
+| power after calibration | <= 5 mW | 4.62 mW | | tt only | met |
 
-The reference holds the spread over temperature at tt to 10.0-10.9 MHz, against 8.7-13.2 MHz
-for the fixed currents of the first cut, and the noise row is now met at every point, because
-A's pair is four times wider at the same current. The -3 dB frequency still leaves the window
-at fast, because the pair's Q grows with gm_CG (1 + A) times the source's fixed 500 Ohm, so it
-peaks where R is low (0.56 dB at fast against 0.02 dB at slow). Three attempts are recorded in
-notes/failures.md and signoff/pending. cal_wide powers up in narrow mode and raises `wide` at a
-steady supply, so the rows that read it show the reference's start-up on a change of mode.
+The -3 dB frequency still leaves the window at fast, because the pair's Q grows with gm_CG
+(1 + A) times the source's fixed 500 Ohm, so it peaks where R is low (0.61 dB at fast against
+0.02 dB at slow). Three attempts are recorded in notes/failures.md and signoff/pending. The
+noise row holds with 0.7 uV to spare at fast_high_passives, 85 C. cal_wide powers up in narrow
+mode and raises `wide` at a steady supply, so the rows that read it show the reference's
+start-up on a change of mode.
 
-`.ci/run` on that clone took 50 minutes and 347 CPU-minutes (user + sys), while other records
-ran beside it at low priority on the same 8 cores, so both figures are high by an unknown
-share. A second run on a clean clone of 008a896, with the machine otherwise idle, had passed
-its tests and signoff/layout.toml and was still in signoff/stitia.toml after 45 minutes, so
-CI is over its 30-minute aim, and its CPU time is not yet measured on an idle machine; a
-pending row says so. The long transients were shortened to what their floor tests need
-against 197 CPU-minutes on 6a56c31: im3 reads 1 us after 1.5 us of settling at a 0.2 ns step
-with its 3x slope run at tt only, im3_wide reads 1 us after 1 us with its 3x run at tt only,
-and cal and cal_wide lost the slack around the calibration. The model bench's transistor
-two-tone (4 us at 0.1 ns at four corners) was not shortened, and it runs longest.
+`.ci/run` on that clone took 29.5 minutes and 200 CPU-minutes (user + sys) on 8 cores with the
+machine otherwise idle, against the 30 minutes and 150 CPU-minutes of its budget, so its CPU
+time stands in signoff/pending. The long transients are already cut to what their floor tests
+need: im3 reads 1 us after 1.5 us of settling at a 0.2 ns step with its 3x slope run at tt only,
+im3_wide reads 1 us after 1 us with its 3x run at tt only, and cal and cal_wide have little
+slack around the calibration. The model bench's transistor two-tone (4 us at 0.1 ns at four
+corners) was not shortened, and it runs longest. kick_wide adds twelve 30 us transients.
 
 signoff/pending lists no row of signoff/layout.toml. Besides the two bandwidth rows it lists the
 parts of the plan that are not built yet: rgc and mode_sw are not drawn, the Verilog-A model
@@ -255,8 +246,8 @@ flow` runs the stock OpenROAD flow on stitia_cal and times it, and `make datashe
 datasheet's curves. `make signoff` runs `signoff run` on each configuration in signoff/, and
 `signoff sim signoff/stitia.toml BENCH --corner tt` runs one bench at one corner while working
 (benches: stb, im3, noise, noise_ends, cal, model, logic, flow, op, ota_ac, dac, comp, rnoise, im3_paths,
-and for the wide mode ac_wide, stb_wide, noise_wide, step_wide, im3_wide, cal_wide, mode_sw and
-rgc_track). op, ota_ac and im3_paths read the stage cells, and rgc_track the rgc's devices, so
+and for the wide mode ac_wide, stb_wide, stb_rgc_cm, kick_wide, noise_wide, step_wide, im3_wide,
+cal_wide, mode_sw and rgc_track). op, ota_ac and im3_paths read the stage cells, and rgc_track the rgc's devices, so
 they run with `--schematic`.
 `signoff extract signoff/layout.toml CELL` extracts one drawn block and matches it to its
 schematic in seconds.
