@@ -191,6 +191,10 @@ the new mode at the third falling clock edge, and raises done again after seven 
 mode keeps its own DAC code register, and d[5:0] shows the code of the mode in use. The record
 [mode_change.md](mode_change.md) shows a calibrated TIA changing mode both ways.
 
+In cal_wide `wide` rises 7 us before the first decision, and the rgc's loops settle well inside
+that: over the 2 us window after the wide calibration the output moves by 2.1 uV at most over
+the 24 mismatch samples at tt, slow and fast (`.ci/run` on b34bb1f).
+
 ## Performance
 
 The wide mode's rows are in the [datasheet](datasheet.md)'s table, from `.ci/run` on a clean
