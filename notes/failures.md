@@ -388,6 +388,11 @@ Each entry: what failed (bench, corner), the cause found, the fix. Newest last w
   settled with MDM off and ncm at the rail. Degenerating the sink bounded it but widened ncm's
   swing over the corners, so the inputs' error grew to several mV. Fix: the steering pair on a
   10 uA tail, below the chain's least current (about 17 uA).
+- **The steering tail in triode (operating-point check of the new devices, every corner and
+  crossing at -40 and 85 C; not a bench).** With a regular W=4 pair on cd, the pair's sources
+  sat at 0.07-0.11 V, under MGT's 0.10-0.16 V of Vdsat, so the tail gave less than its 10 uA and
+  its current moved with the steering. Fix: an lvt pair of W=8 units lifts gt to 0.19-0.22 V,
+  60 mV or more over MGT's Vdsat; the loop reads 61.6-80.1 deg with it.
 - **The band edge rose 3 % once the inputs sat at vcm (ac_wide).** The old loop's systematic
   offset held the inputs 0.9-2.2 mV low, which took 2-9 uA off the CGs through the source. With
   it gone the -3 dB frequency read 10.82 MHz at tt and 16.65 MHz at fast, -40 C. Fix: the
