@@ -183,7 +183,7 @@ now. Figures come from the run named under the table.
      - rgc's input CM loop, which no bench broke: -8.6 to 57 deg, a 3 MHz limit cycle at fast and tt, 85 C
      - high
      - midpoint diode shifted through a bounded steering pair
-     - stb_rgc_cm, kick_wide; rows wide_input_cm_phase_margin, wide_cm_kick: met, 62.8 deg or more
+     - stb_rgc_cm, kick_wide; rows wide_input_cm_phase_margin, wide_cm_kick: met, 61.6 deg or more
    * - L2
      - Codes 0 and 63 put the DAC reference's noise on one side: 70.42 uV at fast_high_passives, 85 C
      - high
@@ -198,7 +198,7 @@ on the same clone. The figures of R21-R25 come from ``.ci/run`` on a clean clone
 24d5264, with rgc and mode_sw as schematics and every other block drawn and extracted. The
 figures of R26-R30 come from ``.ci/run`` on a clean clone of commit 27bc07a, except those that
 name their own run. The figures of L1 come from ``signoff sim`` runs of stb_rgc_cm and kick_wide on
-commit bd8b1ad (before) and 4fbf254 (after), and those of L2 from ``signoff sim signoff/stitia.toml
+commit bd8b1ad (before) and from ``.ci/run`` on 6bc4438 (after), and those of L2 from ``signoff sim signoff/stitia.toml
 noise_ends`` on commit 1dc4f6f.
 
 The wiring between the stages

@@ -107,22 +107,22 @@ offset small.
 The stb_rgc_cm testbench breaks the loop between ncm and the steering pair's gate (the rgc's
 ports ncm and ncm_gate, tied in stitia_wide), and kick_wide puts a 2 uA, 100 ns current pulse
 into each input and reads the common-mode swings 25-30 us later. At tt, slow, fast and
-fast_high_passives at -40, 27 and 85 C, from `.ci/run` on a clean clone of commit b34bb1f:
+fast_high_passives at -40, 27 and 85 C, from `.ci/run` on a clean clone of commit 6bc4438:
 
 | figure | range over the 12 points | row |
 |---|---|---|
-| phase margin | 62.0 deg (slow, -40 C) to 81.5 deg | wide_input_cm_phase_margin, >= 45 deg |
-| gain margin | 17.5 dB (fast, -40 C) or more | |
-| loop gain at 1 kHz | 22.2 to 29.1 dB | |
-| 0 dB crossing | 0.36 to 1.00 MHz | |
+| phase margin | 61.6 deg (slow, -40 C) to 80.1 deg | wide_input_cm_phase_margin, >= 45 deg |
+| gain margin | 17.0 dB (fast, -40 C) or more | |
+| loop gain at 1 kHz | 23.7 to 30.4 dB | |
+| 0 dB crossing | 0.40 to 1.07 MHz | |
 | virtual grounds' CM swing 25-30 us after the kick | 0 mV at every point | wide_cm_kick, <= 1 mV |
-| input common mode | 0.4997 to 0.5009 V | wide_input_cm |
+| input common mode | 0.4999 to 0.5009 V | wide_input_cm |
 
 The crossing lies well below the poles of the CG gates (R2 with C') and of the inputs (Cwin),
 which together add 15 to 40 deg of lag at 1 MHz, so the loop behaves as a one-pole loop. At the
 corner crossings (`tclsh benches/crossings.tcl -benches stb_rgc_cm,kick_wide -record FILE` on
-commit 4fbf254, before the bias cell's larger reference) the margin read 62.8 to 81.1 deg and
-the kick left no swing.
+commit 4fbf254, before the bias cell's larger reference and the lvt steering pair) the margin
+read 62.8 to 81.1 deg and the kick left no swing.
 
 ## Spread over mismatch
 
@@ -192,24 +192,24 @@ mode keeps its own DAC code register, and d[5:0] shows the code of the mode in u
 [mode_change.md](mode_change.md) shows a calibrated TIA changing mode both ways.
 
 In cal_wide `wide` rises 7 us before the first decision, and the rgc's loops settle well inside
-that: over the 2 us window after the wide calibration the output moves by 2.1 uV at most over
-the 24 mismatch samples at tt, slow and fast (`.ci/run` on b34bb1f).
+that: over the 2 us window after the wide calibration the output moves by 2.3 uV at most over
+the 24 mismatch samples at tt, slow and fast (`.ci/run` on 6bc4438).
 
 ## Performance
 
 The wide mode's rows are in the [datasheet](datasheet.md)'s table, from `.ci/run` on a clean
-clone of commit b34bb1f. At tt, 27 C you get 3.876 kOhm, a -3 dB frequency of 10.5 MHz with
-0.01 dB of peaking, 32.7 dB of rejection at three times that frequency, 8 % overshoot on a
+clone of commit 6bc4438. At tt, 27 C you get 3.878 kOhm, a -3 dB frequency of 10.5 MHz with
+0.02 dB of peaking, 32.8 dB of rejection at three times that frequency, 8 % overshoot on a
 step, 77 deg of phase margin, -73.9 dBc of IM3 for 50 uA tones at 30 and 59 MHz, 110 uV rms of
-noise from 10 kHz to 10 MHz, and 4.62 mW. Over the corners every wide row is met except the
+noise from 10 kHz to 10 MHz, and 4.63 mW. Over the corners every wide row is met except the
 -3 dB frequency at fast:
 
-- It reads 7.13 MHz at slow, 85 C and 16.2, 15.9 and 15.5 MHz at fast, -40, 27 and 85 C,
-  against 7-15 MHz, and over the mismatch samples 7.09-16.01 MHz. The pair's centre frequency
+- It reads 7.15 MHz at slow, 85 C and 16.2, 15.9 and 15.5 MHz at fast, -40, 27 and 85 C,
+  against 7-15 MHz, and over the mismatch samples 7.47-16.45 MHz. The pair's centre frequency
   follows R and C, but its Q grows with gm_CG (1 + A) times the source's fixed 500 Ohm, so
-  where R is low the response peaks slightly (0.61 dB at fast) and carries the -3 dB point out.
+  where R is low the response peaks slightly (0.62 dB at fast) and carries the -3 dB point out.
   signoff/pending holds both rows, and notes/failures.md the three attempts.
-- The noise reaches 139.3 uV rms at fast_high_passives, 85 C, within its 140 uV.
+- The noise reaches 139.4 uV rms at fast_high_passives, 85 C, within its 140 uV.
 
 ## Not built yet
 
