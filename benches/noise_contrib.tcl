@@ -208,6 +208,12 @@ namespace eval noisecontrib {
         return other
     }
 
+    # Total of a summary: the deck's own integral where it wrote one, else ngspice's
+    proc total {d} {
+        if {[dict exists $d spectrum_total]} { return [dict get $d spectrum_total] }
+        return [dict get $d onoise_total]
+    }
+
     # Instances whose integral ngspice gave as nan
     proc nan_devices {d} {
         set found {}
@@ -224,7 +230,7 @@ namespace eval noisecontrib {
     # add up to it within 1 %, so the nan sources can hold no more than that.
     proc figures {d {stages {}}} {
         variable groups
-        set total [expr {[dict exists $d spectrum_total] ? [dict get $d spectrum_total] : [dict get $d onoise_total]}]
+        set total [total $d]
         set dev [devices $d]
         set pw [dict create]
         foreach g $groups { dict set pw $g 0.0 }

@@ -22,7 +22,7 @@ namespace eval noiseends {
         set code ""
         set most 0.0
         dict for {k d} $summaries {
-            set total [dict get $d onoise_total]
+            set total [noisecontrib::total $d]
             if {$code eq "" || $total > $most} {
                 set code $k
                 set most $total

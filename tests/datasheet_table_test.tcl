@@ -118,10 +118,15 @@ set f [open $tmp/run/cells/ota/flat.spice w]; close $f
 dstable::generate $tmp/top.toml $tmp/run/spec/values.csv $tmp/sheet.md "the test run"
 check "extracted view" [lindex [table_row $tmp/sheet.md gain] 7] extracted
 
+# Add a row to the limits file
+proc add_spec {path name figure bound unit} {
+    set f [open $path a]
+    puts $f "\n\[\[spec\]\]\nname = \"$name\"\nfigure = \"$figure\"\n$bound\nunit = \"$unit\""
+    close $f
+}
+
 # Name the view of the model's and the logic's own benches
-set f [open $tmp/limits.toml a]
-puts $f "\n\[\[spec\]\]\nname = \"logic_bench\"\nfigure = \"logic.failures\"\nmax = 0\nunit = \"checks\""
-close $f
+add_spec $tmp/limits.toml logic_bench logic.failures "max = 0" checks
 values $tmp/run/spec/values.csv [concat $known {{model_agreement,tt,0.35,dB,schematic} {logic_bench,tt,0,checks,schematic}}]
 dstable::generate $tmp/top.toml $tmp/run/spec/values.csv $tmp/sheet.md "the test run"
 check "model view" [lindex [table_row $tmp/sheet.md model_agreement] 7] "model against extracted"
@@ -131,18 +136,14 @@ check "logic conditions" [lindex [table_row $tmp/sheet.md logic_bench] 1] "no SP
 check "gain view stays extracted" [lindex [table_row $tmp/sheet.md gain] 7] extracted
 
 # Name the wide mode's schematic cells beside the extracted blocks
-set f [open $tmp/limits.toml a]
-puts $f "\n\[\[spec\]\]\nname = \"wide_gain\"\nfigure = \"ac_wide.gain_db\"\nmin = 10\nunit = \"dB\""
-close $f
+add_spec $tmp/limits.toml wide_gain ac_wide.gain_db "min = 10" dB
 values $tmp/run/spec/values.csv [concat $known {{wide_gain,tt,12.5,dB,schematic}}]
 dstable::generate $tmp/top.toml $tmp/run/spec/values.csv $tmp/sheet.md "the test run"
 check "wide view" [lindex [table_row $tmp/sheet.md wide_gain] 7] "extracted, rgc and mode_sw schematics"
 check "gain view is still extracted beside a wide row" [lindex [table_row $tmp/sheet.md gain] 7] extracted
 
 # Name a wide row by its name where its bench is not a wide one
-set f [open $tmp/limits.toml a]
-puts $f "\n\[\[spec\]\]\nname = \"wide_loop\"\nfigure = \"stb_rgc_cm.pm_deg\"\nmin = 45\nunit = \"deg\""
-close $f
+add_spec $tmp/limits.toml wide_loop stb_rgc_cm.pm_deg "min = 45" deg
 values $tmp/run/spec/values.csv [concat $known {{wide_gain,tt,12.5,dB,schematic} {wide_loop,tt,70,deg,schematic}}]
 dstable::generate $tmp/top.toml $tmp/run/spec/values.csv $tmp/sheet.md "the test run"
 check "wide view by the row's name" [lindex [table_row $tmp/sheet.md wide_loop] 7] "extracted, rgc and mode_sw schematics"

@@ -34,6 +34,15 @@ foreach {a b want} {64.2e-6 59.3e-6 0  59.3e-6 64.2e-6 63} {
     check "order ($a, $b): uV rms" $uv [expr {max($a, $b) * 1e6}] 1e-6
 }
 
+# Take the deck's own total where a summary has one, in both orders
+foreach {a b want} {64.2e-6 59.3e-6 0  59.3e-6 64.2e-6 63} {
+    write_code $tmp/spectrum 0 nan [list "spectrum_total = $a"]
+    write_code $tmp/spectrum 63 nan [list "spectrum_total = $b"]
+    lassign [noiseends::worst [noiseends::read_codes $tmp/spectrum]] code uv
+    check "spectrum_total ($a, $b): worse code" $code $want
+    check "spectrum_total ($a, $b): uV rms" $uv [expr {max($a, $b) * 1e6}] 1e-6
+}
+
 # Refuse a missing code
 file mkdir $tmp/missing
 write_code $tmp/missing 0 50e-6
